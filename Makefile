@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------
+# Makefile  Views, tests and sign-off of assayfront
+# ----------------------------------------------------------------------
+
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+CELL   ?=
+N      ?= 500
+SOURCES := $(shell find src -name '*.py' -o -name '*.json') pyproject.toml
+
+.PHONY: all views signoff test mc geometry update-views lock clean
+
+all: test signoff
+
+# ----------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------
+
+# installed, not editable, so tests run on what `pip install .` gives
+$(VENV)/installed: $(SOURCES)
+	test -x $(PY) || $(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir --disable-pip-version-check ".[test]"
+	touch $@
+
+# ----------------------------------------------------------------------
+# Views and sign-off
+# ----------------------------------------------------------------------
+
+views: $(VENV)/installed
+	$(PY) -m assayfront.build --out build $(CELL)
+
+update-views: views
+	mkdir -p views
+	cp build/views/*.spice build/views/*.lef views/
+
+signoff: views
+	signoff run signoff/potentiostat.toml
+
+# ----------------------------------------------------------------------
+# Tests and studies
+# ----------------------------------------------------------------------
+
+test: $(VENV)/installed
+	$(PY) -m pytest -q tests
+
+mc:
+	@echo "make mc: the offset bench is not built yet (signoff/pending, assayfront:bench:offset)" >&2
+	@exit 1
+
+geometry:
+	@echo "make geometry: the centroid and guard-ring check is not built yet (signoff/pending, assayfront:check:geometry)" >&2
+	@exit 1
+
+# refreshes the project's copy of the locked specification
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
