@@ -50,6 +50,7 @@ def test_sizes_past_the_limits(make, size, words):
 @pytest.mark.parametrize("size", [
     dict(w=1, l=1, nf=0), dict(w=1, l=1, nf=1.5), dict(w=1, l=1, nf=True),
     dict(w=-1, l=1), dict(w=1, l=float("nan")), dict(w="1", l=1),
+    dict(w=1, l=1, ns=0), dict(w=1, l=1, ns=2.0), dict(w=1, l=1, ns=False),
 ])
 def test_garbled_values(size):
     with pytest.raises(DeviceError):
@@ -81,3 +82,22 @@ def test_area_and_fingers():
     m = dev.pfet_01v8_lvt(w=40, l=20, nf=4)
     assert m.finger_w == 10 and m.area == 800
     assert m.spice_model == "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def test_series_stack():
+    m = dev.pfet_01v8_lvt(w=40, l=20, nf=2, ns=4)
+    assert m.area == 3200 and m.finger_w == 20
+    lay = m.layout("m", "d", "g", "s", "b")
+    assert len(lay.devices) == 8
+
+    # every chain runs from s to d through its own inner nets
+    for j in range(2):
+        chain = [x for x in lay.devices if x.name.startswith(f"m_{j}_")]
+        assert len(chain) == 4 and {chain[0].s, chain[-1].d} == {"s", "d"}
+        for lower, upper in zip(chain, chain[1:]):
+            assert lower.d == upper.s and lower.d.startswith("m_n")
+
+
+def test_series_stack_limits_apply_to_each_gate():
+    with pytest.raises(DeviceError, match="l=0.345"):
+        dev.pfet_01v8_lvt(w=1, l=0.345, ns=4)

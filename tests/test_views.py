@@ -28,6 +28,7 @@ def written(obj, tmp_path, name):
     prims.Mirror(ref=dev.nfet_01v8_lvt(w=2, l=4), ratio=(1, 1), pattern="ABBA"),
     prims.Mirror(ref=dev.pfet_01v8_lvt(w=3, l=0.5, nf=3), ratio=(1, 2), pattern="BAB"),
     prims.Mirror(ref=dev.nfet_03v3_nvt(w=1, l=0.5), ratio=(1, 1), pattern="ABBA"),
+    prims.Mirror(ref=dev.nfet_01v8_lvt(w=4, l=1, nf=2, ns=3), ratio=(1, 1), pattern="AB"),
 ])
 def test_gates_in_gds_match_netlist(obj, tmp_path):
     lay, gds = written(obj, tmp_path, "cell")
@@ -39,8 +40,10 @@ def test_netlist_lines(tmp_path):
     text = (tmp_path / "eiref_mirror.spice").read_text()
     assert ".subckt eiref_mirror vdd iref ictrl" in text
     lines = [ln for ln in text.splitlines() if ln.startswith("X")]
-    assert len(lines) == len(lay.devices) == 6
-    assert sum("vdd vdd vdd vdd" in ln for ln in lines) == 2
+    # six units of four gates in series, two of them dummies
+    assert len(lines) == len(lay.devices) == 24
+    assert sum(ln.split()[2] == "vdd" for ln in lines) == 8
+    assert sum(ln.split()[1:3] == ["ictrl", "iref"] for ln in lines) == 2
 
 
 def test_census_sees_a_missing_gate(tmp_path):

@@ -6,14 +6,14 @@ MACRO eiref_mirror
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN eiref_mirror 0 0 ;
-  SIZE 41.920 BY 6.590 ;
+  SIZE 501.040 BY 24.590 ;
   SYMMETRY X Y ;
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.770 0.770 41.150 1.070 ;
+        RECT 0.770 0.770 500.270 1.070 ;
     END
   END vdd
   PIN iref
@@ -21,7 +21,7 @@ MACRO eiref_mirror
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.770 4.860 41.150 5.180 ;
+        RECT 0.770 22.860 500.270 23.180 ;
     END
   END iref
   PIN ictrl
@@ -29,95 +29,83 @@ MACRO eiref_mirror
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.770 5.500 41.150 5.820 ;
+        RECT 0.770 23.500 500.270 23.820 ;
     END
   END ictrl
   OBS
       LAYER li1 ;
-          RECT 1.870 1.255 2.040 3.285 ;
-          RECT 4.160 1.255 4.330 3.285 ;
-          RECT 6.450 1.255 6.620 3.285 ;
-          RECT 1.070 3.510 6.540 3.680 ;
-          RECT 8.600 1.255 8.770 3.285 ;
-          RECT 10.890 1.255 11.060 3.285 ;
-          RECT 13.180 1.255 13.350 3.285 ;
-          RECT 7.800 3.510 13.270 3.680 ;
-          RECT 15.330 1.255 15.500 3.285 ;
-          RECT 17.620 1.255 17.790 3.285 ;
-          RECT 19.910 1.255 20.080 3.285 ;
-          RECT 14.530 3.510 20.000 3.680 ;
-          RECT 22.060 1.255 22.230 3.285 ;
-          RECT 24.350 1.255 24.520 3.285 ;
-          RECT 26.640 1.255 26.810 3.285 ;
-          RECT 21.260 3.510 26.730 3.680 ;
-          RECT 28.790 1.255 28.960 3.285 ;
-          RECT 31.080 1.255 31.250 3.285 ;
-          RECT 33.370 1.255 33.540 3.285 ;
-          RECT 27.990 3.510 33.460 3.680 ;
-          RECT 35.520 1.255 35.690 3.285 ;
-          RECT 37.810 1.255 37.980 3.285 ;
-          RECT 40.100 1.255 40.270 3.285 ;
-          RECT 34.720 3.510 40.190 3.680 ;
-          RECT 0.180 0.180 41.740 0.470 ;
-          RECT 0.180 6.120 41.740 6.410 ;
-          RECT 0.180 0.470 0.470 6.120 ;
-          RECT 41.450 0.470 41.740 6.120 ;
+          RECT 1.870 1.415 2.040 21.125 ;
+          RECT 82.970 1.415 83.140 21.125 ;
+          RECT 1.070 21.510 83.050 21.680 ;
+          RECT 85.120 1.415 85.290 21.125 ;
+          RECT 166.220 1.415 166.390 21.125 ;
+          RECT 84.320 21.510 166.300 21.680 ;
+          RECT 168.370 1.415 168.540 21.125 ;
+          RECT 249.470 1.415 249.640 21.125 ;
+          RECT 167.570 21.510 249.550 21.680 ;
+          RECT 251.620 1.415 251.790 21.125 ;
+          RECT 332.720 1.415 332.890 21.125 ;
+          RECT 250.820 21.510 332.800 21.680 ;
+          RECT 334.870 1.415 335.040 21.125 ;
+          RECT 415.970 1.415 416.140 21.125 ;
+          RECT 334.070 21.510 416.050 21.680 ;
+          RECT 418.120 1.415 418.290 21.125 ;
+          RECT 499.220 1.415 499.390 21.125 ;
+          RECT 417.320 21.510 499.300 21.680 ;
+          RECT 0.180 0.180 500.860 0.470 ;
+          RECT 0.180 24.120 500.860 24.410 ;
+          RECT 0.180 0.470 0.470 24.120 ;
+          RECT 500.570 0.470 500.860 24.120 ;
       LAYER met1 ;
-          RECT 1.840 1.060 2.070 3.315 ;
-          RECT 4.130 1.225 4.360 4.070 ;
-          RECT 6.420 1.060 6.650 3.315 ;
-          RECT 1.840 0.770 6.650 1.070 ;
-          RECT 4.130 4.060 4.360 4.360 ;
-          RECT 1.010 3.445 1.300 3.745 ;
-          RECT 4.350 4.060 7.300 4.360 ;
-          RECT 6.980 1.060 7.300 4.360 ;
-          RECT 1.010 1.060 1.300 3.745 ;
-          RECT 8.570 1.060 8.800 3.315 ;
-          RECT 10.860 1.225 11.090 4.070 ;
-          RECT 13.150 1.060 13.380 3.315 ;
-          RECT 8.570 0.770 13.380 1.070 ;
-          RECT 10.860 4.060 11.090 4.360 ;
-          RECT 7.740 3.445 8.030 3.745 ;
-          RECT 10.815 4.060 11.135 5.180 ;
-          RECT 7.740 3.445 8.060 5.180 ;
-          RECT 15.300 1.060 15.530 3.315 ;
-          RECT 17.590 1.225 17.820 4.070 ;
-          RECT 19.880 1.060 20.110 3.315 ;
-          RECT 15.300 0.770 20.110 1.070 ;
-          RECT 17.590 4.060 17.820 4.360 ;
-          RECT 14.470 3.445 14.760 3.745 ;
-          RECT 17.545 4.060 17.865 5.820 ;
-          RECT 14.470 3.445 14.790 5.180 ;
-          RECT 22.030 1.060 22.260 3.315 ;
-          RECT 24.320 1.225 24.550 4.070 ;
-          RECT 26.610 1.060 26.840 3.315 ;
-          RECT 22.030 0.770 26.840 1.070 ;
-          RECT 24.320 4.060 24.550 4.360 ;
-          RECT 21.200 3.445 21.490 3.745 ;
-          RECT 24.275 4.060 24.595 5.820 ;
-          RECT 21.200 3.445 21.520 5.180 ;
-          RECT 28.760 1.060 28.990 3.315 ;
-          RECT 31.050 1.225 31.280 4.070 ;
-          RECT 33.340 1.060 33.570 3.315 ;
-          RECT 28.760 0.770 33.570 1.070 ;
-          RECT 31.050 4.060 31.280 4.360 ;
-          RECT 27.930 3.445 28.220 3.745 ;
-          RECT 31.005 4.060 31.325 5.180 ;
-          RECT 27.930 3.445 28.250 5.180 ;
-          RECT 35.490 1.060 35.720 3.315 ;
-          RECT 37.780 1.225 38.010 4.070 ;
-          RECT 40.070 1.060 40.300 3.315 ;
-          RECT 35.490 0.770 40.300 1.070 ;
-          RECT 37.780 4.060 38.010 4.360 ;
-          RECT 34.660 3.445 34.950 3.745 ;
-          RECT 38.000 4.060 40.950 4.360 ;
-          RECT 40.630 1.060 40.950 4.360 ;
-          RECT 34.660 1.060 34.950 3.745 ;
-          RECT 0.180 0.180 41.740 0.470 ;
-          RECT 0.180 6.120 41.740 6.410 ;
-          RECT 0.180 0.470 0.470 6.120 ;
-          RECT 41.450 0.470 41.740 6.120 ;
-          RECT 0.180 0.770 41.740 1.070 ;
+          RECT 1.840 1.060 2.070 21.135 ;
+          RECT 82.940 1.405 83.170 22.070 ;
+          RECT 1.840 0.770 2.070 1.070 ;
+          RECT 82.940 22.060 83.170 22.360 ;
+          RECT 1.010 21.445 1.300 21.745 ;
+          RECT 83.160 22.060 83.820 22.360 ;
+          RECT 83.500 1.060 83.820 22.360 ;
+          RECT 1.010 1.060 1.300 21.745 ;
+          RECT 85.090 1.060 85.320 21.135 ;
+          RECT 166.190 1.405 166.420 22.070 ;
+          RECT 85.090 0.770 85.320 1.070 ;
+          RECT 166.190 22.060 166.420 22.360 ;
+          RECT 84.260 21.445 84.550 21.745 ;
+          RECT 166.145 22.060 166.465 23.180 ;
+          RECT 84.260 21.445 84.580 23.180 ;
+          RECT 168.340 1.060 168.570 21.135 ;
+          RECT 249.440 1.405 249.670 22.070 ;
+          RECT 168.340 0.770 168.570 1.070 ;
+          RECT 249.440 22.060 249.670 22.360 ;
+          RECT 167.510 21.445 167.800 21.745 ;
+          RECT 249.395 22.060 249.715 23.820 ;
+          RECT 167.510 21.445 167.830 23.180 ;
+          RECT 251.590 1.060 251.820 21.135 ;
+          RECT 332.690 1.405 332.920 22.070 ;
+          RECT 251.590 0.770 251.820 1.070 ;
+          RECT 332.690 22.060 332.920 22.360 ;
+          RECT 250.760 21.445 251.050 21.745 ;
+          RECT 332.645 22.060 332.965 23.820 ;
+          RECT 250.760 21.445 251.080 23.180 ;
+          RECT 334.840 1.060 335.070 21.135 ;
+          RECT 415.940 1.405 416.170 22.070 ;
+          RECT 334.840 0.770 335.070 1.070 ;
+          RECT 415.940 22.060 416.170 22.360 ;
+          RECT 334.010 21.445 334.300 21.745 ;
+          RECT 415.895 22.060 416.215 23.180 ;
+          RECT 334.010 21.445 334.330 23.180 ;
+          RECT 418.090 1.060 418.320 21.135 ;
+          RECT 499.190 1.405 499.420 22.070 ;
+          RECT 418.090 0.770 418.320 1.070 ;
+          RECT 499.190 22.060 499.420 22.360 ;
+          RECT 417.260 21.445 417.550 21.745 ;
+          RECT 499.410 22.060 500.070 22.360 ;
+          RECT 499.750 1.060 500.070 22.360 ;
+          RECT 417.260 1.060 417.550 21.745 ;
+          RECT 0.180 0.180 500.860 0.470 ;
+          RECT 0.180 24.120 500.860 24.410 ;
+          RECT 0.180 0.470 0.470 24.120 ;
+          RECT 500.570 0.470 500.860 24.120 ;
+          RECT 0.180 0.770 500.860 1.070 ;
   END
 END eiref_mirror
 

@@ -20,7 +20,7 @@ from .views import Drawable
 
 def eiref_unit() -> Mosfet:
     """Unit device of the E_Iref mirror; the sizing is in doc/eiref_mirror.rst."""
-    return dev.pfet_01v8_lvt(w=4, l=2, nf=2)
+    return dev.pfet_01v8_lvt(w=20, l=20, nf=1, ns=4)
 
 
 @dataclass

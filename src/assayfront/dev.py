@@ -38,12 +38,13 @@ FLAVOURS = {
 
 @dataclass(frozen=True)
 class Mosfet:
-    """A transistor of w (total, um), l (um) and nf fingers, checked on construction."""
+    """A transistor of w (total, um), l (um), nf fingers and ns gates in series."""
     model: str
     w:     float
     l:     float
     nf:    int = 1
     kit:   str = DEFAULT_KIT
+    ns:    int = 1
 
     def __post_init__(self) -> None:
         if self.model not in FLAVOURS:
@@ -51,9 +52,11 @@ class Mosfet:
         bins = model_bins(self.kit).get(self.model)
         if not bins:
             raise DeviceError(f"{self.model}: kit {self.kit} has no models for it")
-        if not isinstance(self.nf, int) or isinstance(self.nf, bool) or self.nf < 1:
-            raise DeviceError(f"{self.model}: nf={self.nf!r} must be a whole "
-                              "number of 1 or more")
+        for name in ("nf", "ns"):
+            value = getattr(self, name)
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise DeviceError(f"{self.model}: {name}={value!r} must be a whole "
+                                  "number of 1 or more")
         for name in ("w", "l"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or isinstance(value, bool) \
@@ -99,7 +102,7 @@ class Mosfet:
 
     @property
     def area(self) -> float:
-        return self.w * self.l
+        return self.w * self.l * self.ns
 
     @property
     def spice_model(self) -> str:
@@ -111,16 +114,19 @@ class Mosfet:
         return draw_mosfet(self, name, d, g, s, b)
 
 
-def nfet_01v8_lvt(w: float, l: float, nf: int = 1, kit: str = DEFAULT_KIT) -> Mosfet:
-    return Mosfet("nfet_01v8_lvt", w, l, nf, kit)
+def nfet_01v8_lvt(w: float, l: float, nf: int = 1, ns: int = 1,
+                  kit: str = DEFAULT_KIT) -> Mosfet:
+    return Mosfet("nfet_01v8_lvt", w, l, nf, kit, ns)
 
 
-def pfet_01v8_lvt(w: float, l: float, nf: int = 1, kit: str = DEFAULT_KIT) -> Mosfet:
-    return Mosfet("pfet_01v8_lvt", w, l, nf, kit)
+def pfet_01v8_lvt(w: float, l: float, nf: int = 1, ns: int = 1,
+                  kit: str = DEFAULT_KIT) -> Mosfet:
+    return Mosfet("pfet_01v8_lvt", w, l, nf, kit, ns)
 
 
-def nfet_03v3_nvt(w: float, l: float, nf: int = 1, kit: str = DEFAULT_KIT) -> Mosfet:
-    return Mosfet("nfet_03v3_nvt", w, l, nf, kit)
+def nfet_03v3_nvt(w: float, l: float, nf: int = 1, ns: int = 1,
+                  kit: str = DEFAULT_KIT) -> Mosfet:
+    return Mosfet("nfet_03v3_nvt", w, l, nf, kit, ns)
 
 
 # ----------------------------------------------------------------------
@@ -134,6 +140,7 @@ SOURCE_GAP = 200
 STRAP_GAP  = 160
 STRAP      = R.licon + 2 * R.licon_poly_enc_1
 DRAIN_GAP  = 300
+STACK_GAP  = 270
 GATE_PAD   = 600
 
 
@@ -148,7 +155,11 @@ def contact_column(lo: int, hi: int, size: int, space: int) -> list[int]:
 
 
 def draw_mosfet(m: Mosfet, name: str, d: str, g: str, s: str, b: str) -> Layout:
-    """Vertical gates, sources to a bus below, drains to a bus above, gate pad left."""
+    """Vertical gates, sources to a bus below, drains to a bus above, gate pad left.
+
+    Each finger holds ns gates in series on one diffusion, with no contact
+    between them.
+    """
     lay = Layout(name)
     fl = m.flavour
     wf = snap(m.finger_w)
@@ -156,10 +167,14 @@ def draw_mosfet(m: Mosfet, name: str, d: str, g: str, s: str, b: str) -> Layout:
 
     # diffusion and gates
     gates_x = []
+    sd_x = [0]
     x = SD_END
     for _ in range(m.nf):
-        gates_x.append(x)
-        x += gl + SD_WIDTH
+        for k in range(m.ns):
+            gates_x.append(x)
+            x += gl + (STACK_GAP if k < m.ns - 1 else 0)
+        sd_x.append(x)
+        x += SD_WIDTH
     diff_x1 = gates_x[-1] + gl + SD_END
     lay.rect("diff", 0, 0, diff_x1, wf)
     strap_y0 = wf + STRAP_GAP
@@ -170,7 +185,6 @@ def draw_mosfet(m: Mosfet, name: str, d: str, g: str, s: str, b: str) -> Layout:
     lay.rect("poly", pad_x0, strap_y0, diff_x1, strap_y1, net=g)
 
     # source and drain columns
-    sd_x = [0] + [gx + gl for gx in gates_x]
     sd_w = [SD_END] + [SD_WIDTH] * (m.nf - 1) + [SD_END]
     cut_y = contact_column(R.licon_diff_enc_1, wf - R.licon_diff_enc_1,
                            R.licon, R.licon_space)
@@ -239,5 +253,20 @@ def draw_mosfet(m: Mosfet, name: str, d: str, g: str, s: str, b: str) -> Layout:
                  diff_x1 + R.nwell_enc_diff, wf + R.nwell_enc_diff, net=b)
     lay.anchors["diff"] = lay.on("diff")[0]
 
-    lay.devices.append(Device(name, m.model, d, g, s, b, m.w, m.l, m.nf))
+    lay.devices.extend(stack_devices(m, name, d, g, s, b))
     return lay
+
+
+def stack_devices(m: Mosfet, name: str, d: str, g: str, s: str, b: str) -> list[Device]:
+    """Netlist devices: one multi-finger device, or one chain of ns per finger."""
+    if m.ns == 1:
+        return [Device(name, m.model, d, g, s, b, m.w, m.l, m.nf)]
+    out = []
+    wf = m.finger_w
+    for j in range(m.nf):
+        source_side, drain_side = (s, d) if j % 2 == 0 else (d, s)
+        nodes = [source_side] + [f"{name}_n{j}_{k}" for k in range(m.ns - 1)] + [drain_side]
+        for k in range(m.ns):
+            out.append(Device(f"{name}_{j}_{k}", m.model, nodes[k + 1], g, nodes[k], b,
+                              wf, m.l, 1))
+    return out

@@ -100,7 +100,7 @@ class Mirror(Drawable):
         """The whole device that one letter stands for."""
         count = self.pattern.count(letter)
         return Mosfet(self.ref.model, self.ref.w * count, self.ref.l,
-                      self.ref.nf * count, self.ref.kit)
+                      self.ref.nf * count, self.ref.kit, self.ref.ns)
 
     # drawing
     def layout(self) -> Layout:

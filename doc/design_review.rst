@@ -1,0 +1,163 @@
+Design review of the potentiostat plan
+======================================
+
+1 First review
+--------------
+
+The plan was reviewed against the locked specification before any cell was
+drawn. The table below keeps each finding with its failing case, its
+severity, the fix that the plan took, and the test or run that covers it.
+A row whose test or run is not built yet names the step that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - E_Iref gated from behind R0 = 10 MΩ carries R0's 12 µV rms of
+       thermal noise into I_ctrl through gm, about 137 pA against 100 pA.
+       The res_xhigh_po body is noiseless in ngspice .noise, so a plain
+       .noise run hides it.
+     - serious
+     - E_Iref is taken from the diode node ahead of R0. The noise bench adds
+       the thermal noise of every res_xhigh_po body from its .ac transfer.
+     - noise row and a hand check of the body term for one resistor. Not
+       built yet: the noise bench comes with the OTA step. The eiref_mirror
+       cell already takes its gate from the diode node.
+   * - R2
+     - The gate line pulled to vdd in sleep shares charge with C0 and wakes
+       60 to 90 mV off, then decays with R0 (C0 + C1) of about 110 µs, so
+       E_Iref is 4 to 12 nA off at 20 µs.
+     - serious
+     - Series switches in the mirror branches, pull-ups on the diode side,
+       fast held until the bias line is within 0.1 %, final value read 1 ms
+       after the edge, and a 10 ms sleep case.
+     - wakeup and wakeup_long_sleep rows. Not built yet: bias_rc step
+       (power-down) and the wakeup bench.
+   * - R3
+     - Leakage onto the filtered line moves E_Iref by gm·R0 times the
+       leakage, 17 nA or more at ff and 85 °C with a minimum pull-up.
+     - serious
+     - E_Iref ahead of R0, and long or stacked pull-ups on the filtered line
+       budgeted at 20 pA or less at ff and 85 °C.
+     - transfer_error at ff_85 and tt_85, and a leakage figure in the
+       bias_rc characterisation. Not built yet: bias_rc step.
+   * - R4
+     - With the setpoint centre at 0.6 V one OTA loses its tail current for
+       vcell within ±0.1 V, and a lower switch point puts both noisy NMOS
+       pairs on at vcell = 0.
+     - serious
+     - vcm = max(0.35 V, 0.2 V + |vcell|/2), hand-over from a replica of the
+       PMOS pair's headroom, NMOS inputs of about 1600 µm².
+     - loop and offset rows at the five vcell points, transfer sweep at
+       ss_m40. Not built yet: OTA step.
+   * - R5
+     - OTA1's class-A stage of 1 µA leaves 0.36 to 0.44 µA in the driven
+       device at the window ends, which puts the output pole near 115 kHz
+       and the phase margin near 40°.
+     - serious
+     - Class-A stage at 2 µA, load counted as 15 pF, unity-gain frequency
+       at most 80 kHz.
+     - phase_margin_re at −0.7 and +0.8 V, ss_m40 and ff_85. Not built yet:
+       OTA step.
+   * - R6
+     - OTA2 at 10 nA of quiescent current settles a 0.5 to 0.7 V wake-up
+       step in 35 to 60 µs.
+     - serious
+     - WE and CE held at the setpoints in power-down, Miller capacitors keep
+       their charge, OTA2 boosted while fast is high and checked in both
+       states.
+     - wakeup rows and phase_margin_we with fast high. Not built yet: OTA
+       step.
+   * - R7
+     - Unequal drain voltages of the E_Iref mirror and of the copy give 8 nA
+       and 3 nA over an ictrl range of 0.3 to 0.9 V, 13 to 15 nA in all.
+     - serious
+     - Cascodes on both sides of E_Iref and of the copy, ictrl range cut to
+       0.3 to 0.7 V, transfer row at three ictrl voltages.
+     - transfer_error at victrl 0.3, 0.5 and 0.7 V. Not built yet: transfer
+       bench. The eiref_mirror study of doc/eiref_mirror.rst measures the
+       uncascoded E_Iref error at 0.3 and 0.7 V.
+   * - R8
+     - σ = 0.64 mV gives 3σ = 1.92 mV, and the 40-sample mean ± 3s passes
+       about half the time.
+     - serious
+     - σ budget of 0.5 mV and 0.15 mV of systematic offset.
+     - offset rows with 40 samples, make mc N=500. Not built yet: OTA step.
+   * - R9
+     - An opened Miller capacitor can leave a plate with no DC path, and a
+       singular matrix is no catch.
+     - moderate
+     - rshunt=1e15 in the project's spice options, and two fault entries.
+     - rshunt=1e15 is set in signoff/potentiostat.toml. The two fault
+       entries come with OTA1's layout.
+   * - R10
+     - Off lvt devices leak 0.2 to 0.8 nA each at ff and 85 °C, so 12 to 50
+       of them exceed 10 nA.
+     - moderate
+     - Few, long or stacked power-down switches, budgeted one by one.
+     - powerdown_current stretch row at ff_85. Not built yet: bias_rc step.
+   * - R11
+     - About 265 spec runs and 48 fault runs must fit 40 minutes on two
+       cores.
+     - moderate
+     - Short bench forms, and the signoff run time recorded at each landing.
+     - .ci/run prints the signoff run time. No bench exists yet, so the
+       bound is not measured (pending row assayfront:study:ci_time).
+
+2 Second review
+---------------
+
+A second reading of the plan raised five cases. Each is given below with
+the shortest run that was made for it and what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 30 27
+
+   * - Case
+     - Failing case
+     - Run and result
+     - State
+   * - 1
+     - The transfer row has no mismatch samples and the plan's budget no
+       mismatch line. An E_Iref mirror of 400 µm² per device has
+       σ(ΔI) near 9 nA, so many chips miss 12 nA while every row passes.
+     - The E_Iref sizing study (doc/eiref_mirror.rst) measured σ(ΔI) with
+       the kit's mismatch models over 200 samples. The case held.
+     - E_Iref resized for mismatch. The project row
+       transfer_error_mismatch (40 samples, 3σ) is listed until the
+       transfer bench exists. The copy's mismatch is open for the OTA step.
+   * - 2
+     - Held nodes leak towards a rail over sleeps far longer than 10 ms,
+       so the stored charge that the wake-up budget relies on is gone.
+     - Not simulated, because bias_rc and the OTAs are not built.
+     - Project row wakeup_from_rail (every held node started at its rail)
+       is listed. Not built yet.
+   * - 3
+     - In power-down the setpoint pins carry the cell current, about
+       ±640 nA, which the port table does not state.
+     - studies/second_review/sleep_setpoint.sp on the lumped cell: 624 nA
+       into vref at vcell = +0.8 V with 1 kΩ of source resistance, and
+       541 nA with a 54 mV setpoint error at 100 kΩ. The case held.
+     - Port rule added in doc/plan_changes.rst. The stretch row
+       setpoint_sleep_current is listed until the wakeup bench exists.
+   * - 4
+     - The length of the fast window is not stated, and sections 4.1 and
+       5.6 of the plan imply 8 µs and 14 µs.
+     - Not simulated, because bias_rc and the OTAs are not built.
+     - Window of 15 µs to 18 µs after pd falls set in
+       doc/plan_changes.rst, with the project row wakeup_fast_window at
+       both ends. Not built yet.
+   * - 5
+     - Plain Miller compensation of OTA2 holds the supply rejection of WE
+       near 38 to 44 dB at 1 kHz against the 60 dB stretch row.
+     - Not simulated, because OTA2 is not built.
+     - The rule is carried into the OTA step in doc/plan_changes.rst, and
+       the psrr bench is to run on the OTA schematics (pending row
+       assayfront:bench:psrr). Not built yet.

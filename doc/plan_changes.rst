@@ -1,0 +1,125 @@
+Changes to the potentiostat plan
+================================
+
+1 Scope
+-------
+
+The plan of the potentiostat front end stands as written except for the
+changes below, which come from the E_Iref sizing study and from the second
+review of the plan. Each change names the section of the plan that it
+replaces or extends. The rows of the project's own that hold the changes are
+in ``signoff/potentiostat.toml``.
+
+2 E_Iref mirror (sections 4.1, 5.2, 5.3 and 5.7)
+------------------------------------------------
+
+The E_Iref mirror is sized for mismatch as well as for noise. At 750 nA a
+single pfet_01v8_lvt with L up to 20 µm stays in weak or moderate inversion,
+and its σ(ΔI) stays above 1.9 nA even at 7680 µm². Each device of the mirror
+is therefore two parallel chains of four series gates of W = 20 µm and
+L = 20 µm (3200 µm² per device), drawn in the pattern ABBA with a dummy unit
+at each end. The simulated σ(ΔI) of the drawn netlist is 1.35 nA at tt and
+27 °C, so the mirror alone gives 4.1 nA at 3σ. Its noise is 11.5 pA rms
+against the 30 pA line of section 5.3. The figures and the runs that made
+them are in ``doc/eiref_mirror.rst``.
+
+The transfer-error budget of section 5.2 is replaced by the one below. It is
+split into systematic errors, which add, and random errors, which add as a
+root sum of squares and are counted at 3σ. The sum must stay within the
+12 nA limit of transfer_error, which is checked with mismatch by the project
+row transfer_error_mismatch (40 samples, mean and 3σ, at ictrl 0.3, 0.5 and
+0.7 V).
+
+===================================================  ==========  ==========
+Source                                               Kind        Budget
+===================================================  ==========  ==========
+E_Iref drain-voltage error after cascoding           systematic  1.5 nA
+Copy gain error at ±640 nA                           systematic  2 nA
+Residual drain-voltage error of the copy             systematic  0.5 nA
+Leakage at 85 °C, at ictrl and on the filtered line  systematic  1 nA
+E_Iref mirror mismatch                               random      σ = 1.4 nA
+Copy mismatch at ±640 nA                             random      σ = 1.3 nA
+Quiescent mismatch of the class-AB copy              random      σ = 0.7 nA
+Systematic sum plus 3σ of the random terms                       11.1 nA
+===================================================  ==========  ==========
+
+The systematic terms sum to 5.0 nA and the random terms to σ = 2.0 nA.
+
+The copy's mismatch is sized in the OTA step against its σ lines. The
+E_Iref mirror takes 12321 µm² of the 40000 µm² area stretch row with its
+dummies and guard ring, so that row is at risk and the floorplan estimate of
+the OTA step must include it.
+
+3 Setpoint pins in power-down (section 3)
+-----------------------------------------
+
+In power-down the switches tie WE to vref and CE to vin, so the cell current
+I_cell = vcell / 1.25 MΩ keeps flowing from one setpoint pin through the
+cell into the other. The port table of section 3 is extended by the rule
+below.
+
+======  ===================================================================
+Port    Rule in power-down
+======  ===================================================================
+vin     sinks or sources up to 640 nA, source resistance at most 1 kΩ
+vref    sources or sinks up to 640 nA, source resistance at most 1 kΩ
+======  ===================================================================
+
+With 1 kΩ the setpoint moves by less than 1 mV. The lumped-cell run
+``studies/second_review/sleep_setpoint.sp`` gives 624 nA into vref at
+vcell = +0.8 V and −546 nA at −0.7 V with 1 kΩ, and a 54 mV shift with
+100 kΩ. The wakeup bench drives both setpoints through 1 kΩ, and the stretch
+row setpoint_sleep_current reports the current into vref at the window
+ends. A channel controller that sets vcell to 0 before power-down removes
+this current, and the wake-up from that state is a large-signal step that
+the wakeup rows do not cover.
+
+4 Length of the fast window (sections 3, 4.1 and 5.6)
+-----------------------------------------------------
+
+``fast`` is asserted by the channel controller no later than the falling
+edge of pd and falls between 15 µs and 18 µs after that edge. It stays high
+through the bias-line settling and the boosted loop settling, so section
+4.1 no longer ends the window at the 0.1 % point of the bias line. The
+wake-up budget of section 5.6 is replaced by the one below, counted from the
+falling edge of pd.
+
+=========================================================  ============
+Step                                                       Budget
+=========================================================  ============
+iref restart and E_Iref settling at the diode node         3 µs
+OTA bias line with R0 bypassed, to 0.1 %                   5 µs
+Loop settling from the held setpoints, OTA2 boosted        6 µs
+Slack before the earliest fall of fast (15 µs)             1 µs
+Settling after fast falls, from the latest fall (18 µs)    2 µs
+=========================================================  ============
+
+The project row wakeup_fast_window runs the wakeup bench with fast falling
+at 15 µs and at 18 µs.
+
+5 Wake-up from the rails (sections 4.1, 4.2 and 5.6)
+----------------------------------------------------
+
+A channel can sleep far longer than the 10 ms of wakeup_long_sleep, and
+leakage then moves every held node towards a rail. The filtered bias line
+(C0 + C1 of about 11.4 pF) slews at only 0.066 V/µs from the 750 nA of the
+reference, so stored charge alone cannot meet 20 µs after a long sleep.
+``bias_rc`` must therefore restore the filtered line from either rail within
+the 5 µs of its budget line, by a precharge path that acts only in the first
+part of the fast window and is off before the window ends, so that its
+offset cannot reach the diode node at the end. The Miller capacitors of both
+OTAs are restored within the loop-settling line in the same case. The
+project row wakeup_from_rail starts every held node at the rail it leaks to
+and holds the 20 µs limit at vcell of −0.7, 0 and +0.8 V.
+
+6 Supply rejection of OTA2 (sections 4.2, 7.2 and 10)
+-----------------------------------------------------
+
+With plain Miller compensation the gate of OTA2's PMOS output device follows
+the supply through the Miller capacitor, and the review estimate puts the
+supply rejection at WE near 38 dB to 44 dB at 1 kHz. This was not simulated.
+OTA2's PMOS-side compensation capacitor is therefore returned to a
+vss-referenced node of low impedance, such as the source of a folding
+cascode, unless the psrr bench shows that another scheme meets the stretch
+rows. The psrr bench runs on the OTA schematics in the OTA step, together
+with the loop, offset and noise benches.
