@@ -128,16 +128,20 @@ the shortest run that was made for it and what became of it.
      - The transfer row has no mismatch samples and the plan's budget no
        mismatch line. An E_Iref mirror of 400 µm² per device has
        σ(ΔI) near 9 nA, so many chips miss 12 nA while every row passes.
-     - The E_Iref sizing study (doc/eiref_mirror.rst) measured σ(ΔI) with
-       the kit's mismatch models over 200 samples. The case held.
-     - E_Iref resized for mismatch. The project row
-       transfer_error_mismatch (40 samples, 3σ) is listed until the
+     - The E_Iref sizing study measured σ(ΔI) with the kit's mismatch
+       models over 200 samples. A single device of 480 µm² gives 4.3 nA
+       to 8.5 nA, and the drawn cell gives 1.35 nA (doc/eiref_mirror.rst).
+       The case held.
+     - E_Iref resized for mismatch and the budget of section 5.2 split
+       into systematic and random terms (doc/plan_changes.rst). The project
+       row transfer_error_mismatch (40 samples, 3σ) is listed until the
        transfer bench exists. The copy's mismatch is open for the OTA step.
    * - 2
      - Held nodes leak towards a rail over sleeps far longer than 10 ms,
        so the stored charge that the wake-up budget relies on is gone.
      - Not simulated, because bias_rc and the OTAs are not built.
-     - Project row wakeup_from_rail (every held node started at its rail)
+     - Precharge rule for the filtered line set in doc/plan_changes.rst.
+       Project row wakeup_from_rail (every held node started at its rail)
        is listed. Not built yet.
    * - 3
      - In power-down the setpoint pins carry the cell current, about
@@ -151,9 +155,9 @@ the shortest run that was made for it and what became of it.
      - The length of the fast window is not stated, and sections 4.1 and
        5.6 of the plan imply 8 µs and 14 µs.
      - Not simulated, because bias_rc and the OTAs are not built.
-     - Window of 15 µs to 18 µs after pd falls set in
-       doc/plan_changes.rst, with the project row wakeup_fast_window at
-       both ends. Not built yet.
+     - Window of 15 µs to 18 µs after pd falls and a budget line for
+       settling after fast falls set in doc/plan_changes.rst, with the
+       project row wakeup_fast_window at both ends. Not built yet.
    * - 5
      - Plain Miller compensation of OTA2 holds the supply rejection of WE
        near 38 to 44 dB at 1 kHz against the 60 dB stretch row.
