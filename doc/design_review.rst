@@ -4,8 +4,8 @@ Design review of the potentiostat plan
 1 First review
 --------------
 
-The plan was reviewed against the locked specification before any cell was
-drawn. The table below keeps each finding with its failing case, its
+The first review read the plan against the locked specification before
+any cell was drawn. The table below keeps each finding with its failing case, its
 severity, the fix that the plan took, and the test or run that covers it.
 A row whose test or run is not built yet names the step that builds it.
 
@@ -165,3 +165,12 @@ the shortest run that was made for it and what became of it.
      - The rule is carried into the OTA step in doc/plan_changes.rst, and
        the psrr bench is to run on the OTA schematics (pending row
        assayfront:bench:psrr). Not built yet.
+
+3 Review of the changed plan
+----------------------------
+
+The changes in doc/plan_changes.rst alter the architecture, so a separate
+review was started with only the locked specification, the plan and those
+changes to read. Its report had not arrived when this landing was made, so
+no finding of it is entered here, and the review stays open on the pending
+list (assayfront:study:changed_plan_review).
