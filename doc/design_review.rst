@@ -170,7 +170,94 @@ the shortest run that was made for it and what became of it.
 ----------------------------
 
 The changes in doc/plan_changes.rst alter the architecture, so a separate
-review was started with only the locked specification, the plan and those
-changes to read. Its report had not arrived when this landing was made, so
-no finding of it is entered here, and the review stays open on the pending
-list (assayfront:study:changed_plan_review).
+review read only the locked specification, the plan and those changes, and
+worked cases through them. Its findings are given below as it reported
+them. The simulated figures come from its own short decks (ideal sources, no
+cascodes, no layout), which were not rerun for this table. Every finding is
+open, and the pending list carries each under the step that resolves it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 10 10 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - How shown
+     - Step that resolves it
+   * - C1
+     - σ(ΔI) of the E_Iref mirror is 2.1 nA at tt and −40 °C and 2.2 to
+       2.3 nA at ss and −40 °C with the output at 0.5 V, against the
+       1.4 nA line. The budget sum becomes 12.9 nA, above the 12 nA limit.
+     - serious
+     - simulated
+     - bias_rc step: budget each σ at its worst corner and resize the
+       mirror or cut other lines.
+   * - C2
+     - A margin of 0.9 nA on a random 3σ of 6.1 nA fails a point in about
+       9 % of 40-sample runs at an exact budget.
+     - moderate
+     - by calculation
+     - bias_rc and OTA steps: keep 20 % margin on the random part.
+   * - C3
+     - The mirror puts 21 to 24 pF on the diode node. From vdd, E_Iref
+       reaches 1 % only 30 to 44 µs after pd falls, and from a held start
+       the −0.7 V band takes 9.9 µs against the 3 µs line. Precharging
+       the filtered line alone cannot meet wakeup_from_rail.
+     - serious
+     - simulated
+     - bias_rc step: restore the diode node from a replica or split the
+       R0 path onto a small diode, then derive the 3 µs and 5 µs lines.
+   * - C4
+     - fast may rise while pd is high, which shares the held line with
+       the unheld diode node and turns every wake-up into the rail case.
+     - serious
+     - by calculation
+     - bias_rc step: bypass closes only with fast high and pd low, and a
+       run with fast rising early.
+   * - C5
+     - The new wake-up budget has no margin (15 µs and 18 + 2 = 20 µs),
+       and nothing supports the 2 µs line after fast falls.
+     - moderate
+     - by calculation
+     - OTA step: derive the line and keep 3 µs of margin.
+   * - C6
+     - A first-stage node that leaked to a rail slews at about 34 mV/µs,
+       so restoring 0.3 to 0.7 V takes 9 to 21 µs against the 6 µs line.
+       Sleeping at vcell = 0 gives the same slew case.
+     - moderate
+     - by calculation
+     - OTA step: reset of the first-stage output during precharge, and a
+       row for or a ban of the vcell = 0 sleep state.
+   * - C7
+     - The 624 nA setpoint current in sleep is counted by no row, while
+       powerdown_current reads vdd at vcell = 0 only.
+     - moderate
+     - by calculation
+     - Datasheet step: state the rule, and the stretch row
+       setpoint_sleep_current reports it.
+   * - C8
+     - Power-down transmission gates of 53 to 199 kΩ hold WE 33 to 56 mV
+       from vref at vcell = +0.35 V, and the wakeup rows skip ±0.35 V.
+     - moderate
+     - simulated, with assumed switch sizes
+     - bias_rc and OTA steps: on-resistance limit at ss and −40 °C, and
+       ±0.35 V in wakeup_fast_window.
+   * - C9
+     - OTA1 with the same Miller supply path gives about 38 dB at RE and
+       10 nA/V at I_ctrl, the whole psrr_ictrl limit.
+     - moderate
+     - by calculation
+     - OTA step: the compensation rule for OTA1 too, or the psrr bench
+       shows otherwise.
+   * - C10
+     - C0, R0, the input pairs and the E_Iref cell already take about
+       32200 µm², so the 40000 µm² area stretch row is very likely lost.
+     - minor
+     - by calculation
+     - OTA step floorplan estimate.
+
+The review found no fault in the budget sums, the E_Iref noise figure
+(11.5 pA rms in its own .noise run), the setpoint figures and the device
+size. It did not check the cascode headroom, the copy mismatch lines or any
+OTA figure.
