@@ -140,6 +140,12 @@ def write_spiceinit():
     (DECKS / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
 
 
+def mirror(diode, output, gate, drain, candidate):
+    """Diode and output composites sharing one gate."""
+    return (composite(diode, gate, gate, candidate)
+            + composite(output, drain, gate, candidate))
+
+
 def corner_deck(candidates, corner, temp):
     label = corner_label(corner, temp)
     file_name = f"corner_{label}.sp"
@@ -157,8 +163,7 @@ def corner_deck(candidates, corner, temp):
 
         # mirror with drain held at VSG
         lines.append(f"ir{c} {c}g 0 {IREF:.6g}")
-        lines += composite(f"{c}a", f"{c}g", f"{c}g", candidate)
-        lines += composite(f"{c}b", f"{c}d", f"{c}g", candidate)
+        lines += mirror(f"{c}a", f"{c}b", f"{c}g", f"{c}d", candidate)
         lines.append(f"e{c} {c}d 0 {c}g 0 1")
 
         # diode gm probe
@@ -169,8 +174,7 @@ def corner_deck(candidates, corner, temp):
 
         # mirror on the swept drain
         lines.append(f"ip{c} {c}gp 0 {IREF:.6g}")
-        lines += composite(f"{c}p", f"{c}gp", f"{c}gp", candidate)
-        lines += composite(f"{c}q", f"{c}dq", f"{c}gp", candidate)
+        lines += mirror(f"{c}p", f"{c}q", f"{c}gp", f"{c}dq", candidate)
         lines.append(f"vm{c} {c}dq vsw 0")
 
         source = drain_device_source(f"{c}b", candidate)
@@ -199,8 +203,7 @@ def noise_deck(candidates):
         c = f"c{k}"
         lines += ruled(f"{candidate.name}")
         lines.append(f"ir{c} {c}g 0 dc {IREF:.6g} ac 1")
-        lines += composite(f"{c}a", f"{c}g", f"{c}g", candidate)
-        lines += composite(f"{c}b", f"{c}d", f"{c}g", candidate)
+        lines += mirror(f"{c}a", f"{c}b", f"{c}g", f"{c}d", candidate)
 
         # 1 V/A drain current sense
         lines.append(f"vh{c} {c}d 0 dc 0.6")
@@ -239,8 +242,7 @@ def mismatch_deck(candidate, seed):
 
     lines += ruled("mirror with drain held at VSG")
     lines.append(f"iref g 0 {IREF:.6g}")
-    lines += composite("a", "g", "g", candidate)
-    lines += composite("b", "d", "g", candidate)
+    lines += mirror("a", "b", "g", "d", candidate)
     lines.append("ehold d 0 g 0 1")
 
     sample = "print i(ehold)"
