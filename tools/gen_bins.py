@@ -12,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
+DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
 
 MODEL_FILE = "libs.tech/combined/continuous/models_fet.spice"
 

@@ -26,6 +26,8 @@ class Flavour:
 
 
 FLAVOURS = {
+    "nfet_01v8":     Flavour("nfet_01v8", "n", "nsdm", (), False),
+    "pfet_01v8":     Flavour("pfet_01v8", "p", "psdm", (), False),
     "nfet_01v8_lvt": Flavour("nfet_01v8_lvt", "n", "nsdm", ("lvtn",), False),
     "pfet_01v8_lvt": Flavour("pfet_01v8_lvt", "p", "psdm", ("lvtn",), False),
     "nfet_03v3_nvt": Flavour("nfet_03v3_nvt", "n", "nsdm", ("lvtn", "hvi", "lvid"), True),
@@ -112,6 +114,16 @@ class Mosfet:
     def layout(self, name: str = "m1", d: str = "d", g: str = "g",
                s: str = "s", b: str = "b") -> Layout:
         return draw_mosfet(self, name, d, g, s, b)
+
+
+def nfet_01v8(w: float, l: float, nf: int = 1, ns: int = 1,
+              kit: str = DEFAULT_KIT) -> Mosfet:
+    return Mosfet("nfet_01v8", w, l, nf, kit, ns)
+
+
+def pfet_01v8(w: float, l: float, nf: int = 1, ns: int = 1,
+              kit: str = DEFAULT_KIT) -> Mosfet:
+    return Mosfet("pfet_01v8", w, l, nf, kit, ns)
 
 
 def nfet_01v8_lvt(w: float, l: float, nf: int = 1, ns: int = 1,

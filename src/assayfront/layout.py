@@ -56,11 +56,21 @@ class Device:
     nf:    int
 
 
+@dataclass(frozen=True)
+class Element:
+    """One instance of the netlist other than a transistor, such as a resistor."""
+    name:   str
+    model:  str
+    nodes:  tuple[str, ...]
+    params: tuple[tuple[str, float], ...] = ()
+
+
 @dataclass
 class Layout:
     name:    str
     rects:   list[Rect] = field(default_factory=list)
     devices: list[Device] = field(default_factory=list)
+    elements: list[Element] = field(default_factory=list)
     pins:    dict[str, Rect] = field(default_factory=dict)
     anchors: dict[str, Rect] = field(default_factory=dict)
     ports:   list[str] = field(default_factory=list)
@@ -88,6 +98,10 @@ class Layout:
             self.devices.append(replace(
                 dev, name=prefix + dev.name, d=rename(dev.d), g=rename(dev.g),
                 s=rename(dev.s), b=rename(dev.b)))
+        for el in other.elements:
+            self.elements.append(replace(
+                el, name=prefix + el.name,
+                nodes=tuple(rename(n) for n in el.nodes)))
 
     def pin(self, net: str, rect: Rect) -> None:
         if net in self.pins:

@@ -31,6 +31,17 @@ LAYERS: dict[str, tuple[int, int]] = {
     "met2":       (69, 20),
     "met2.pin":   (69, 16),
     "met2.label": (69, 5),
+    "via2":       (69, 44),
+    "met3":       (70, 20),
+    "met3.pin":   (70, 16),
+    "met3.label": (70, 5),
+    "via3":       (70, 44),
+    "met4":       (71, 20),
+    "met4.pin":   (71, 16),
+    "met4.label": (71, 5),
+    "capm":       (89, 44),
+    "poly.res":   (66, 13),
+    "rpm":        (86, 20),
     "nsdm":       (93, 44),
     "psdm":       (94, 20),
     "npc":        (95, 20),
@@ -40,7 +51,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "boundary":   (235, 4),
 }
 
-METALS = ("li", "met1", "met2")
+METALS = ("li", "met1", "met2", "met3", "met4")
 
 
 # ----------------------------------------------------------------------

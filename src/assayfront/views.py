@@ -9,9 +9,10 @@ from pathlib import Path
 from .layout import Layout, Rect
 from .tech import LAYERS
 
-LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2"}
-PIN_LAYERS = {"li": "li.pin", "met1": "met1.pin", "met2": "met2.pin"}
-LABEL_LAYERS = {"li": "li.label", "met1": "met1.label", "met2": "met2.label"}
+LEF_LAYERS   = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3",
+                "met4": "met4"}
+PIN_LAYERS   = {m: m + ".pin" for m in LEF_LAYERS}
+LABEL_LAYERS = {m: m + ".label" for m in LEF_LAYERS}
 POWER_NETS  = {"vdd", "vpwr"}
 GROUND_NETS = {"vss", "vgnd"}
 
@@ -62,6 +63,10 @@ def spice_lines(lay: Layout) -> list[str]:
         lines.append(f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} "
                      f"sky130_fd_pr__{dev.model} w={_um(dev.w)} l={_um(dev.l)} "
                      f"nf={dev.nf}")
+    for el in lay.elements:
+        params = " ".join(f"{key}={_um(value)}" for key, value in el.params)
+        lines.append(f"X{el.name} {' '.join(el.nodes)} sky130_fd_pr__{el.model} "
+                     f"{params}".rstrip())
     lines.append(f".ends {lay.name}")
     return lines
 
