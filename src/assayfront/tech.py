@@ -96,6 +96,14 @@ class Rules:
     m2_enc_via_1:      int = 85
     m2_width:          int = 140
     m2_space:          int = 140
+    via2:              int = 200
+    via2_space:        int = 200
+    m2_enc_via2:       int = 40
+    m2_enc_via2_1:     int = 85
+    m3_enc_via2:       int = 65
+    m3_width:          int = 300
+    m3_space:          int = 300
+    m3_area:           int = 240000
     nwell_width:       int = 840
     nwell_space:       int = 1270
     nwell_enc_diff:    int = 180
