@@ -42,6 +42,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "capm":       (89, 44),
     "poly.res":   (66, 13),
     "rpm":        (86, 20),
+    "urpm":       (79, 20),
     "nsdm":       (93, 44),
     "psdm":       (94, 20),
     "npc":        (95, 20),
