@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from . import dev
 from .dev import Mosfet
 from .layout import Layout
-from .prims import GuardRing, Mirror
+from .prims import GuardRing, Mirror, Resistor
 from .views import Drawable
 
 
@@ -107,3 +107,17 @@ def sample_pfet_ratio() -> Sample:
 CELLS.update({"sample_nfet_mirror": sample_nfet_mirror,
               "sample_nvt_mirror": sample_nvt_mirror,
               "sample_pfet_ratio": sample_pfet_ratio})
+
+
+def sample_resistor() -> GuardRing:
+    return GuardRing(around=Resistor(220, legs=5), kind="ptap", net="vss",
+                     name="sample_resistor")
+
+
+def sample_resistor_r0() -> GuardRing:
+    return GuardRing(around=Resistor(1750, legs=40), kind="ptap", net="vss",
+                     name="sample_resistor_r0")
+
+
+CELLS.update({"sample_resistor": sample_resistor,
+              "sample_resistor_r0": sample_resistor_r0})
