@@ -8,7 +8,7 @@ import math
 from dataclasses import dataclass
 
 from .dev import contact_column
-from .layout import Element, Layout
+from .layout import Element, Layout, Rect
 from .tech import RULES
 from .views import Drawable
 
@@ -58,6 +58,10 @@ URPM_ENC    = 400
 URPM_WIDTH  = 1270
 VIA_ENC     = 85
 
+
+# ----------------------------------------------------------------------
+# Resistor
+# ----------------------------------------------------------------------
 
 def _number(value: object) -> bool:
     return isinstance(value, (int, float)) and not isinstance(value, bool) \
@@ -144,7 +148,7 @@ class Resistor(Drawable):
         # bars, with the body marked and a slot in each head
         for i in range(self.legs):
             x0 = i * PITCH
-            lay.rect("poly", x0, -HEAD, x0 + WIDTH, body + HEAD, net=None)
+            lay.rect("poly", x0, -HEAD, x0 + WIDTH, body + HEAD)
             lay.rect("poly.res", x0, 0, x0 + WIDTH, body)
             sx = x0 + (WIDTH - SLOT) // 2
             lay.rect("licon", sx, -SLOT_LENGTH, sx + SLOT, 0)
@@ -177,10 +181,11 @@ class Resistor(Drawable):
         return lay
 
     def elements(self) -> list[Element]:
-        # One instance for each bar, in series through the joins. Magic reads
+        # One instance for each bar, in series through the joins. The bars are
+        # straight and joined on li rather than by poly bends, and Magic reads
         # every head as an xpc contact, so each bar extracts as a device of its
-        # own with l equal to its poly.res length and two heads of its own;
-        # the heads of every bar are counted in ohms for that reason.
+        # own with l equal to its poly.res length and two heads of its own.
+        # The heads of every bar are counted in ohms for that reason.
         nodes = self.nodes()
         names = [self.name] if self.legs == 1 else \
             [f"{self.name}_{i}" for i in range(self.legs)]
@@ -189,7 +194,7 @@ class Resistor(Drawable):
                 for i in range(self.legs)]
 
     @staticmethod
-    def _terminal(lay: Layout, x0: int, y0: int, y1: int, net: str):
+    def _terminal(lay: Layout, x0: int, y0: int, y1: int, net: str) -> Rect:
         lay.rect("li", x0, y0, x0 + WIDTH, y1, net=net)
         mx = x0 + (WIDTH - R.mcon) // 2
         for my in contact_column(y0 + R.m1_enc_mcon_1, y1 - R.m1_enc_mcon_1,
