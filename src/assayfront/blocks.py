@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from . import dev
 from .dev import Mosfet
 from .layout import Layout
-from .prims import GuardRing, Mirror
+from .prims import GuardRing, Mirror, Switch
 from .views import Drawable
 
 
@@ -107,3 +107,16 @@ def sample_pfet_ratio() -> Sample:
 CELLS.update({"sample_nfet_mirror": sample_nfet_mirror,
               "sample_nvt_mirror": sample_nvt_mirror,
               "sample_pfet_ratio": sample_pfet_ratio})
+
+
+def sample_switch_tg() -> Switch:
+    return Switch(kind="tg", n=dev.nfet_01v8(w=0.42, l=0.15),
+                  p=dev.pfet_01v8(w=0.42, l=0.15), name="sample_switch_tg")
+
+
+def sample_switch_p() -> Switch:
+    return Switch(kind="p", p=dev.pfet_01v8(w=40, l=0.5, nf=8), name="sample_switch_p")
+
+
+CELLS.update({"sample_switch_tg": sample_switch_tg,
+              "sample_switch_p": sample_switch_p})
