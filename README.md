@@ -35,6 +35,8 @@ The cells below are built and listed in the sign-off configuration.
 | `sample_nfet_mirror` | 1:2 nfet_01v8_lvt mirror in BBAABB, ptap guard ring |
 | `sample_nvt_mirror` | 1:1 nfet_03v3_nvt mirror in ABBA, ptap guard ring |
 | `sample_pfet_ratio` | 1:1:2 pfet_01v8_lvt mirror in CABCCBAC, ntap guard ring |
+| `sample_switch_tg` | transmission gate of the R0 bypass, nfet_01v8 and pfet_01v8 W 0.42 L 0.15, own taps (`doc/switch.rst`) |
+| `sample_switch_p` | power-down switch of a bias output, pfet_01v8 W 40 L 0.5 in 8 fingers, own taps |
 | `bias_rc` | schematic only (`schematics/bias_rc.spice`): held-gate-line E_Iref with cascodes, R0, C0, the fast bypass and two OTA bias outputs, run by the bench `benches/bias.sp` |
 
 The sample cells hold the primitives to the kit's DRC and LVS in each device flavour.
