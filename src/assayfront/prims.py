@@ -268,4 +268,6 @@ def ring_sides(box: tuple[int, int, int, int], width: int) -> list[tuple[int, in
             (x1 - width, y0 + width, x1, y1 - width)]
 
 
-from .resistor import Resistor
+# re-exports of the primitives kept in modules of their own
+from .resistor import Resistor  # noqa: E402
+from .switch import Switch      # noqa: E402

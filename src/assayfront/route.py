@@ -55,12 +55,17 @@ def moved(lay: Layout, dx: int, dy: int) -> Layout:
 # Vias
 # ----------------------------------------------------------------------
 
-def via2(lay: Layout, cx: int, cy: int, net: str) -> None:
-    """A via2 centred on (cx, cy) with its metal 2 and metal 3 landings."""
+def via2(lay: Layout, cx: int, cy: int, net: str, upright: bool = False) -> None:
+    """A via2 centred on (cx, cy) with its metal 2 and metal 3 landings.
+
+    The metal 2 landing reaches further along x, or along y when upright.
+    """
     h = R.via2 // 2
     lay.rect("via2", cx - h, cy - h, cx + h, cy + h)
-    e2, e2l = R.m2_enc_via2, R.m2_enc_via2_1
-    lay.rect("met2", cx - h - e2l, cy - h - e2, cx + h + e2l, cy + h + e2, net=net)
+    ex, ey = R.m2_enc_via2_1, R.m2_enc_via2
+    if upright:
+        ex, ey = ey, ex
+    lay.rect("met2", cx - h - ex, cy - h - ey, cx + h + ex, cy + h + ey, net=net)
     e3 = R.m3_enc_via2
     lay.rect("met3", cx - h - e3, cy - h - e3, cx + h + e3, cy + h + e3, net=net)
 
@@ -125,15 +130,16 @@ class Channel:
                 raise RouteError(f"terminal of '{t.net}' is on {t.rect.layer}, "
                                  "not met2")
             ty = self.trunk_y(t.net)
-            cy = self._landing_y(t.rect, ty)
+            upright = t.rect.width < R.via2 + 2 * R.m2_enc_via2_1
+            cy = self._landing_y(t.rect, ty, upright)
             lo, hi = sorted((cy, ty))
-            x = self._free_x(t, lo, hi, risers)
+            x = self._free_x(t, lo, hi, risers, upright)
             risers.append((x, lo, hi, t.net))
             reach.setdefault(t.net, []).append(x)
             h = RISER // 2
             lay.rect("met3", x - h, lo - R.via2 // 2 - R.m3_enc_via2,
                      x + h, hi + R.via2 // 2 + R.m3_enc_via2, net=t.net)
-            via2(lay, x, cy, t.net)
+            via2(lay, x, cy, t.net, upright)
             via2(lay, x, ty, t.net)
 
         trunks = {}
@@ -151,23 +157,24 @@ class Channel:
         return trunks
 
     @staticmethod
-    def _landing_y(pin: Rect, trunk_y: int) -> int:
+    def _landing_y(pin: Rect, trunk_y: int, upright: bool) -> int:
         """Via centre inside the pin, on the side nearer the trunk."""
         h = R.via2 // 2
-        need = 2 * h + 2 * R.m2_enc_via2
-        if pin.height < need:
+        enc = R.m2_enc_via2_1 if upright else R.m2_enc_via2
+        if pin.height < 2 * (h + enc):
             raise RouteError(f"pin of '{pin.net}' is {pin.height} nm tall, a via2 "
-                             f"needs {need} nm")
+                             f"needs {2 * (h + enc)} nm")
         if trunk_y < pin.y0:
-            return pin.y0 + h + R.m2_enc_via2
-        return pin.y1 - h - R.m2_enc_via2
+            return pin.y0 + h + enc
+        return pin.y1 - h - enc
 
     def _free_x(self, t: Terminal, lo: int, hi: int,
-                risers: list[tuple[int, int, int, str]]) -> int:
+                risers: list[tuple[int, int, int, str]], upright: bool) -> int:
         """A riser centre inside the pin that clears other risers and keepouts."""
         h = R.via2 // 2
-        x_lo = t.rect.x0 + h + R.m2_enc_via2_1
-        x_hi = t.rect.x1 - h - R.m2_enc_via2_1
+        enc = R.m2_enc_via2 if upright else R.m2_enc_via2_1
+        x_lo = t.rect.x0 + h + enc
+        x_hi = t.rect.x1 - h - enc
         if x_hi < x_lo:
             raise RouteError(f"pin of '{t.net}' is {t.rect.width} nm wide, too "
                              "narrow for a via2")
