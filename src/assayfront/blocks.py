@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from . import dev
 from .dev import Mosfet
 from .layout import Layout
+from .logic import Inverter, Nor2
 from .prims import GuardRing, Mirror
 from .views import Drawable
 
@@ -107,3 +108,20 @@ def sample_pfet_ratio() -> Sample:
 CELLS.update({"sample_nfet_mirror": sample_nfet_mirror,
               "sample_nvt_mirror": sample_nvt_mirror,
               "sample_pfet_ratio": sample_pfet_ratio})
+
+
+# ----------------------------------------------------------------------
+# Sample cells of the control logic
+# ----------------------------------------------------------------------
+
+def sample_inverter() -> Inverter:
+    return Inverter(dev.nfet_01v8(w=0.42, l=0.5), dev.pfet_01v8(w=0.42, l=0.5),
+                    name="sample_inverter")
+
+
+def sample_nor2() -> Nor2:
+    return Nor2(dev.nfet_01v8(w=0.42, l=0.5), dev.pfet_01v8(w=0.42, l=0.5),
+                name="sample_nor2")
+
+
+CELLS.update({"sample_inverter": sample_inverter, "sample_nor2": sample_nor2})
