@@ -35,6 +35,8 @@ The cells below are built and listed in the sign-off configuration.
 | `sample_nfet_mirror` | 1:2 nfet_01v8_lvt mirror in BBAABB, ptap guard ring |
 | `sample_nvt_mirror` | 1:1 nfet_03v3_nvt mirror in ABBA, ptap guard ring |
 | `sample_pfet_ratio` | 1:1:2 pfet_01v8_lvt mirror in CABCCBAC, ntap guard ring |
+| `sample_inverter` | inverter of the control logic, nfet_01v8 and pfet_01v8 W 0.42 L 0.5, own ptap and ntap (`doc/logic.rst`) |
+| `sample_nor2` | 2-input NOR of the control logic, series pfets, same devices and taps |
 | `bias_rc` | schematic only (`schematics/bias_rc.spice`): held-gate-line E_Iref with cascodes, R0, C0, the fast bypass and two OTA bias outputs, run by the bench `benches/bias.sp` |
 
 The sample cells hold the primitives to the kit's DRC and LVS in each device flavour.
@@ -57,7 +59,7 @@ The folders are listed below.
 
 | Folder | Content |
 | --- | --- |
-| `src/assayfront` | the library (`dev`, `prims`, `blocks`, `views`, `readback`, `build`) |
+| `src/assayfront` | the library (`dev`, `prims`, `logic`, `blocks`, `views`, `readback`, `build`) |
 | `signoff` | sign-off configuration, the locked specification and the pending list |
 | `schematics` | SPICE schematics of cells that have no layout yet |
 | `benches` | ngspice benches run by `signoff`, and their measurement scripts |
