@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from . import dev
 from .dev import Mosfet
 from .layout import Layout
+from .logic import Inverter, Nor2
 from .prims import GuardRing, Mirror, Resistor, Switch
 from .views import Drawable
 
@@ -134,3 +135,20 @@ def sample_switch_p() -> Switch:
 
 CELLS.update({"sample_switch_tg": sample_switch_tg,
               "sample_switch_p": sample_switch_p})
+
+
+# ----------------------------------------------------------------------
+# Sample cells of the control logic
+# ----------------------------------------------------------------------
+
+def sample_inverter() -> Inverter:
+    return Inverter(dev.nfet_01v8(w=0.42, l=0.5), dev.pfet_01v8(w=0.42, l=0.5),
+                    name="sample_inverter")
+
+
+def sample_nor2() -> Nor2:
+    return Nor2(dev.nfet_01v8(w=0.42, l=0.5), dev.pfet_01v8(w=0.42, l=0.5),
+                name="sample_nor2")
+
+
+CELLS.update({"sample_inverter": sample_inverter, "sample_nor2": sample_nor2})
