@@ -10,8 +10,12 @@ from dataclasses import dataclass, field
 from . import dev
 from .dev import Mosfet
 from .layout import Layout
-from .prims import GuardRing, Mirror
+from .prims import CLEARANCE, RING, GuardRing, Mirror
+from .tech import RULES
 from .views import Drawable
+
+# space from a main row to its cascode wells that leaves room for an ntap ring
+RING_SPACE = CLEARANCE + RING + RULES.nwell_enc_diff + RULES.nwell_space
 
 
 # ----------------------------------------------------------------------
@@ -57,7 +61,69 @@ def eiref_mirror() -> EirefMirror:
     return EirefMirror()
 
 
-CELLS: dict[str, Callable[[], Drawable]] = {"eiref_mirror": eiref_mirror}
+# ----------------------------------------------------------------------
+# E_Iref mirror of bias_rc with cascodes
+# ----------------------------------------------------------------------
+
+def eiref_cascode_unit() -> Mosfet:
+    return dev.pfet_01v8_lvt(w=8, l=4)
+
+
+def ring_main_row(mirror: Mirror, ports: list[str], name: str) -> Layout:
+    """A tap ring on the mirror source around the main row, cascodes above it."""
+    main, cascodes = mirror.parts()
+    if cascodes is None:
+        raise ValueError(f"{name}: mirror '{mirror.name}' has no cascodes")
+    kind = "ntap" if mirror.ref.flavour.polarity == "p" else "ptap"
+    lay = GuardRing(around=main, kind=kind, net=mirror.source, name=name).layout()
+
+    # source rail joined to both sides of the ring
+    rail = lay.anchors["rail"]
+    left = min(r.x0 for r in lay.on("tap"))
+    right = max(r.x1 for r in lay.on("tap"))
+    lay.rect("met1", left, rail.y0, right, rail.y1, net=mirror.source)
+
+    lay.place(cascodes)
+    for net, rect in cascodes.pins.items():
+        lay.pin(net, rect)
+        lay.anchors[net] = rect
+    if sorted(ports) != sorted(lay.ports):
+        raise ValueError(f"{name}: ports {ports} differ from the pins {lay.ports}")
+    lay.ports = list(ports)
+    return lay
+
+
+@dataclass
+class EirefCascode(Drawable):
+    """E_Iref mirror with a cascode on each drain, each cascode in its own well."""
+    unit:    Mosfet = field(default_factory=eiref_unit)
+    cascode: Mosfet = field(default_factory=eiref_cascode_unit)
+    pattern: str = "ABBA"
+    dummies: int = 2
+    name:    str = "eiref_cascode"
+
+    def mirror(self) -> Mirror:
+        m = Mirror(ref=self.unit, ratio=(1, 1), pattern=self.pattern,
+                   dummies=self.dummies, drains=("x1", "x2"), gate="g",
+                   source="vdd", cascode=self.cascode, cascode_gate="iref",
+                   outputs=("a", "ictrl"), cascode_body="source",
+                   cascode_space=RING_SPACE, name=self.name)
+        if not m.common_centroid:
+            raise ValueError(f"{self.name}: pattern '{self.pattern}' is not "
+                             "common centroid")
+        return m
+
+    def layout(self) -> Layout:
+        return ring_main_row(self.mirror(),
+                             ["vdd", "g", "iref", "x1", "x2", "a", "ictrl"], self.name)
+
+
+def eiref_cascoded() -> EirefCascode:
+    return EirefCascode()
+
+
+CELLS: dict[str, Callable[[], Drawable]] = {"eiref_mirror": eiref_mirror,
+                                            "eiref_cascode": eiref_cascoded}
 
 
 # ----------------------------------------------------------------------
@@ -104,6 +170,28 @@ def sample_pfet_ratio() -> Sample:
     return Sample("sample_pfet_ratio", m, "ntap", "vdd")
 
 
+@dataclass
+class CascodeSample(Drawable):
+    """A cascoded mirror, tap ring around its main row, signed off on its own."""
+    name:   str
+    mirror: Mirror
+    ports:  list[str]
+
+    def layout(self) -> Layout:
+        return ring_main_row(self.mirror, self.ports, self.name)
+
+
+def sample_cascode_mirror() -> CascodeSample:
+    m = Mirror(ref=dev.pfet_01v8_lvt(w=2, l=1), ratio=(1, 1), pattern="ABBA",
+               dummies=2, drains=("x1", "x2"), gate="g", source="vdd",
+               cascode=dev.pfet_01v8_lvt(w=2, l=0.5), cascode_gate="vc",
+               outputs=("in", "out"), cascode_body="source", cascode_space=RING_SPACE,
+               name="sample_cascode_mirror")
+    return CascodeSample("sample_cascode_mirror", m,
+                         ["vdd", "g", "vc", "x1", "x2", "in", "out"])
+
+
 CELLS.update({"sample_nfet_mirror": sample_nfet_mirror,
               "sample_nvt_mirror": sample_nvt_mirror,
-              "sample_pfet_ratio": sample_pfet_ratio})
+              "sample_pfet_ratio": sample_pfet_ratio,
+              "sample_cascode_mirror": sample_cascode_mirror})
