@@ -12,8 +12,8 @@ MACRO eiref_cascode
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.770 0.770 500.270 1.070 ;
+      LAYER met2 ;
+        RECT 0.180 0.180 500.860 0.470 ;
     END
   END vdd
   PIN g
@@ -141,6 +141,7 @@ MACRO eiref_cascode
           RECT 499.410 22.060 500.070 22.360 ;
           RECT 499.750 1.060 500.070 22.360 ;
           RECT 417.260 1.060 417.550 21.745 ;
+          RECT 0.770 0.770 500.270 1.070 ;
           RECT 245.440 23.500 245.760 25.100 ;
           RECT 251.650 24.140 251.970 25.100 ;
           RECT 0.180 0.180 500.860 0.470 ;

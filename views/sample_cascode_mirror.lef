@@ -12,8 +12,8 @@ MACRO sample_cascode_mirror
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.770 0.770 21.410 1.070 ;
+      LAYER met2 ;
+        RECT 0.180 0.180 22.000 0.470 ;
     END
   END vdd
   PIN g
@@ -141,6 +141,7 @@ MACRO sample_cascode_mirror
           RECT 20.550 4.060 21.210 4.360 ;
           RECT 20.890 1.060 21.210 4.360 ;
           RECT 18.210 1.060 18.500 3.745 ;
+          RECT 0.770 0.770 21.410 1.070 ;
           RECT 9.505 5.500 9.825 7.100 ;
           RECT 12.215 6.140 12.535 7.100 ;
           RECT 0.180 0.180 22.000 0.470 ;

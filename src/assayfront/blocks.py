@@ -8,7 +8,7 @@ from collections.abc import Callable
 from dataclasses import dataclass, field
 
 from . import dev
-from .dev import Mosfet
+from .dev import Mosfet, contact_column
 from .layout import Layout
 from .prims import CLEARANCE, RING, GuardRing, Mirror
 from .tech import RULES
@@ -82,6 +82,16 @@ def ring_main_row(mirror: Mirror, ports: list[str], name: str) -> Layout:
     left = min(r.x0 for r in lay.on("tap"))
     right = max(r.x1 for r in lay.on("tap"))
     lay.rect("met1", left, rail.y0, right, rail.y1, net=mirror.source)
+
+    # source pin on metal 2 over the bottom side of the ring
+    side = lay.anchors["ring"]
+    strip = lay.rect("met2", side.x0, side.y0, side.x1, side.y1, net=mirror.source)
+    vy = side.y0 + (side.height - RULES.via) // 2 // RULES.grid * RULES.grid
+    for x in contact_column(side.x0 + RULES.m1_enc_via_1, side.x1 - RULES.m1_enc_via_1,
+                            RULES.via, RULES.via_space):
+        lay.rect("via", x, vy, x + RULES.via, vy + RULES.via)
+    del lay.pins[mirror.source]
+    lay.pin(mirror.source, strip)
 
     lay.place(cascodes)
     for net, rect in cascodes.pins.items():
