@@ -32,9 +32,11 @@ The cells below are built and listed in the sign-off configuration.
 | Cell | Content |
 | --- | --- |
 | `eiref_mirror` | iref diode and E_Iref output of `bias_rc`, pfet_01v8_lvt in ABBA with dummies, ntap guard ring |
+| `eiref_cascode` | the E_Iref mirror with a pfet_01v8_lvt cascode on each drain, each cascode in its own well, ntap guard ring around the main row |
 | `sample_nfet_mirror` | 1:2 nfet_01v8_lvt mirror in BBAABB, ptap guard ring |
 | `sample_nvt_mirror` | 1:1 nfet_03v3_nvt mirror in ABBA, ptap guard ring |
 | `sample_pfet_ratio` | 1:1:2 pfet_01v8_lvt mirror in CABCCBAC, ntap guard ring |
+| `sample_cascode_mirror` | 1:1 pfet_01v8_lvt mirror in ABBA with cascodes whose bodies are their sources, ntap guard ring around the main row |
 | `bias_rc` | schematic only (`schematics/bias_rc.spice`): held-gate-line E_Iref with cascodes, R0, C0, the fast bypass and two OTA bias outputs, run by the bench `benches/bias.sp` |
 
 The sample cells hold the primitives to the kit's DRC and LVS in each device flavour.
@@ -48,6 +50,13 @@ A device, a mirror and a ring are built and written as follows.
     mirror = prims.Mirror(ref=unit, ratio=(1, 1), pattern="ABBA", dummies=2)
     ring = prims.GuardRing(around=mirror, kind="ptap")
     ring.write(spice="out/m.spice", gds="out/m.gds", lef="out/m.lef")
+
+A cascode device puts one cascode per letter in a second row above the main row. The main drains become the cascode sources, the cascode drains are the outputs, and with `cascode_body="source"` each cascode gets an n-well of its own tied to its source. `blocks.ring_main_row` draws the tap ring around the main row alone, so that those wells stay out of the ring's well.
+
+    cascode = dev.pfet_01v8_lvt(w=2, l=0.5)
+    mirror = prims.Mirror(ref=dev.pfet_01v8_lvt(w=2, l=1), ratio=(1, 1), pattern="ABBA",
+                          drains=("x1", "x2"), gate="g", source="vdd", cascode=cascode,
+                          cascode_gate="vc", outputs=("in", "out"), cascode_body="source")
 
 Sizes are in micrometres. A device checks W, L and nf against the kit's model bins on construction, and a mirror checks its pattern against its ratio.
 
