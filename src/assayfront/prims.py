@@ -370,7 +370,7 @@ class Mirror(Drawable):
                     blocked.append((r.x0 - space - (x + pad.x1),
                                     r.x1 + space - (x + pad.x0)))
         ideal = (centre - (row_x0 + row_x1) // 2) // R.grid * R.grid
-        candidates = [ideal] + [edge for pair in blocked for edge in pair]
+        candidates = [ideal] + [bound for pair in blocked for bound in pair]
         free = [s for s in candidates if not any(lo < s < hi for lo, hi in blocked)]
         shift = min(free, key=lambda s: (abs(s - ideal), s))
 
