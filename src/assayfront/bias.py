@@ -158,9 +158,9 @@ class BiasRC(Drawable):
         c0 = Capacitor(self.c0_um, self.c0_um, top="pbias", bottom="vdd", name="c0")
         cd = Capacitor(22.4, 22.4, top="r", bottom="vss", name="cd")
         bottom = [
-            Part(c0.layout(), ("pbias", "vdd"), flip=True),
+            Part(c0.layout(), ("pbias", "vdd")),
             Part(ringed(r0, "vss", "r0"), ("g", "pbias", "vss")),
-            Part(cd.layout(), ("r", "vss"), flip=True),
+            Part(cd.layout(), ("r", "vss")),
             Part(ringed(rd, "vss", "rd"), ("p", "r", "vss")),
             Part(ringed(rs, "vss", "rs"), ("a", "iref", "vss")),
             Part(self.control().layout(), ()),
@@ -189,10 +189,15 @@ class BiasRC(Drawable):
                 keep = {n: n for n in piece.nets() if n in nets}
                 prefix = f"{part.layout.name}_"
                 lay.place(piece, nets={**keep, **{n: n for n in nets}}, prefix=prefix)
+                plates = [r for r in piece.rects if r.layer == "met3"]
                 for net in part.routed:
-                    terminals.append(Terminal(net, piece.pins[net]))
-                if "capm" in {r.layer for r in piece.rects}:
-                    channel.keepout.extend(r for r in piece.rects if r.layer == "met3")
+                    if plates:
+                        # capacitors are reached on their own metal 3
+                        own = [r for r in plates if r.net == net]
+                        terminals.append(Terminal(net, max(own, key=lambda r: r.width)))
+                    else:
+                        terminals.append(Terminal(net, piece.pins[net]))
+                channel.keepout.extend(plates)
                 x += x1 - x0 + PART_GAP
 
         put(top, above=True)

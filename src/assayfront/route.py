@@ -17,6 +17,7 @@ TRUNK_GAP  = 200
 EDGE_GAP   = 600
 TRUNK_MIN  = 2000
 WIDE_SPACE = 400
+OVERLAP    = 500
 
 
 class RouteError(ValueError):
@@ -126,20 +127,30 @@ class Channel:
         for t in sorted(terminals, key=lambda t: (t.rect.x1 - t.rect.x0, t.rect.x0)):
             if t.net not in self.nets:
                 raise RouteError(f"terminal on net '{t.net}' has no trunk")
-            if t.rect.layer != "met2":
+            if t.rect.layer not in ("met2", "met3"):
                 raise RouteError(f"terminal of '{t.net}' is on {t.rect.layer}, "
-                                 "not met2")
+                                 "not met2 or met3")
             ty = self.trunk_y(t.net)
-            upright = t.rect.width < R.via2 + 2 * R.m2_enc_via2_1
-            cy = self._landing_y(t.rect, ty, upright)
+            h = RISER // 2
+            if t.rect.layer == "met3":
+                # a riser that runs into the terminal's own metal 3
+                upright = False
+                cy = t.rect.y0 + OVERLAP if ty < t.rect.y0 else t.rect.y1 - OVERLAP
+                x_lo, x_hi = t.rect.x0 + h, t.rect.x1 - h
+            else:
+                upright = t.rect.width < R.via2 + 2 * R.m2_enc_via2_1
+                cy = self._landing_y(t.rect, ty, upright)
+                enc = R.m2_enc_via2 if upright else R.m2_enc_via2_1
+                x_lo = t.rect.x0 + R.via2 // 2 + enc
+                x_hi = t.rect.x1 - R.via2 // 2 - enc
             lo, hi = sorted((cy, ty))
-            x = self._free_x(t, lo, hi, risers, upright)
+            x = self._free_x(t, x_lo, x_hi, lo, hi, risers)
             risers.append((x, lo, hi, t.net))
             reach.setdefault(t.net, []).append(x)
-            h = RISER // 2
             lay.rect("met3", x - h, lo - R.via2 // 2 - R.m3_enc_via2,
                      x + h, hi + R.via2 // 2 + R.m3_enc_via2, net=t.net)
-            via2(lay, x, cy, t.net, upright)
+            if t.rect.layer == "met2":
+                via2(lay, x, cy, t.net, upright)
             via2(lay, x, ty, t.net)
 
         trunks = {}
@@ -168,16 +179,12 @@ class Channel:
             return pin.y0 + h + enc
         return pin.y1 - h - enc
 
-    def _free_x(self, t: Terminal, lo: int, hi: int,
-                risers: list[tuple[int, int, int, str]], upright: bool) -> int:
-        """A riser centre inside the pin that clears other risers and keepouts."""
-        h = R.via2 // 2
-        enc = R.m2_enc_via2 if upright else R.m2_enc_via2_1
-        x_lo = t.rect.x0 + h + enc
-        x_hi = t.rect.x1 - h - enc
+    def _free_x(self, t: Terminal, x_lo: int, x_hi: int, lo: int, hi: int,
+                risers: list[tuple[int, int, int, str]]) -> int:
+        """A riser centre over the terminal that clears other risers and keepouts."""
         if x_hi < x_lo:
-            raise RouteError(f"pin of '{t.net}' is {t.rect.width} nm wide, too "
-                             "narrow for a via2")
+            raise RouteError(f"terminal of '{t.net}' is {t.rect.width} nm wide, too "
+                             "narrow for a riser")
         centre = (x_lo + x_hi) // 2 // R.grid * R.grid
         step = R.grid * 4
         span = max(centre - x_lo, x_hi - centre)
@@ -188,7 +195,7 @@ class Channel:
                     continue
                 if self._clear(x, lo - reach_y, hi + reach_y, t.net, risers):
                     return x
-        raise RouteError(f"no free riser position over the pin of '{t.net}' "
+        raise RouteError(f"no free riser position over the terminal of '{t.net}' "
                          f"at x {t.rect.x0} to {t.rect.x1}")
 
     def _clear(self, x: int, lo: int, hi: int, net: str,
@@ -204,6 +211,8 @@ class Channel:
         # wide plates need the wider spacing of met3.3d
         wide = WIDE_SPACE
         for k in self.keepout:
+            if k.net == net:
+                continue
             if x - h - wide < k.x1 and k.x0 < x + h + wide and \
                     lo - wide < k.y1 and k.y0 < hi + wide:
                 return False
