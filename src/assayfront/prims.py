@@ -266,3 +266,6 @@ def ring_sides(box: tuple[int, int, int, int], width: int) -> list[tuple[int, in
     return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
             (x0, y0 + width, x0 + width, y1 - width),
             (x1 - width, y0 + width, x1, y1 - width)]
+
+
+from .capacitor import Capacitor  # noqa: E402,F401
