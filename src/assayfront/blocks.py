@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from . import dev
 from .dev import Mosfet
 from .layout import Layout
-from .prims import GuardRing, Mirror
+from .prims import Capacitor, GuardRing, Mirror
 from .views import Drawable
 
 
@@ -104,6 +104,11 @@ def sample_pfet_ratio() -> Sample:
     return Sample("sample_pfet_ratio", m, "ntap", "vdd")
 
 
+def sample_capacitor() -> Capacitor:
+    return Capacitor(w=12, l=10, rows=2, cols=2, name="sample_capacitor")
+
+
 CELLS.update({"sample_nfet_mirror": sample_nfet_mirror,
               "sample_nvt_mirror": sample_nvt_mirror,
-              "sample_pfet_ratio": sample_pfet_ratio})
+              "sample_pfet_ratio": sample_pfet_ratio,
+              "sample_capacitor": sample_capacitor})
