@@ -11,7 +11,7 @@ from . import dev
 from .dev import Mosfet, contact_column
 from .layout import Layout
 from .logic import Inverter, Nor2
-from .prims import CLEARANCE, RING, GuardRing, Mirror, Resistor, Switch
+from .prims import CLEARANCE, RING, Capacitor, GuardRing, Mirror, Resistor, Switch
 from .tech import RULES
 from .views import Drawable
 
@@ -202,10 +202,15 @@ def sample_cascode_mirror() -> CascodeSample:
                          ["vdd", "g", "vc", "x1", "x2", "in", "out"])
 
 
+def sample_capacitor() -> Capacitor:
+    return Capacitor(w=12, l=10, rows=2, cols=2, name="sample_capacitor")
+
+
 CELLS.update({"sample_nfet_mirror": sample_nfet_mirror,
               "sample_nvt_mirror": sample_nvt_mirror,
               "sample_pfet_ratio": sample_pfet_ratio,
-              "sample_cascode_mirror": sample_cascode_mirror})
+              "sample_cascode_mirror": sample_cascode_mirror,
+              "sample_capacitor": sample_capacitor})
 
 
 def sample_resistor() -> GuardRing:
@@ -250,3 +255,4 @@ def sample_nor2() -> Nor2:
 
 
 CELLS.update({"sample_inverter": sample_inverter, "sample_nor2": sample_nor2})
+              "sample_capacitor": sample_capacitor})

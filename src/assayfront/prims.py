@@ -519,3 +519,4 @@ def ring_sides(box: tuple[int, int, int, int], width: int) -> list[tuple[int, in
 # re-exports of the primitives kept in modules of their own
 from .resistor import Resistor  # noqa: E402
 from .switch import Switch      # noqa: E402
+from .capacitor import Capacitor  # noqa: E402
