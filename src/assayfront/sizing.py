@@ -146,7 +146,8 @@ def section_parameters(process: str, kit: str = DEFAULT_KIT,
     path = path or library(kit)
     switches, includes = section(process, kit, path)
     factor = switches.get("corner_factor")
-    if factor is None or switches.get("mc_pr_switch") != 0 or switches.get("mc_mm_switch") != 0:
+    if factor is None or switches.get("mc_pr_switch") != 0 \
+            or switches.get("mc_mm_switch") != 0:
         raise SizingError(f"{path}: section '{process}' sets no corner_factor or "
                           "switches on Monte Carlo, which the hand sizing does not follow")
 
@@ -451,7 +452,8 @@ def find_line(path: Path, cell: str = CELL) -> Line:
         raise SizingError(f"{path}: no cap_mim on {LINE}")
     if any(set(e.nodes) != {LINE, "vdd"} for e in c0):
         raise SizingError(f"{path}: a cap_mim on {LINE} is not returned to vdd")
-    strays = [e for e in elements if e.kind == "other" and (LINE in e.nodes or DIODE in e.nodes)]
+    strays = [e for e in elements
+              if e.kind == "other" and (LINE in e.nodes or DIODE in e.nodes)]
     if strays:
         raise SizingError(f"{path}: {strays[0].model} on {LINE} or {DIODE} has no "
                           "capacitance model in the sizing")
@@ -919,7 +921,8 @@ def table(results: list[Sizing | Comparison]) -> str:
     if any(len(r) != len(columns) for r in rows):
         raise SizingError("a table mixes rows with and without .ac figures")
     cells = [[fmt.format(value) for (_, fmt), value in zip(columns, r)] for r in rows]
-    widths = [max(len(name), *(len(c[i]) for c in cells)) for i, (name, _) in enumerate(columns)]
+    widths = [max(len(name), *(len(c[i]) for c in cells))
+              for i, (name, _) in enumerate(columns)]
     lines = ["  ".join(name.rjust(width) for (name, _), width in zip(columns, widths))]
     lines.append("  ".join("-" * width for width in widths))
     lines += ["  ".join(c.rjust(width) for c, width in zip(cell, widths)) for cell in cells]
