@@ -45,6 +45,16 @@ Xb1_1 b1_1 g b1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1
 Xb1_2 b1_2 g b1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1
 Xb1_3 b1_3 g vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1
 
+* dummy units at both ends of the row, every terminal on vdd
+Xdum0_0 dum0_1 vdd vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1
+Xdum0_1 dum0_2 vdd dum0_1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1
+Xdum0_2 dum0_3 vdd dum0_2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1
+Xdum0_3 vdd   vdd dum0_3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1
+Xdum1_0 dum1_1 vdd vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1
+Xdum1_1 dum1_2 vdd dum1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1
+Xdum1_2 dum1_3 vdd dum1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1
+Xdum1_3 vdd   vdd dum1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1
+
 * cascodes and bias drop
 Xc1 a     iref x1 x1 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1
 Xc2 ictrl iref x2 x2 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1
@@ -82,9 +92,17 @@ Xibyp  vdd vss byp bypb bias_rc_inv
 * E_Iref with its held gate line g
 Xeiref vdd vss iref ictrl pd g bias_rc_eiref
 
-* R0, C0 and the bypass across R0
+* R0, C0 as nine MIM units (one unit may not exceed 30 um), and the bypass
 XR0 g pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1750
-XC0 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XC0_0 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+XC0_1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+XC0_2 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+XC0_3 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+XC0_4 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+XC0_5 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+XC0_6 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+XC0_7 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+XC0_8 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
 Xbyn g byp pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 Xbyp g bypb pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 

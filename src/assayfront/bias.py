@@ -68,7 +68,8 @@ class BiasRC(Drawable):
     fast_settle: bool = True
     r0_um:       float = 1750
     r0_legs:     int = 40
-    c0_um:       float = 70
+    c0_um:       float = 23.2
+    c0_units:    int = 3
     name:        str = "bias_rc"
     parts:       list[Part] = field(init=False, default_factory=list)
 
@@ -155,7 +156,8 @@ class BiasRC(Drawable):
         r0 = Resistor(self.r0_um, legs=self.r0_legs, p="g", n="pbias", name="r0")
         rs = Resistor(20, legs=2, p="a", n="iref", name="rs")
         rd = Resistor(220, legs=5, p="p", n="r", name="rd")
-        c0 = Capacitor(self.c0_um, self.c0_um, top="pbias", bottom="vdd", name="c0")
+        c0 = Capacitor(self.c0_um, self.c0_um, rows=self.c0_units, cols=self.c0_units,
+                       top="pbias", bottom="vdd", name="c0")
         cd = Capacitor(22.4, 22.4, top="r", bottom="vss", name="cd")
         bottom = [
             Part(c0.layout(), ("pbias", "vdd")),

@@ -255,4 +255,12 @@ def sample_nor2() -> Nor2:
 
 
 CELLS.update({"sample_inverter": sample_inverter, "sample_nor2": sample_nor2})
-              "sample_capacitor": sample_capacitor})
+
+
+# ----------------------------------------------------------------------
+# bias_rc
+# ----------------------------------------------------------------------
+
+from .bias import bias_rc  # noqa: E402
+
+CELLS["bias_rc"] = bias_rc
