@@ -9,6 +9,8 @@ bias_rc wake-up, accuracy and power-down bench
 * asleep until 5 us, running until 305 us, asleep for sleep_us until the
 * edge; a rail start stays asleep until the edge with its held nodes at the
 * rail
+* a step of at most 200 ns moved t_line_us by 0.16 us and t_eiref_us by
+* nothing against 50 ns on the extracted cell at tt, at a quarter of the time
 * trapezoidal integration rings on the current of a source after a switch
 * event, so the bench integrates with gear
 .option method=gear
@@ -29,6 +31,10 @@ bias_rc wake-up, accuracy and power-down bench
 .csparam tfinal = {tedge + 1m}
 .csparam tnap0  = {tedge - 10u}
 .csparam tnap1  = {tedge - 1u}
+
+* R0 of 1750 um at 0.35 um as ngspice evaluates it, without temperature
+* coefficients (doc/bias_sizing.rst)
+.csparam r0ohm  = 12.9meg
 
 * ----------------------------------------------------------------------
 * Supply, controls and loads
@@ -61,7 +67,7 @@ xdut vdd vss iref ictrl pd fast pbias ibn_re ibn_we bias_rc
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n $&tstop 0 50n
+tran 10n $&tstop 0 200n
 let eiref = i(vctrl)
 let iline = i(vre)
 let vr0 = v(xdut.g) - v(pbias)
@@ -71,7 +77,7 @@ meas tran idd_sleep avg i(vdd) from=$&tnap0 to=$&tnap1
 meas tran vr0_avg avg vr0 from=$&tfinal to=$&tstop
 let eiref_err_na = (eiref_avg - 750n) * 1e9
 let ipd_na = -idd_sleep * 1e9
-let ileak_pa = vr0_avg / 10meg * 1e12
+let ileak_pa = vr0_avg / $&r0ohm * 1e12
 echo "eiref_err_na = $&eiref_err_na"
 echo "ipd_na = $&ipd_na"
 echo "ileak_pa = $&ileak_pa"
