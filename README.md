@@ -35,6 +35,7 @@ The cells below are built and listed in the sign-off configuration.
 | `sample_nfet_mirror` | 1:2 nfet_01v8_lvt mirror in BBAABB, ptap guard ring |
 | `sample_nvt_mirror` | 1:1 nfet_03v3_nvt mirror in ABBA, ptap guard ring |
 | `sample_pfet_ratio` | 1:1:2 pfet_01v8_lvt mirror in CABCCBAC, ntap guard ring |
+| `sample_capacitor` | 2 × 2 cap_mim_m3_1 units of 12 µm × 10 µm, pins on met2 (doc/capacitor.rst) |
 | `bias_rc` | schematic only (`schematics/bias_rc.spice`): held-gate-line E_Iref with cascodes, R0, C0, the fast bypass and two OTA bias outputs, run by the bench `benches/bias.sp` |
 
 The sample cells hold the primitives to the kit's DRC and LVS in each device flavour.
