@@ -43,6 +43,7 @@ The cells below are built and listed in the sign-off configuration.
 | `sample_inverter` | inverter of the control logic, nfet_01v8 and pfet_01v8 W 0.42 L 0.5, own ptap and ntap (`doc/logic.rst`) |
 | `sample_nor2` | 2-input NOR of the control logic, series pfets, same devices and taps |
 | `sample_cascode_mirror` | 1:1 pfet_01v8_lvt mirror in ABBA with cascodes whose bodies are their sources, ntap guard ring around the main row |
+| `sample_capacitor` | 2 × 2 cap_mim_m3_1 units of 12 µm × 10 µm, pins on met2 (doc/capacitor.rst) |
 | `bias_rc` | schematic only (`schematics/bias_rc.spice`): held-gate-line E_Iref with cascodes, R0, C0, the fast bypass and two OTA bias outputs, run by the bench `benches/bias.sp` |
 
 The sample cells hold the primitives to the kit's DRC and LVS in each device flavour.
