@@ -261,6 +261,6 @@ CELLS.update({"sample_inverter": sample_inverter, "sample_nor2": sample_nor2})
 # bias_rc
 # ----------------------------------------------------------------------
 
-from .bias import bias_rc  # noqa: E402
+from .bias import BiasRC, bias_rc  # noqa: E402,F401
 
 CELLS["bias_rc"] = bias_rc
