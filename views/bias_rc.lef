@@ -13,7 +13,7 @@ MACRO bias_rc
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 36.465 75.100 251.985 75.400 ;
+        RECT 36.465 80.600 251.985 80.900 ;
     END
   END vdd
   PIN vss
@@ -21,7 +21,7 @@ MACRO bias_rc
     USE GROUND ;
     PORT
       LAYER met2 ;
-        RECT 96.390 75.600 175.740 75.900 ;
+        RECT 96.390 78.100 186.375 78.400 ;
     END
   END vss
   PIN iref
@@ -29,7 +29,7 @@ MACRO bias_rc
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 156.785 77.100 250.705 77.400 ;
+        RECT 156.785 80.100 250.705 80.400 ;
     END
   END iref
   PIN ictrl
@@ -37,7 +37,7 @@ MACRO bias_rc
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 250.975 77.600 252.975 77.900 ;
+        RECT 250.975 81.100 252.975 81.400 ;
     END
   END ictrl
   PIN pd
@@ -45,7 +45,7 @@ MACRO bias_rc
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 171.340 78.100 216.175 78.400 ;
+        RECT 163.425 75.600 219.195 75.900 ;
     END
   END pd
   PIN fast
@@ -53,7 +53,7 @@ MACRO bias_rc
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 174.075 81.100 176.075 81.400 ;
+        RECT 179.830 75.100 181.830 75.400 ;
     END
   END fast
   PIN pbias
@@ -61,7 +61,7 @@ MACRO bias_rc
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 75.415 78.600 202.440 78.900 ;
+        RECT 75.415 78.600 205.460 78.900 ;
     END
   END pbias
   PIN ibn_re
@@ -69,7 +69,7 @@ MACRO bias_rc
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 208.810 79.100 210.810 79.400 ;
+        RECT 211.830 76.100 213.830 76.400 ;
     END
   END ibn_re
   PIN ibn_we
@@ -77,7 +77,7 @@ MACRO bias_rc
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 230.725 79.600 232.725 79.900 ;
+        RECT 233.745 76.600 235.745 76.900 ;
     END
   END ibn_we
   OBS
@@ -174,40 +174,25 @@ MACRO bias_rc
           RECT 154.975 71.585 158.135 71.875 ;
           RECT 154.975 56.025 155.265 71.585 ;
           RECT 157.845 56.025 158.135 71.585 ;
-          RECT 161.840 61.175 162.010 61.505 ;
-          RECT 162.630 61.175 162.800 61.505 ;
-          RECT 161.040 61.790 162.745 61.960 ;
-          RECT 164.075 61.175 164.245 61.505 ;
-          RECT 164.865 61.175 165.035 61.505 ;
-          RECT 163.275 61.790 164.980 61.960 ;
-          RECT 166.310 61.175 166.480 61.505 ;
-          RECT 167.600 61.175 167.770 61.505 ;
-          RECT 165.435 61.790 167.805 61.960 ;
-          RECT 169.045 61.175 169.215 61.505 ;
-          RECT 170.335 61.175 170.505 61.505 ;
-          RECT 168.170 61.790 170.540 61.960 ;
-          RECT 172.240 61.175 172.410 61.505 ;
-          RECT 173.530 61.175 173.700 61.505 ;
-          RECT 171.365 61.790 173.735 61.960 ;
-          RECT 175.435 61.175 175.605 61.505 ;
-          RECT 176.725 61.175 176.895 61.505 ;
-          RECT 174.560 61.790 176.930 61.960 ;
-          RECT 178.170 61.175 178.340 61.505 ;
-          RECT 178.960 61.175 179.130 61.505 ;
-          RECT 177.370 61.790 179.075 61.960 ;
-          RECT 180.405 61.175 180.575 61.505 ;
-          RECT 181.195 61.175 181.365 61.505 ;
-          RECT 179.605 61.790 181.310 61.960 ;
-          RECT 182.640 61.175 182.810 61.505 ;
-          RECT 183.430 61.175 183.600 61.505 ;
-          RECT 181.840 61.790 183.545 61.960 ;
-          RECT 184.875 61.175 185.045 61.505 ;
-          RECT 185.665 61.175 185.835 61.505 ;
-          RECT 184.075 61.790 185.780 61.960 ;
-          RECT 187.110 61.175 187.280 61.505 ;
-          RECT 187.550 61.175 187.720 61.505 ;
-          RECT 186.310 61.790 187.670 61.960 ;
-          RECT 160.940 60.200 188.255 60.490 ;
+          RECT 161.840 63.815 162.010 64.145 ;
+          RECT 162.630 63.815 162.800 64.145 ;
+          RECT 161.040 64.430 162.745 64.600 ;
+          RECT 164.075 63.815 164.245 64.145 ;
+          RECT 164.865 63.815 165.035 64.145 ;
+          RECT 163.275 64.430 164.980 64.600 ;
+          RECT 166.310 63.815 166.480 64.145 ;
+          RECT 167.600 63.815 167.770 64.145 ;
+          RECT 165.435 64.430 167.805 64.600 ;
+          RECT 169.045 63.815 169.215 64.145 ;
+          RECT 170.335 63.815 170.505 64.145 ;
+          RECT 168.170 64.430 170.540 64.600 ;
+          RECT 172.240 63.815 172.410 64.145 ;
+          RECT 173.530 63.815 173.700 64.145 ;
+          RECT 171.365 64.430 173.735 64.600 ;
+          RECT 175.435 63.815 175.605 64.145 ;
+          RECT 176.725 63.815 176.895 64.145 ;
+          RECT 174.560 64.430 176.930 64.600 ;
+          RECT 160.940 62.840 176.970 63.130 ;
           RECT 161.840 70.515 162.010 70.845 ;
           RECT 162.630 70.515 162.800 70.845 ;
           RECT 161.040 70.060 162.745 70.230 ;
@@ -220,49 +205,66 @@ MACRO bias_rc
           RECT 169.045 70.515 169.215 70.845 ;
           RECT 170.335 70.515 170.505 70.845 ;
           RECT 168.170 70.060 170.540 70.230 ;
-          RECT 171.780 70.515 171.950 70.845 ;
-          RECT 172.570 70.515 172.740 70.845 ;
-          RECT 170.980 70.060 172.685 70.230 ;
-          RECT 174.015 70.515 174.185 70.845 ;
-          RECT 174.805 70.515 174.975 70.845 ;
-          RECT 173.215 70.060 174.920 70.230 ;
-          RECT 176.250 70.515 176.420 70.845 ;
-          RECT 177.040 70.515 177.210 70.845 ;
-          RECT 175.450 70.060 177.155 70.230 ;
-          RECT 178.945 70.515 179.115 70.845 ;
-          RECT 179.735 70.515 179.905 70.845 ;
-          RECT 178.145 70.060 179.850 70.230 ;
-          RECT 181.180 70.515 181.350 70.845 ;
-          RECT 181.620 70.515 181.790 70.845 ;
-          RECT 180.380 70.060 181.740 70.230 ;
-          RECT 160.940 71.530 188.255 71.820 ;
-          RECT 192.015 68.875 192.185 70.905 ;
-          RECT 204.305 68.875 204.475 70.905 ;
-          RECT 191.200 68.480 204.450 68.650 ;
-          RECT 205.750 66.015 205.920 70.765 ;
-          RECT 206.540 66.015 206.710 70.765 ;
-          RECT 207.330 66.015 207.500 70.765 ;
-          RECT 208.120 66.015 208.290 70.765 ;
-          RECT 208.910 66.015 209.080 70.765 ;
-          RECT 209.700 66.015 209.870 70.765 ;
-          RECT 210.490 66.015 210.660 70.765 ;
-          RECT 211.280 66.015 211.450 70.765 ;
-          RECT 212.070 66.015 212.240 70.765 ;
-          RECT 204.950 65.480 212.140 65.650 ;
-          RECT 213.930 68.875 214.100 70.905 ;
-          RECT 226.220 68.875 226.390 70.905 ;
-          RECT 213.115 68.480 226.365 68.650 ;
-          RECT 227.665 66.015 227.835 70.765 ;
-          RECT 228.455 66.015 228.625 70.765 ;
-          RECT 229.245 66.015 229.415 70.765 ;
-          RECT 230.035 66.015 230.205 70.765 ;
-          RECT 230.825 66.015 230.995 70.765 ;
-          RECT 231.615 66.015 231.785 70.765 ;
-          RECT 232.405 66.015 232.575 70.765 ;
-          RECT 233.195 66.015 233.365 70.765 ;
-          RECT 233.985 66.015 234.155 70.765 ;
-          RECT 226.865 65.480 234.055 65.650 ;
-          RECT 191.115 71.530 234.645 71.820 ;
+          RECT 160.940 71.530 176.970 71.820 ;
+          RECT 180.730 64.255 180.900 64.585 ;
+          RECT 181.520 64.255 181.690 64.585 ;
+          RECT 179.930 64.870 181.635 65.040 ;
+          RECT 182.965 64.255 183.135 64.585 ;
+          RECT 183.755 64.255 183.925 64.585 ;
+          RECT 182.165 64.870 183.870 65.040 ;
+          RECT 185.200 64.255 185.370 64.585 ;
+          RECT 185.990 64.255 186.160 64.585 ;
+          RECT 184.400 64.870 186.105 65.040 ;
+          RECT 187.435 64.255 187.605 64.585 ;
+          RECT 188.225 64.255 188.395 64.585 ;
+          RECT 186.635 64.870 188.340 65.040 ;
+          RECT 189.670 64.255 189.840 64.585 ;
+          RECT 190.110 64.255 190.280 64.585 ;
+          RECT 188.870 64.870 190.230 65.040 ;
+          RECT 179.830 63.280 191.275 63.570 ;
+          RECT 180.730 70.515 180.900 70.845 ;
+          RECT 181.520 70.515 181.690 70.845 ;
+          RECT 179.930 70.060 181.635 70.230 ;
+          RECT 182.965 70.515 183.135 70.845 ;
+          RECT 183.755 70.515 183.925 70.845 ;
+          RECT 182.165 70.060 183.870 70.230 ;
+          RECT 185.200 70.515 185.370 70.845 ;
+          RECT 185.990 70.515 186.160 70.845 ;
+          RECT 184.400 70.060 186.105 70.230 ;
+          RECT 187.895 70.515 188.065 70.845 ;
+          RECT 188.685 70.515 188.855 70.845 ;
+          RECT 187.095 70.060 188.800 70.230 ;
+          RECT 190.130 70.515 190.300 70.845 ;
+          RECT 190.570 70.515 190.740 70.845 ;
+          RECT 189.330 70.060 190.690 70.230 ;
+          RECT 179.830 71.530 191.275 71.820 ;
+          RECT 195.035 68.875 195.205 70.905 ;
+          RECT 207.325 68.875 207.495 70.905 ;
+          RECT 194.220 68.480 207.470 68.650 ;
+          RECT 208.770 66.015 208.940 70.765 ;
+          RECT 209.560 66.015 209.730 70.765 ;
+          RECT 210.350 66.015 210.520 70.765 ;
+          RECT 211.140 66.015 211.310 70.765 ;
+          RECT 211.930 66.015 212.100 70.765 ;
+          RECT 212.720 66.015 212.890 70.765 ;
+          RECT 213.510 66.015 213.680 70.765 ;
+          RECT 214.300 66.015 214.470 70.765 ;
+          RECT 215.090 66.015 215.260 70.765 ;
+          RECT 207.970 65.480 215.160 65.650 ;
+          RECT 216.950 68.875 217.120 70.905 ;
+          RECT 229.240 68.875 229.410 70.905 ;
+          RECT 216.135 68.480 229.385 68.650 ;
+          RECT 230.685 66.015 230.855 70.765 ;
+          RECT 231.475 66.015 231.645 70.765 ;
+          RECT 232.265 66.015 232.435 70.765 ;
+          RECT 233.055 66.015 233.225 70.765 ;
+          RECT 233.845 66.015 234.015 70.765 ;
+          RECT 234.635 66.015 234.805 70.765 ;
+          RECT 235.425 66.015 235.595 70.765 ;
+          RECT 236.215 66.015 236.385 70.765 ;
+          RECT 237.005 66.015 237.175 70.765 ;
+          RECT 229.885 65.480 237.075 65.650 ;
+          RECT 194.135 71.530 237.665 71.820 ;
       LAYER met1 ;
           RECT 1.840 85.560 2.070 105.635 ;
           RECT 82.940 85.905 83.170 106.570 ;
@@ -352,73 +354,43 @@ MACRO bias_rc
           RECT 154.975 71.585 158.135 71.875 ;
           RECT 154.975 56.025 155.265 71.585 ;
           RECT 157.845 56.025 158.135 71.585 ;
-          RECT 161.810 60.920 162.040 61.485 ;
-          RECT 162.600 61.195 162.830 62.350 ;
-          RECT 161.810 60.630 162.040 60.930 ;
-          RECT 162.600 62.340 162.830 62.640 ;
-          RECT 160.980 61.725 161.270 62.025 ;
-          RECT 164.045 60.920 164.275 61.485 ;
-          RECT 164.835 61.195 165.065 62.350 ;
-          RECT 164.045 60.630 164.275 60.930 ;
-          RECT 164.835 62.340 165.065 62.640 ;
-          RECT 163.215 61.725 163.505 62.025 ;
-          RECT 166.280 60.920 166.510 61.485 ;
-          RECT 167.570 61.195 167.800 62.350 ;
-          RECT 166.280 60.630 166.510 60.930 ;
-          RECT 167.570 62.340 167.800 62.640 ;
-          RECT 165.450 61.725 165.740 62.025 ;
-          RECT 169.015 60.920 169.245 61.485 ;
-          RECT 170.305 61.195 170.535 62.350 ;
-          RECT 169.015 60.630 169.245 60.930 ;
-          RECT 170.305 62.340 170.535 62.640 ;
-          RECT 168.185 61.725 168.475 62.025 ;
-          RECT 169.235 60.630 171.040 60.930 ;
-          RECT 172.210 60.920 172.440 61.485 ;
-          RECT 173.500 61.195 173.730 62.350 ;
-          RECT 172.210 60.630 172.440 60.930 ;
-          RECT 173.500 62.340 173.730 62.640 ;
-          RECT 171.380 61.725 171.670 62.025 ;
-          RECT 172.430 60.630 174.235 60.930 ;
-          RECT 175.405 60.920 175.635 61.485 ;
-          RECT 176.695 61.195 176.925 62.350 ;
-          RECT 175.405 60.630 175.635 60.930 ;
-          RECT 176.695 62.340 176.925 62.640 ;
-          RECT 174.575 61.725 174.865 62.025 ;
-          RECT 178.140 60.920 178.370 61.485 ;
-          RECT 178.930 61.195 179.160 62.350 ;
-          RECT 178.140 60.630 178.370 60.930 ;
-          RECT 178.930 62.340 179.160 62.640 ;
-          RECT 177.310 61.725 177.600 62.025 ;
-          RECT 180.375 60.920 180.605 61.485 ;
-          RECT 181.165 61.195 181.395 62.350 ;
-          RECT 180.375 60.630 180.605 60.930 ;
-          RECT 181.165 62.340 181.395 62.640 ;
-          RECT 179.545 61.725 179.835 62.025 ;
-          RECT 182.610 60.920 182.840 61.485 ;
-          RECT 183.400 61.195 183.630 62.350 ;
-          RECT 182.610 60.630 182.840 60.930 ;
-          RECT 183.400 62.340 183.630 62.640 ;
-          RECT 181.780 61.725 182.070 62.025 ;
-          RECT 184.845 60.920 185.075 61.485 ;
-          RECT 185.635 61.195 185.865 62.350 ;
-          RECT 184.845 60.630 185.075 60.930 ;
-          RECT 185.635 62.340 185.865 62.640 ;
-          RECT 184.015 61.725 184.305 62.025 ;
-          RECT 187.080 60.920 187.310 61.485 ;
-          RECT 187.520 61.195 187.750 62.350 ;
-          RECT 187.080 60.630 187.310 60.930 ;
-          RECT 187.520 62.340 187.750 62.640 ;
-          RECT 186.250 61.725 186.540 62.025 ;
-          RECT 187.300 60.630 188.255 60.930 ;
-          RECT 160.940 60.200 188.255 60.490 ;
-          RECT 161.810 60.200 162.040 60.930 ;
-          RECT 164.045 60.200 164.275 60.930 ;
-          RECT 166.280 60.200 166.510 60.930 ;
-          RECT 175.405 60.200 175.635 60.930 ;
-          RECT 178.140 60.200 178.370 60.930 ;
-          RECT 180.375 60.200 180.605 60.930 ;
-          RECT 182.610 60.200 182.840 60.930 ;
-          RECT 184.845 60.200 185.075 60.930 ;
+          RECT 161.810 63.560 162.040 64.125 ;
+          RECT 162.600 63.835 162.830 64.990 ;
+          RECT 161.810 63.270 162.040 63.570 ;
+          RECT 162.600 64.980 162.830 65.280 ;
+          RECT 160.980 64.365 161.270 64.665 ;
+          RECT 164.045 63.560 164.275 64.125 ;
+          RECT 164.835 63.835 165.065 64.990 ;
+          RECT 164.045 63.270 164.275 63.570 ;
+          RECT 164.835 64.980 165.065 65.280 ;
+          RECT 163.215 64.365 163.505 64.665 ;
+          RECT 166.280 63.560 166.510 64.125 ;
+          RECT 167.570 63.835 167.800 64.990 ;
+          RECT 166.280 63.270 166.510 63.570 ;
+          RECT 167.570 64.980 167.800 65.280 ;
+          RECT 165.450 64.365 165.740 64.665 ;
+          RECT 169.015 63.560 169.245 64.125 ;
+          RECT 170.305 63.835 170.535 64.990 ;
+          RECT 169.015 63.270 169.245 63.570 ;
+          RECT 170.305 64.980 170.535 65.280 ;
+          RECT 168.185 64.365 168.475 64.665 ;
+          RECT 169.235 63.270 171.040 63.570 ;
+          RECT 172.210 63.560 172.440 64.125 ;
+          RECT 173.500 63.835 173.730 64.990 ;
+          RECT 172.210 63.270 172.440 63.570 ;
+          RECT 173.500 64.980 173.730 65.280 ;
+          RECT 171.380 64.365 171.670 64.665 ;
+          RECT 172.430 63.270 174.235 63.570 ;
+          RECT 175.405 63.560 175.635 64.125 ;
+          RECT 176.695 63.835 176.925 64.990 ;
+          RECT 175.405 63.270 175.635 63.570 ;
+          RECT 176.695 64.980 176.925 65.280 ;
+          RECT 174.575 64.365 174.865 64.665 ;
+          RECT 160.940 62.840 176.970 63.130 ;
+          RECT 161.810 62.840 162.040 63.570 ;
+          RECT 164.045 62.840 164.275 63.570 ;
+          RECT 166.280 62.840 166.510 63.570 ;
+          RECT 175.405 62.840 175.635 63.570 ;
           RECT 161.810 70.535 162.040 71.100 ;
           RECT 162.600 69.670 162.830 70.825 ;
           RECT 161.810 71.090 162.040 71.390 ;
@@ -439,135 +411,167 @@ MACRO bias_rc
           RECT 169.015 71.090 169.245 71.390 ;
           RECT 170.305 69.380 170.535 69.680 ;
           RECT 168.185 69.995 168.475 70.295 ;
-          RECT 171.750 70.535 171.980 71.100 ;
-          RECT 172.540 69.670 172.770 70.825 ;
-          RECT 171.750 71.090 171.980 71.390 ;
-          RECT 172.540 69.380 172.770 69.680 ;
-          RECT 170.920 69.995 171.210 70.295 ;
-          RECT 173.985 70.535 174.215 71.100 ;
-          RECT 174.775 69.670 175.005 70.825 ;
-          RECT 173.985 71.090 174.215 71.390 ;
-          RECT 174.775 69.380 175.005 69.680 ;
-          RECT 173.155 69.995 173.445 70.295 ;
-          RECT 176.220 70.535 176.450 71.100 ;
-          RECT 177.010 69.670 177.240 70.825 ;
-          RECT 176.220 71.090 176.450 71.390 ;
-          RECT 177.010 69.380 177.240 69.680 ;
-          RECT 175.390 69.995 175.680 70.295 ;
-          RECT 176.440 71.090 177.745 71.390 ;
-          RECT 178.915 70.535 179.145 71.100 ;
-          RECT 179.705 69.670 179.935 70.825 ;
-          RECT 178.915 71.090 179.145 71.390 ;
-          RECT 179.705 69.380 179.935 69.680 ;
-          RECT 178.085 69.995 178.375 70.295 ;
-          RECT 181.150 70.535 181.380 71.100 ;
-          RECT 181.590 69.670 181.820 70.825 ;
-          RECT 181.150 71.090 181.380 71.390 ;
-          RECT 181.590 69.380 181.820 69.680 ;
-          RECT 180.320 69.995 180.610 70.295 ;
-          RECT 181.370 71.090 182.325 71.390 ;
-          RECT 160.940 71.530 188.255 71.820 ;
+          RECT 160.940 71.530 176.970 71.820 ;
           RECT 161.810 71.090 162.040 71.820 ;
           RECT 164.045 71.090 164.275 71.820 ;
           RECT 166.780 71.090 167.010 71.820 ;
           RECT 169.015 71.090 169.245 71.820 ;
-          RECT 171.750 71.090 171.980 71.820 ;
-          RECT 173.985 71.090 174.215 71.820 ;
-          RECT 178.915 71.090 179.145 71.820 ;
-          RECT 160.965 61.725 161.285 63.080 ;
-          RECT 162.555 62.340 162.875 65.280 ;
-          RECT 163.200 61.725 163.520 63.080 ;
-          RECT 164.790 62.340 165.110 63.960 ;
-          RECT 165.435 61.725 165.755 63.960 ;
-          RECT 167.525 62.340 167.845 65.720 ;
-          RECT 168.170 61.725 168.490 63.960 ;
-          RECT 170.260 62.340 170.580 63.520 ;
-          RECT 170.720 60.630 171.040 66.600 ;
-          RECT 171.365 61.725 171.685 63.960 ;
-          RECT 173.455 62.340 173.775 66.600 ;
-          RECT 173.915 60.630 174.235 68.360 ;
-          RECT 174.560 61.725 174.880 65.720 ;
-          RECT 176.650 62.340 176.970 66.600 ;
-          RECT 177.295 61.725 177.615 67.040 ;
-          RECT 178.885 62.340 179.205 67.480 ;
-          RECT 179.530 61.725 179.850 67.480 ;
-          RECT 181.120 62.340 181.440 67.920 ;
-          RECT 181.765 61.725 182.085 63.080 ;
-          RECT 183.355 62.340 183.675 67.920 ;
-          RECT 184.000 61.725 184.320 67.920 ;
-          RECT 185.590 62.340 185.910 68.800 ;
-          RECT 186.235 61.725 186.555 67.920 ;
-          RECT 187.475 62.340 187.795 68.360 ;
-          RECT 187.935 60.630 188.255 64.840 ;
-          RECT 160.965 62.780 161.285 70.295 ;
-          RECT 162.555 64.980 162.875 69.680 ;
-          RECT 163.200 64.980 163.520 70.295 ;
-          RECT 165.290 64.100 165.610 69.680 ;
-          RECT 165.935 62.780 166.255 70.295 ;
-          RECT 167.525 65.860 167.845 69.680 ;
-          RECT 168.170 63.660 168.490 70.295 ;
-          RECT 170.260 65.420 170.580 69.680 ;
-          RECT 170.905 66.740 171.225 70.295 ;
-          RECT 172.495 67.180 172.815 69.680 ;
-          RECT 173.140 67.180 173.460 70.295 ;
-          RECT 174.730 68.940 175.050 69.680 ;
-          RECT 175.375 62.780 175.695 70.295 ;
-          RECT 176.965 67.620 177.285 69.680 ;
-          RECT 177.425 68.940 177.745 71.390 ;
-          RECT 178.070 67.620 178.390 70.295 ;
-          RECT 179.660 68.500 179.980 69.680 ;
-          RECT 180.305 68.500 180.625 70.295 ;
-          RECT 181.545 68.060 181.865 69.680 ;
-          RECT 182.005 64.540 182.325 71.390 ;
-          RECT 191.985 68.845 192.215 71.100 ;
-          RECT 204.275 68.090 204.505 70.935 ;
-          RECT 191.985 71.090 192.215 71.390 ;
-          RECT 204.275 67.800 204.505 68.100 ;
-          RECT 191.155 68.415 191.445 68.715 ;
-          RECT 205.720 66.085 205.950 71.100 ;
-          RECT 206.510 65.090 206.740 70.695 ;
-          RECT 207.300 66.085 207.530 71.100 ;
-          RECT 208.090 65.090 208.320 70.695 ;
-          RECT 208.880 66.085 209.110 71.100 ;
-          RECT 209.670 65.090 209.900 70.695 ;
-          RECT 210.460 66.085 210.690 71.100 ;
-          RECT 211.250 65.090 211.480 70.695 ;
-          RECT 212.040 66.085 212.270 71.100 ;
-          RECT 205.720 71.090 212.270 71.390 ;
-          RECT 206.510 64.800 211.480 65.100 ;
-          RECT 204.890 65.415 205.180 65.715 ;
-          RECT 212.260 71.090 212.730 71.390 ;
-          RECT 213.900 68.845 214.130 71.100 ;
-          RECT 226.190 68.090 226.420 70.935 ;
-          RECT 213.900 71.090 214.130 71.390 ;
-          RECT 226.190 67.800 226.420 68.100 ;
-          RECT 213.070 68.415 213.360 68.715 ;
-          RECT 227.635 66.085 227.865 71.100 ;
-          RECT 228.425 65.090 228.655 70.695 ;
-          RECT 229.215 66.085 229.445 71.100 ;
-          RECT 230.005 65.090 230.235 70.695 ;
-          RECT 230.795 66.085 231.025 71.100 ;
-          RECT 231.585 65.090 231.815 70.695 ;
-          RECT 232.375 66.085 232.605 71.100 ;
-          RECT 233.165 65.090 233.395 70.695 ;
-          RECT 233.955 66.085 234.185 71.100 ;
-          RECT 227.635 71.090 234.185 71.390 ;
-          RECT 228.425 64.800 233.395 65.100 ;
-          RECT 226.805 65.415 227.095 65.715 ;
-          RECT 234.175 71.090 234.645 71.390 ;
-          RECT 191.115 71.530 234.645 71.820 ;
-          RECT 191.985 71.090 192.215 71.820 ;
-          RECT 213.900 71.090 214.130 71.820 ;
-          RECT 191.140 62.160 191.460 68.715 ;
-          RECT 204.230 63.920 204.550 68.100 ;
-          RECT 204.875 62.600 205.195 65.715 ;
-          RECT 208.835 63.040 209.155 65.100 ;
-          RECT 212.410 63.920 212.730 71.390 ;
-          RECT 213.055 62.160 213.375 68.715 ;
-          RECT 226.145 64.360 226.465 68.100 ;
-          RECT 226.790 62.600 227.110 65.715 ;
-          RECT 230.750 63.480 231.070 65.100 ;
-          RECT 234.325 64.360 234.645 71.390 ;
+          RECT 160.965 64.365 161.285 65.720 ;
+          RECT 162.555 64.980 162.875 67.920 ;
+          RECT 163.200 64.365 163.520 65.720 ;
+          RECT 164.790 64.980 165.110 67.040 ;
+          RECT 165.435 64.365 165.755 67.040 ;
+          RECT 167.525 64.980 167.845 68.360 ;
+          RECT 168.170 64.365 168.490 67.040 ;
+          RECT 170.260 64.980 170.580 66.600 ;
+          RECT 170.720 63.270 171.040 69.240 ;
+          RECT 171.365 64.365 171.685 67.040 ;
+          RECT 173.455 64.980 173.775 69.240 ;
+          RECT 173.915 63.270 174.235 66.160 ;
+          RECT 174.560 64.365 174.880 68.360 ;
+          RECT 176.650 64.980 176.970 69.240 ;
+          RECT 160.965 65.420 161.285 70.295 ;
+          RECT 162.555 67.620 162.875 69.680 ;
+          RECT 163.200 67.620 163.520 70.295 ;
+          RECT 165.290 67.180 165.610 69.680 ;
+          RECT 165.935 65.420 166.255 70.295 ;
+          RECT 167.525 68.500 167.845 69.680 ;
+          RECT 168.170 66.740 168.490 70.295 ;
+          RECT 170.260 68.060 170.580 69.680 ;
+          RECT 180.700 64.000 180.930 64.565 ;
+          RECT 181.490 64.275 181.720 65.430 ;
+          RECT 180.700 63.710 180.930 64.010 ;
+          RECT 181.490 65.420 181.720 65.720 ;
+          RECT 179.870 64.805 180.160 65.105 ;
+          RECT 182.935 64.000 183.165 64.565 ;
+          RECT 183.725 64.275 183.955 65.430 ;
+          RECT 182.935 63.710 183.165 64.010 ;
+          RECT 183.725 65.420 183.955 65.720 ;
+          RECT 182.105 64.805 182.395 65.105 ;
+          RECT 185.170 64.000 185.400 64.565 ;
+          RECT 185.960 64.275 186.190 65.430 ;
+          RECT 185.170 63.710 185.400 64.010 ;
+          RECT 185.960 65.420 186.190 65.720 ;
+          RECT 184.340 64.805 184.630 65.105 ;
+          RECT 187.405 64.000 187.635 64.565 ;
+          RECT 188.195 64.275 188.425 65.430 ;
+          RECT 187.405 63.710 187.635 64.010 ;
+          RECT 188.195 65.420 188.425 65.720 ;
+          RECT 186.575 64.805 186.865 65.105 ;
+          RECT 189.640 64.000 189.870 64.565 ;
+          RECT 190.080 64.275 190.310 65.430 ;
+          RECT 189.640 63.710 189.870 64.010 ;
+          RECT 190.080 65.420 190.310 65.720 ;
+          RECT 188.810 64.805 189.100 65.105 ;
+          RECT 189.860 63.710 190.815 64.010 ;
+          RECT 179.830 63.280 191.275 63.570 ;
+          RECT 180.700 63.280 180.930 64.010 ;
+          RECT 182.935 63.280 183.165 64.010 ;
+          RECT 185.170 63.280 185.400 64.010 ;
+          RECT 187.405 63.280 187.635 64.010 ;
+          RECT 180.700 70.535 180.930 71.100 ;
+          RECT 181.490 69.670 181.720 70.825 ;
+          RECT 180.700 71.090 180.930 71.390 ;
+          RECT 181.490 69.380 181.720 69.680 ;
+          RECT 179.870 69.995 180.160 70.295 ;
+          RECT 182.935 70.535 183.165 71.100 ;
+          RECT 183.725 69.670 183.955 70.825 ;
+          RECT 182.935 71.090 183.165 71.390 ;
+          RECT 183.725 69.380 183.955 69.680 ;
+          RECT 182.105 69.995 182.395 70.295 ;
+          RECT 185.170 70.535 185.400 71.100 ;
+          RECT 185.960 69.670 186.190 70.825 ;
+          RECT 185.170 71.090 185.400 71.390 ;
+          RECT 185.960 69.380 186.190 69.680 ;
+          RECT 184.340 69.995 184.630 70.295 ;
+          RECT 185.390 71.090 186.695 71.390 ;
+          RECT 187.865 70.535 188.095 71.100 ;
+          RECT 188.655 69.670 188.885 70.825 ;
+          RECT 187.865 71.090 188.095 71.390 ;
+          RECT 188.655 69.380 188.885 69.680 ;
+          RECT 187.035 69.995 187.325 70.295 ;
+          RECT 190.100 70.535 190.330 71.100 ;
+          RECT 190.540 69.670 190.770 70.825 ;
+          RECT 190.100 71.090 190.330 71.390 ;
+          RECT 190.540 69.380 190.770 69.680 ;
+          RECT 189.270 69.995 189.560 70.295 ;
+          RECT 190.320 71.090 191.275 71.390 ;
+          RECT 179.830 71.530 191.275 71.820 ;
+          RECT 180.700 71.090 180.930 71.820 ;
+          RECT 182.935 71.090 183.165 71.820 ;
+          RECT 187.865 71.090 188.095 71.820 ;
+          RECT 179.855 64.805 180.175 66.160 ;
+          RECT 181.445 65.420 181.765 67.920 ;
+          RECT 182.090 64.805 182.410 67.920 ;
+          RECT 183.680 65.420 184.000 68.360 ;
+          RECT 184.325 64.805 184.645 66.600 ;
+          RECT 185.915 65.420 186.235 68.360 ;
+          RECT 186.560 64.805 186.880 68.360 ;
+          RECT 188.150 65.420 188.470 68.800 ;
+          RECT 188.795 64.805 189.115 68.360 ;
+          RECT 190.035 65.420 190.355 67.480 ;
+          RECT 190.495 63.710 190.815 67.040 ;
+          RECT 179.855 65.860 180.175 70.295 ;
+          RECT 181.445 67.620 181.765 69.680 ;
+          RECT 182.090 67.620 182.410 70.295 ;
+          RECT 183.680 68.940 184.000 69.680 ;
+          RECT 184.325 66.300 184.645 70.295 ;
+          RECT 185.915 68.060 186.235 69.680 ;
+          RECT 186.375 68.940 186.695 71.390 ;
+          RECT 187.020 68.060 187.340 70.295 ;
+          RECT 188.610 68.500 188.930 69.680 ;
+          RECT 189.255 68.500 189.575 70.295 ;
+          RECT 190.495 67.180 190.815 69.680 ;
+          RECT 190.955 66.740 191.275 71.390 ;
+          RECT 195.005 68.845 195.235 71.100 ;
+          RECT 207.295 68.090 207.525 70.935 ;
+          RECT 195.005 71.090 195.235 71.390 ;
+          RECT 207.295 67.800 207.525 68.100 ;
+          RECT 194.175 68.415 194.465 68.715 ;
+          RECT 208.740 66.085 208.970 71.100 ;
+          RECT 209.530 65.090 209.760 70.695 ;
+          RECT 210.320 66.085 210.550 71.100 ;
+          RECT 211.110 65.090 211.340 70.695 ;
+          RECT 211.900 66.085 212.130 71.100 ;
+          RECT 212.690 65.090 212.920 70.695 ;
+          RECT 213.480 66.085 213.710 71.100 ;
+          RECT 214.270 65.090 214.500 70.695 ;
+          RECT 215.060 66.085 215.290 71.100 ;
+          RECT 208.740 71.090 215.290 71.390 ;
+          RECT 209.530 64.800 214.500 65.100 ;
+          RECT 207.910 65.415 208.200 65.715 ;
+          RECT 215.280 71.090 215.750 71.390 ;
+          RECT 216.920 68.845 217.150 71.100 ;
+          RECT 229.210 68.090 229.440 70.935 ;
+          RECT 216.920 71.090 217.150 71.390 ;
+          RECT 229.210 67.800 229.440 68.100 ;
+          RECT 216.090 68.415 216.380 68.715 ;
+          RECT 230.655 66.085 230.885 71.100 ;
+          RECT 231.445 65.090 231.675 70.695 ;
+          RECT 232.235 66.085 232.465 71.100 ;
+          RECT 233.025 65.090 233.255 70.695 ;
+          RECT 233.815 66.085 234.045 71.100 ;
+          RECT 234.605 65.090 234.835 70.695 ;
+          RECT 235.395 66.085 235.625 71.100 ;
+          RECT 236.185 65.090 236.415 70.695 ;
+          RECT 236.975 66.085 237.205 71.100 ;
+          RECT 230.655 71.090 237.205 71.390 ;
+          RECT 231.445 64.800 236.415 65.100 ;
+          RECT 229.825 65.415 230.115 65.715 ;
+          RECT 237.195 71.090 237.665 71.390 ;
+          RECT 194.135 71.530 237.665 71.820 ;
+          RECT 195.005 71.090 195.235 71.820 ;
+          RECT 216.920 71.090 217.150 71.820 ;
+          RECT 194.160 62.160 194.480 68.715 ;
+          RECT 207.250 63.920 207.570 68.100 ;
+          RECT 207.895 62.600 208.215 65.715 ;
+          RECT 211.855 63.040 212.175 65.100 ;
+          RECT 215.430 63.920 215.750 71.390 ;
+          RECT 216.075 62.160 216.395 68.715 ;
+          RECT 229.165 64.360 229.485 68.100 ;
+          RECT 229.810 62.600 230.130 65.715 ;
+          RECT 233.770 63.480 234.090 65.100 ;
+          RECT 237.345 64.360 237.665 71.390 ;
       LAYER met2 ;
           RECT 0.770 107.360 500.270 107.680 ;
           RECT 0.770 108.000 500.270 108.320 ;
@@ -595,196 +599,220 @@ MACRO bias_rc
           RECT 155.965 56.725 156.315 58.805 ;
           RECT 156.795 56.725 157.145 58.805 ;
           RECT 154.975 55.735 158.135 56.025 ;
-          RECT 160.940 60.200 188.255 60.490 ;
-          RECT 160.940 71.530 188.255 71.820 ;
-          RECT 160.965 62.780 182.085 63.080 ;
-          RECT 170.120 63.220 170.720 63.520 ;
-          RECT 164.790 63.660 171.685 63.960 ;
-          RECT 165.150 64.100 165.750 64.400 ;
-          RECT 182.005 64.540 188.255 64.840 ;
-          RECT 162.555 64.980 163.520 65.280 ;
-          RECT 167.525 65.420 174.880 65.720 ;
-          RECT 167.385 65.860 167.985 66.160 ;
-          RECT 170.720 66.300 176.970 66.600 ;
-          RECT 170.905 66.740 177.615 67.040 ;
-          RECT 172.495 67.180 179.850 67.480 ;
-          RECT 176.965 67.620 186.555 67.920 ;
-          RECT 173.915 68.060 187.795 68.360 ;
-          RECT 179.660 68.500 185.910 68.800 ;
-          RECT 174.730 68.940 177.745 69.240 ;
-          RECT 191.115 71.530 234.645 71.820 ;
-          RECT 191.140 62.160 213.375 62.460 ;
-          RECT 204.875 62.600 227.110 62.900 ;
-          RECT 208.695 63.040 209.295 63.340 ;
-          RECT 230.610 63.480 231.210 63.780 ;
-          RECT 204.230 63.920 212.730 64.220 ;
-          RECT 226.145 64.360 234.645 64.660 ;
+          RECT 160.940 62.840 176.970 63.130 ;
+          RECT 160.940 71.530 176.970 71.820 ;
+          RECT 160.965 65.420 166.255 65.720 ;
+          RECT 173.775 65.860 174.375 66.160 ;
+          RECT 170.120 66.300 170.720 66.600 ;
+          RECT 164.790 66.740 171.685 67.040 ;
+          RECT 165.150 67.180 165.750 67.480 ;
+          RECT 162.555 67.620 163.520 67.920 ;
+          RECT 167.525 68.060 174.880 68.360 ;
+          RECT 167.385 68.500 167.985 68.800 ;
+          RECT 170.720 68.940 176.970 69.240 ;
+          RECT 179.830 63.280 191.275 63.570 ;
+          RECT 179.830 71.530 191.275 71.820 ;
+          RECT 179.715 65.860 180.315 66.160 ;
+          RECT 184.185 66.300 184.785 66.600 ;
+          RECT 190.495 66.740 191.275 67.040 ;
+          RECT 190.035 67.180 190.815 67.480 ;
+          RECT 181.445 67.620 182.410 67.920 ;
+          RECT 183.680 68.060 189.115 68.360 ;
+          RECT 188.150 68.500 189.575 68.800 ;
+          RECT 183.680 68.940 186.695 69.240 ;
+          RECT 194.135 71.530 237.665 71.820 ;
+          RECT 194.160 62.160 216.395 62.460 ;
+          RECT 207.895 62.600 230.130 62.900 ;
+          RECT 211.715 63.040 212.315 63.340 ;
+          RECT 233.630 63.480 234.230 63.780 ;
+          RECT 207.250 63.920 215.750 64.220 ;
+          RECT 229.165 64.360 237.665 64.660 ;
           RECT 80.250 24.685 80.530 25.055 ;
-          RECT 80.205 76.110 80.575 76.390 ;
+          RECT 80.205 79.110 80.575 79.390 ;
           RECT 112.620 24.685 112.900 25.055 ;
           RECT 112.575 78.610 112.945 78.890 ;
           RECT 147.600 24.435 147.880 24.805 ;
-          RECT 147.555 80.110 147.925 80.390 ;
+          RECT 147.555 77.110 147.925 77.390 ;
           RECT 150.920 70.515 151.200 70.885 ;
-          RECT 150.875 80.610 151.245 80.890 ;
+          RECT 150.875 77.610 151.245 77.890 ;
           RECT 156.000 58.435 156.280 58.805 ;
-          RECT 155.955 76.610 156.325 76.890 ;
+          RECT 155.955 79.610 156.325 79.890 ;
           RECT 156.830 58.435 157.110 58.805 ;
-          RECT 156.785 77.110 157.155 77.390 ;
-          RECT 165.265 64.120 165.635 64.400 ;
-          RECT 165.265 77.110 165.635 77.390 ;
-          RECT 167.500 65.880 167.870 66.160 ;
-          RECT 167.500 80.110 167.870 80.390 ;
-          RECT 170.235 63.240 170.605 63.520 ;
-          RECT 170.235 76.610 170.605 76.890 ;
-          RECT 208.810 63.060 209.180 63.340 ;
-          RECT 208.810 79.110 209.180 79.390 ;
-          RECT 230.725 63.500 231.095 63.780 ;
-          RECT 230.725 79.610 231.095 79.890 ;
+          RECT 156.785 80.110 157.155 80.390 ;
+          RECT 165.265 67.200 165.635 67.480 ;
+          RECT 165.265 80.110 165.635 80.390 ;
+          RECT 167.500 68.520 167.870 68.800 ;
+          RECT 167.500 77.110 167.870 77.390 ;
+          RECT 170.235 66.320 170.605 66.600 ;
+          RECT 170.235 79.610 170.605 79.890 ;
+          RECT 173.890 65.880 174.260 66.160 ;
+          RECT 173.890 79.110 174.260 79.390 ;
+          RECT 179.830 65.880 180.200 66.160 ;
+          RECT 179.830 75.110 180.200 75.390 ;
+          RECT 184.300 66.320 184.670 66.600 ;
+          RECT 184.300 75.610 184.670 75.890 ;
+          RECT 211.830 63.060 212.200 63.340 ;
+          RECT 211.830 76.110 212.200 76.390 ;
+          RECT 233.745 63.500 234.115 63.780 ;
+          RECT 233.745 76.610 234.115 76.890 ;
+          RECT 190.240 67.200 190.610 67.480 ;
+          RECT 190.240 79.110 190.610 79.390 ;
+          RECT 190.880 66.760 191.250 67.040 ;
+          RECT 190.880 78.610 191.250 78.890 ;
           RECT 75.415 78.610 75.785 78.890 ;
-          RECT 142.765 80.610 143.135 80.890 ;
+          RECT 142.765 77.610 143.135 77.890 ;
           RECT 155.310 55.745 155.680 56.025 ;
-          RECT 155.310 75.610 155.680 75.890 ;
+          RECT 155.310 78.110 155.680 78.390 ;
+          RECT 163.425 65.440 163.795 65.720 ;
+          RECT 163.425 75.610 163.795 75.890 ;
           RECT 149.215 21.745 149.585 22.025 ;
-          RECT 149.215 75.610 149.585 75.890 ;
-          RECT 184.945 64.560 185.315 64.840 ;
-          RECT 184.945 78.610 185.315 78.890 ;
-          RECT 174.075 66.760 174.445 67.040 ;
-          RECT 174.075 81.110 174.445 81.390 ;
-          RECT 168.150 63.680 168.520 63.960 ;
-          RECT 168.150 80.610 168.520 80.890 ;
+          RECT 149.215 78.110 149.585 78.390 ;
+          RECT 168.150 66.760 168.520 67.040 ;
+          RECT 168.150 77.610 168.520 77.890 ;
+          RECT 185.365 71.540 185.735 71.820 ;
+          RECT 185.365 80.610 185.735 80.890 ;
+          RECT 186.005 63.290 186.375 63.570 ;
+          RECT 186.005 78.110 186.375 78.390 ;
           RECT 250.335 121.970 250.705 122.250 ;
-          RECT 250.335 77.110 250.705 77.390 ;
+          RECT 250.335 80.110 250.705 80.390 ;
           RECT 249.695 122.610 250.065 122.890 ;
-          RECT 249.695 76.610 250.065 76.890 ;
+          RECT 249.695 79.610 250.065 79.890 ;
           RECT 250.975 123.250 251.345 123.530 ;
-          RECT 250.975 77.610 251.345 77.890 ;
-          RECT 180.670 68.080 181.040 68.360 ;
-          RECT 180.670 76.110 181.040 76.390 ;
-          RECT 171.340 62.800 171.710 63.080 ;
-          RECT 171.340 78.110 171.710 78.390 ;
-          RECT 202.070 62.180 202.440 62.460 ;
-          RECT 202.070 78.610 202.440 78.890 ;
-          RECT 215.805 62.620 216.175 62.900 ;
-          RECT 215.805 78.110 216.175 78.390 ;
-          RECT 128.415 75.610 128.785 75.890 ;
-          RECT 174.730 71.540 175.100 71.820 ;
-          RECT 174.730 75.110 175.100 75.390 ;
-          RECT 175.370 60.210 175.740 60.490 ;
-          RECT 175.370 75.610 175.740 75.890 ;
+          RECT 250.975 81.110 251.345 81.390 ;
+          RECT 168.790 71.540 169.160 71.820 ;
+          RECT 168.790 80.610 169.160 80.890 ;
+          RECT 169.430 62.850 169.800 63.130 ;
+          RECT 169.430 78.110 169.800 78.390 ;
+          RECT 205.090 62.180 205.460 62.460 ;
+          RECT 205.090 78.610 205.460 78.890 ;
+          RECT 218.825 62.620 219.195 62.900 ;
+          RECT 218.825 75.610 219.195 75.890 ;
+          RECT 128.415 78.110 128.785 78.390 ;
           RECT 96.390 21.995 96.760 22.275 ;
-          RECT 96.390 75.610 96.760 75.890 ;
-          RECT 212.695 71.540 213.065 71.820 ;
-          RECT 212.695 75.110 213.065 75.390 ;
-          RECT 36.465 75.110 36.835 75.390 ;
+          RECT 96.390 78.110 96.760 78.390 ;
+          RECT 215.715 71.540 216.085 71.820 ;
+          RECT 215.715 80.610 216.085 80.890 ;
+          RECT 36.465 80.610 36.835 80.890 ;
           RECT 249.055 107.360 249.425 107.640 ;
-          RECT 249.055 76.110 249.425 76.390 ;
+          RECT 249.055 79.110 249.425 79.390 ;
           RECT 251.615 84.680 251.985 84.960 ;
-          RECT 251.615 75.110 251.985 75.390 ;
-          RECT 80.205 76.100 249.425 76.400 ;
-          RECT 155.955 76.600 250.065 76.900 ;
-          RECT 147.555 80.100 167.870 80.400 ;
-          RECT 142.765 80.600 168.520 80.900 ;
+          RECT 251.615 80.610 251.985 80.890 ;
+          RECT 147.555 77.100 167.870 77.400 ;
+          RECT 142.765 77.600 168.520 77.900 ;
+          RECT 80.205 79.100 249.425 79.400 ;
+          RECT 155.955 79.600 250.065 79.900 ;
       LAYER met3 ;
           RECT 0.000 0.000 73.300 72.000 ;
           RECT 74.600 0.000 76.600 72.000 ;
           RECT 116.550 49.200 140.650 72.000 ;
           RECT 141.950 49.200 143.950 72.000 ;
-          RECT 80.220 24.705 80.560 76.415 ;
+          RECT 80.220 24.705 80.560 79.415 ;
           RECT 80.225 24.705 80.555 25.035 ;
-          RECT 80.225 76.085 80.555 76.415 ;
+          RECT 80.225 79.085 80.555 79.415 ;
           RECT 112.590 24.705 112.930 78.915 ;
           RECT 112.595 24.705 112.925 25.035 ;
           RECT 112.595 78.585 112.925 78.915 ;
-          RECT 147.570 24.455 147.910 80.415 ;
+          RECT 147.570 24.455 147.910 77.415 ;
           RECT 147.575 24.455 147.905 24.785 ;
-          RECT 147.575 80.085 147.905 80.415 ;
-          RECT 150.890 70.535 151.230 80.915 ;
+          RECT 147.575 77.085 147.905 77.415 ;
+          RECT 150.890 70.535 151.230 77.915 ;
           RECT 150.895 70.535 151.225 70.865 ;
-          RECT 150.895 80.585 151.225 80.915 ;
-          RECT 155.970 58.455 156.310 76.915 ;
+          RECT 150.895 77.585 151.225 77.915 ;
+          RECT 155.970 58.455 156.310 79.915 ;
           RECT 155.975 58.455 156.305 58.785 ;
-          RECT 155.975 76.585 156.305 76.915 ;
-          RECT 156.800 58.455 157.140 77.415 ;
+          RECT 155.975 79.585 156.305 79.915 ;
+          RECT 156.800 58.455 157.140 80.415 ;
           RECT 156.805 58.455 157.135 58.785 ;
-          RECT 156.805 77.085 157.135 77.415 ;
-          RECT 165.280 64.095 165.620 77.415 ;
-          RECT 165.285 64.095 165.615 64.425 ;
-          RECT 165.285 77.085 165.615 77.415 ;
-          RECT 167.515 65.855 167.855 80.415 ;
-          RECT 167.520 65.855 167.850 66.185 ;
-          RECT 167.520 80.085 167.850 80.415 ;
-          RECT 170.250 63.215 170.590 76.915 ;
-          RECT 170.255 63.215 170.585 63.545 ;
-          RECT 170.255 76.585 170.585 76.915 ;
-          RECT 208.825 63.035 209.165 79.415 ;
-          RECT 208.830 63.035 209.160 63.365 ;
-          RECT 208.830 79.085 209.160 79.415 ;
-          RECT 230.740 63.475 231.080 79.915 ;
-          RECT 230.745 63.475 231.075 63.805 ;
-          RECT 230.745 79.585 231.075 79.915 ;
+          RECT 156.805 80.085 157.135 80.415 ;
+          RECT 165.280 67.175 165.620 80.415 ;
+          RECT 165.285 67.175 165.615 67.505 ;
+          RECT 165.285 80.085 165.615 80.415 ;
+          RECT 167.515 68.495 167.855 77.415 ;
+          RECT 167.520 68.495 167.850 68.825 ;
+          RECT 167.520 77.085 167.850 77.415 ;
+          RECT 170.250 66.295 170.590 79.915 ;
+          RECT 170.255 66.295 170.585 66.625 ;
+          RECT 170.255 79.585 170.585 79.915 ;
+          RECT 173.905 65.855 174.245 79.415 ;
+          RECT 173.910 65.855 174.240 66.185 ;
+          RECT 173.910 79.085 174.240 79.415 ;
+          RECT 179.845 65.855 180.185 75.415 ;
+          RECT 179.850 65.855 180.180 66.185 ;
+          RECT 179.850 75.085 180.180 75.415 ;
+          RECT 184.315 66.295 184.655 75.915 ;
+          RECT 184.320 66.295 184.650 66.625 ;
+          RECT 184.320 75.585 184.650 75.915 ;
+          RECT 211.845 63.035 212.185 76.415 ;
+          RECT 211.850 63.035 212.180 63.365 ;
+          RECT 211.850 76.085 212.180 76.415 ;
+          RECT 233.760 63.475 234.100 76.915 ;
+          RECT 233.765 63.475 234.095 63.805 ;
+          RECT 233.765 76.585 234.095 76.915 ;
+          RECT 190.255 67.175 190.595 79.415 ;
+          RECT 190.260 67.175 190.590 67.505 ;
+          RECT 190.260 79.085 190.590 79.415 ;
+          RECT 190.895 66.735 191.235 78.915 ;
+          RECT 190.900 66.735 191.230 67.065 ;
+          RECT 190.900 78.585 191.230 78.915 ;
           RECT 75.430 71.335 75.770 78.915 ;
           RECT 75.435 78.585 75.765 78.915 ;
-          RECT 142.780 71.335 143.120 80.915 ;
-          RECT 142.785 80.585 143.115 80.915 ;
-          RECT 155.325 55.720 155.665 75.915 ;
+          RECT 142.780 71.335 143.120 77.915 ;
+          RECT 142.785 77.585 143.115 77.915 ;
+          RECT 155.325 55.720 155.665 78.415 ;
           RECT 155.330 55.720 155.660 56.050 ;
-          RECT 155.330 75.585 155.660 75.915 ;
-          RECT 149.230 21.720 149.570 75.915 ;
+          RECT 155.330 78.085 155.660 78.415 ;
+          RECT 163.440 65.415 163.780 75.915 ;
+          RECT 163.445 65.415 163.775 65.745 ;
+          RECT 163.445 75.585 163.775 75.915 ;
+          RECT 149.230 21.720 149.570 78.415 ;
           RECT 149.235 21.720 149.565 22.050 ;
-          RECT 149.235 75.585 149.565 75.915 ;
-          RECT 184.960 64.535 185.300 78.915 ;
-          RECT 184.965 64.535 185.295 64.865 ;
-          RECT 184.965 78.585 185.295 78.915 ;
-          RECT 174.090 66.735 174.430 81.415 ;
-          RECT 174.095 66.735 174.425 67.065 ;
-          RECT 174.095 81.085 174.425 81.415 ;
-          RECT 168.165 63.655 168.505 80.915 ;
-          RECT 168.170 63.655 168.500 63.985 ;
-          RECT 168.170 80.585 168.500 80.915 ;
-          RECT 250.350 77.085 250.690 122.275 ;
+          RECT 149.235 78.085 149.565 78.415 ;
+          RECT 168.165 66.735 168.505 77.915 ;
+          RECT 168.170 66.735 168.500 67.065 ;
+          RECT 168.170 77.585 168.500 77.915 ;
+          RECT 185.380 71.515 185.720 80.915 ;
+          RECT 185.385 71.515 185.715 71.845 ;
+          RECT 185.385 80.585 185.715 80.915 ;
+          RECT 186.020 63.265 186.360 78.415 ;
+          RECT 186.025 63.265 186.355 63.595 ;
+          RECT 186.025 78.085 186.355 78.415 ;
+          RECT 250.350 80.085 250.690 122.275 ;
           RECT 250.355 121.945 250.685 122.275 ;
-          RECT 250.355 77.085 250.685 77.415 ;
-          RECT 249.710 76.585 250.050 122.915 ;
+          RECT 250.355 80.085 250.685 80.415 ;
+          RECT 249.710 79.585 250.050 122.915 ;
           RECT 249.715 122.585 250.045 122.915 ;
-          RECT 249.715 76.585 250.045 76.915 ;
-          RECT 250.990 77.585 251.330 123.555 ;
+          RECT 249.715 79.585 250.045 79.915 ;
+          RECT 250.990 81.085 251.330 123.555 ;
           RECT 250.995 123.225 251.325 123.555 ;
-          RECT 250.995 77.585 251.325 77.915 ;
-          RECT 180.685 68.055 181.025 76.415 ;
-          RECT 180.690 68.055 181.020 68.385 ;
-          RECT 180.690 76.085 181.020 76.415 ;
-          RECT 171.355 62.775 171.695 78.415 ;
-          RECT 171.360 62.775 171.690 63.105 ;
-          RECT 171.360 78.085 171.690 78.415 ;
-          RECT 202.085 62.155 202.425 78.915 ;
-          RECT 202.090 62.155 202.420 62.485 ;
-          RECT 202.090 78.585 202.420 78.915 ;
-          RECT 215.820 62.595 216.160 78.415 ;
-          RECT 215.825 62.595 216.155 62.925 ;
-          RECT 215.825 78.085 216.155 78.415 ;
-          RECT 128.430 71.335 128.770 75.915 ;
-          RECT 128.435 75.585 128.765 75.915 ;
-          RECT 174.745 71.515 175.085 75.415 ;
-          RECT 174.750 71.515 175.080 71.845 ;
-          RECT 174.750 75.085 175.080 75.415 ;
-          RECT 175.385 60.185 175.725 75.915 ;
-          RECT 175.390 60.185 175.720 60.515 ;
-          RECT 175.390 75.585 175.720 75.915 ;
-          RECT 96.405 21.970 96.745 75.915 ;
+          RECT 250.995 81.085 251.325 81.415 ;
+          RECT 168.805 71.515 169.145 80.915 ;
+          RECT 168.810 71.515 169.140 71.845 ;
+          RECT 168.810 80.585 169.140 80.915 ;
+          RECT 169.445 62.825 169.785 78.415 ;
+          RECT 169.450 62.825 169.780 63.155 ;
+          RECT 169.450 78.085 169.780 78.415 ;
+          RECT 205.105 62.155 205.445 78.915 ;
+          RECT 205.110 62.155 205.440 62.485 ;
+          RECT 205.110 78.585 205.440 78.915 ;
+          RECT 218.840 62.595 219.180 75.915 ;
+          RECT 218.845 62.595 219.175 62.925 ;
+          RECT 218.845 75.585 219.175 75.915 ;
+          RECT 128.430 71.335 128.770 78.415 ;
+          RECT 128.435 78.085 128.765 78.415 ;
+          RECT 96.405 21.970 96.745 78.415 ;
           RECT 96.410 21.970 96.740 22.300 ;
-          RECT 96.410 75.585 96.740 75.915 ;
-          RECT 212.710 71.515 213.050 75.415 ;
-          RECT 212.715 71.515 213.045 71.845 ;
-          RECT 212.715 75.085 213.045 75.415 ;
-          RECT 36.480 71.335 36.820 75.415 ;
-          RECT 36.485 75.085 36.815 75.415 ;
-          RECT 249.070 76.085 249.410 107.665 ;
+          RECT 96.410 78.085 96.740 78.415 ;
+          RECT 215.730 71.515 216.070 80.915 ;
+          RECT 215.735 71.515 216.065 71.845 ;
+          RECT 215.735 80.585 216.065 80.915 ;
+          RECT 36.480 71.335 36.820 80.915 ;
+          RECT 36.485 80.585 36.815 80.915 ;
+          RECT 249.070 79.085 249.410 107.665 ;
           RECT 249.075 107.335 249.405 107.665 ;
-          RECT 249.075 76.085 249.405 76.415 ;
-          RECT 251.630 75.085 251.970 84.985 ;
+          RECT 249.075 79.085 249.405 79.415 ;
+          RECT 251.630 80.585 251.970 84.985 ;
           RECT 251.635 84.655 251.965 84.985 ;
-          RECT 251.635 75.085 251.965 75.415 ;
+          RECT 251.635 80.585 251.965 80.915 ;
       LAYER met4 ;
           RECT 1.500 0.200 75.600 71.800 ;
           RECT 118.050 49.400 142.950 71.800 ;

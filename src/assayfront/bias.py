@@ -99,9 +99,8 @@ class BiasRC(Drawable):
         return EirefCascode(name="eiref").layout()
 
     def control(self) -> Group:
-        n, p = "nfet_01v8", "pfet_01v8"
-        nl, pl = "nfet_01v8_lvt", "pfet_01v8_lvt"
-        del pl
+        """pd inverter, diode-side pull-up, sample delay and sample switch."""
+        n, p, nl = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"
         members = [
             # pd inverter and the diode-side pull-up
             Member(logic(p, 0.42, 0.5), "i1p", "pdb", "pd", "vdd", "vdd"),
@@ -119,25 +118,29 @@ class BiasRC(Drawable):
             Member(logic(nl, 0.42, 1), "s2", "m", "r", "g", "vss"),
             Member(logic(n, 0.42, 1), "s3", "m", "rb", "vss", "vss"),
         ]
-        ports = ["pd", "g", "a", "iref", "p", "r"]
-        if self.fast_settle:
-            members += [
-                # bypass enable, fast high while pd low
-                Member(logic(p, 0.42, 0.5), "ifp", "fastb", "fast", "vdd", "vdd"),
-                Member(logic(n, 0.42, 0.5), "ifn", "fastb", "fast", "vss", "vss"),
-                Member(logic(p, 0.42, 0.5), "npa", "pm", "fastb", "vdd", "vdd"),
-                Member(logic(p, 0.42, 0.5), "npb", "byp", "pd", "pm", "vdd"),
-                Member(logic(n, 0.42, 0.5), "nna", "byp", "fastb", "vss", "vss"),
-                Member(logic(n, 0.42, 0.5), "nnb", "byp", "pd", "vss", "vss"),
-                Member(logic(p, 0.42, 0.5), "ibp", "bypb", "byp", "vdd", "vdd"),
-                Member(logic(n, 0.42, 0.5), "ibn", "bypb", "byp", "vss", "vss"),
+        return Group(members, ports=("pd", "g", "a", "iref", "p", "r"), name="ctl")
 
-                # bypass across R0
-                Member(logic(n, 0.42, 0.15), "byn", "g", "byp", "pbias", "vss"),
-                Member(logic(p, 0.42, 0.15), "byp", "g", "bypb", "pbias", "vdd"),
-            ]
-            ports += ["fast", "pbias"]
-        return Group(members, ports=tuple(ports), name="ctl")
+    def bypass(self) -> Group:
+        """Bypass enable, fast high while pd low, and the gate across R0.
+
+        Kept apart from the sample switch: in one group the fast track ran
+        beside the sample switch midpoint, and its 1.1 fF kicked the diode
+        node at every fall of fast.
+        """
+        n, p = "nfet_01v8", "pfet_01v8"
+        members = [
+            Member(logic(p, 0.42, 0.5), "ifp", "fastb", "fast", "vdd", "vdd"),
+            Member(logic(n, 0.42, 0.5), "ifn", "fastb", "fast", "vss", "vss"),
+            Member(logic(p, 0.42, 0.5), "npa", "pm", "fastb", "vdd", "vdd"),
+            Member(logic(p, 0.42, 0.5), "npb", "byp", "pd", "pm", "vdd"),
+            Member(logic(n, 0.42, 0.5), "nna", "byp", "fastb", "vss", "vss"),
+            Member(logic(n, 0.42, 0.5), "nnb", "byp", "pd", "vss", "vss"),
+            Member(logic(p, 0.42, 0.5), "ibp", "bypb", "byp", "vdd", "vdd"),
+            Member(logic(n, 0.42, 0.5), "ibn", "bypb", "byp", "vss", "vss"),
+            Member(logic(n, 0.42, 0.15), "byn", "g", "byp", "pbias", "vss"),
+            Member(logic(p, 0.42, 0.15), "byp", "g", "bypb", "pbias", "vdd"),
+        ]
+        return Group(members, ports=("fast", "pd", "g", "pbias"), name="byp")
 
     def outputs(self) -> Group:
         out = dev.pfet_01v8_lvt(w=2, l=12)
@@ -168,15 +171,22 @@ class BiasRC(Drawable):
             Part(self.control().layout(), ()),
             Part(self.outputs().layout(), ()),
         ]
-        for part in bottom[-2:]:
-            part.routed = tuple(part.layout.pins)
+        if self.fast_settle:
+            bottom.insert(-1, Part(self.bypass().layout(), ()))
+        for part in bottom:
+            if not part.routed:
+                part.routed = tuple(part.layout.pins)
         return top, bottom
 
     # drawing
     def layout(self) -> Layout:
         top, bottom = self.pieces()
-        nets = ["vdd", "vss", "g", "a", "iref", "ictrl", "pd", "pbias", "ibn_re",
-                "ibn_we", "p", "r"] + (["fast"] if self.fast_settle else [])
+        # trunks from the bottom row up: the switching controls lowest, so
+        # that their risers cross no trunk of the E_Iref side, and ictrl
+        # highest, so that its riser crosses none of theirs
+        nets = (["fast"] if self.fast_settle else []) + \
+            ["pd", "ibn_re", "ibn_we", "p", "r", "vss", "pbias", "g", "a", "iref",
+             "vdd", "ictrl"]
         channel = Channel(0, nets, ports=self.ports)
         lay = Layout(self.name)
         terminals: list[Terminal] = []
