@@ -65,6 +65,27 @@ class Element:
     params: tuple[tuple[str, float], ...] = ()
 
 
+@dataclass(frozen=True)
+class Unit:
+    """One drawn unit of a matched group, with the netlist devices it holds."""
+    letter:  str
+    devices: tuple[str, ...]
+
+
+@dataclass(frozen=True)
+class Group:
+    """A mirror row or a guard ring that the geometry check finds in the GDS."""
+    kind:   str
+    name:   str
+    units:  tuple[Unit, ...] = ()
+    net:    str | None = None
+    around: tuple[str, ...] = ()
+
+    def __post_init__(self) -> None:
+        if self.kind not in ("mirror", "ring"):
+            raise ValueError(f"group kind '{self.kind}' is neither 'mirror' nor 'ring'")
+
+
 @dataclass
 class Layout:
     name:    str
@@ -74,6 +95,7 @@ class Layout:
     pins:    dict[str, Rect] = field(default_factory=dict)
     anchors: dict[str, Rect] = field(default_factory=dict)
     ports:   list[str] = field(default_factory=list)
+    groups:  list[Group] = field(default_factory=list)
 
     # drawing
     def rect(self, layer: str, x0: int, y0: int, x1: int, y1: int,
@@ -102,6 +124,12 @@ class Layout:
             self.elements.append(replace(
                 el, name=prefix + el.name,
                 nodes=tuple(rename(n) for n in el.nodes)))
+        for group in other.groups:
+            self.groups.append(replace(
+                group, name=prefix + group.name,
+                units=tuple(replace(u, devices=tuple(prefix + d for d in u.devices))
+                            for u in group.units),
+                net=rename(group.net), around=tuple(prefix + a for a in group.around)))
 
     def pin(self, net: str, rect: Rect) -> None:
         if net in self.pins:

@@ -9,7 +9,7 @@ from fractions import Fraction
 from string import ascii_uppercase
 
 from .dev import Mosfet
-from .layout import Layout
+from .layout import Group, Layout, Unit
 from .tech import RULES
 from .views import Drawable
 
@@ -120,6 +120,7 @@ class Mirror(Drawable):
         count = {ch: 0 for ch in self.letters}
         dummy_count = 0
         used_tracks: set[str] = set()
+        drawn: list[Unit] = []
 
         for i, unit in enumerate(self.units):
             x = row_x0 + i * pitch
@@ -131,8 +132,10 @@ class Mirror(Drawable):
                 name = f"{unit.lower()}{count[unit]}"
                 count[unit] += 1
                 d, g = self.drains[k], self.gate
+            first = len(lay.devices)
             lay.place(self.ref.layout(name, d=d, g=g, s=self.source, b=self.body),
                       dx=x)
+            drawn.append(Unit(unit, tuple(dev.name for dev in lay.devices[first:])))
             if unit == "dummy":
                 # drain and gate of a dummy go down to the source rail
                 sx = x + diff.x1 + DUMMY_STUB
@@ -169,6 +172,7 @@ class Mirror(Drawable):
         for net in net_order:
             if net in lay.anchors:
                 lay.pin(net, lay.anchors[net])
+        lay.groups.append(Group("mirror", self.name, units=tuple(drawn)))
         return lay
 
     @staticmethod
@@ -242,6 +246,9 @@ class GuardRing(Drawable):
                                    and (r.x0, r.y0) == sides[0][:2])
         if net not in lay.pins:
             lay.pin(net, lay.anchors["ring"])
+        lay.groups.append(Group("ring", f"{lay.name}_ring", net=net,
+                                around=tuple(g.name for g in inner.groups
+                                             if g.kind != "ring")))
         return lay
 
     @staticmethod

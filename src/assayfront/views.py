@@ -57,8 +57,24 @@ def _um(value: float) -> str:
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
+def group_lines(lay: Layout) -> list[str]:
+    """Declarations of matched groups, as comments that the geometry check reads."""
+    lines = [f"*.groups {len(lay.groups)}"]
+    for group in lay.groups:
+        if group.kind == "mirror":
+            sequence = ",".join(u.letter for u in group.units)
+            lines.append(f"*.group mirror {group.name} units={sequence}")
+            for i, unit in enumerate(group.units):
+                names = " ".join("X" + d for d in unit.devices)
+                lines.append(f"*.unit {group.name} {i} {unit.letter} {names}")
+        else:
+            lines.append(f"*.group ring {group.name} net={group.net} "
+                         f"around={','.join(group.around)}")
+    return lines
+
+
 def spice_lines(lay: Layout) -> list[str]:
-    lines = [f".subckt {lay.name} {' '.join(lay.ports)}"]
+    lines = [f".subckt {lay.name} {' '.join(lay.ports)}"] + group_lines(lay)
     for dev in lay.devices:
         lines.append(f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} "
                      f"sky130_fd_pr__{dev.model} w={_um(dev.w)} l={_um(dev.l)} "
