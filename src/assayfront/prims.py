@@ -246,9 +246,9 @@ class GuardRing(Drawable):
                                    and (r.x0, r.y0) == sides[0][:2])
         if net not in lay.pins:
             lay.pin(net, lay.anchors["ring"])
-        lay.groups.append(Group("ring", f"{lay.name}_ring", net=net,
-                                around=tuple(g.name for g in inner.groups
-                                             if g.kind != "ring")))
+        rings = sum(g.kind == "ring" for g in inner.groups)
+        lay.groups.append(Group("ring", f"{lay.name}_ring{rings + 1 if rings else ''}",
+                                net=net, around=tuple(g.name for g in inner.groups)))
         return lay
 
     @staticmethod
