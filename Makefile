@@ -47,6 +47,17 @@ antenna: views
 	done; \
 	exit $$status
 
+# signoff checks no matching geometry
+geometry: views
+	@set -- build/gds/*.gds; \
+	if [ ! -f "$$1" ]; then echo "make geometry: no GDS in build/gds" >&2; exit 1; fi; \
+	status=0; \
+	for gds in "$$@"; do \
+	    cell=$$(basename "$$gds" .gds); \
+	    $(PY) tools/geometry.py "$$gds" "build/views/$$cell.spice" || status=1; \
+	done; \
+	exit $$status
+
 # ----------------------------------------------------------------------
 # Tests and studies
 # ----------------------------------------------------------------------
@@ -56,10 +67,6 @@ test: $(VENV)/installed
 
 mc:
 	@echo "make mc: the offset bench is not built yet (signoff/pending, assayfront:bench:offset)" >&2
-	@exit 1
-
-geometry:
-	@echo "make geometry: the centroid and guard-ring check is not built yet (signoff/pending, assayfront:check:geometry)" >&2
 	@exit 1
 
 # refreshes the project's copy of the locked specification
