@@ -8,9 +8,10 @@ The two commands below build every view from source, run the library's tests and
 
     make test
     make antenna
+    make geometry
     make signoff
 
-`make test` is the test command of the project and runs the pytest suite in `tests/` against a fresh `pip install .` in `.venv`. `make antenna` runs Magic's antenna check with the kit's rules on every built GDS (`tools/antenna.py`), because `signoff` checks no antennas. `make signoff` writes every view under `build/` and runs `signoff run signoff/potentiostat.toml`.
+`make test` is the test command of the project and runs the pytest suite in `tests/` against a fresh `pip install .` in `.venv`. `make antenna` runs Magic's antenna check with the kit's rules on every built GDS (`tools/antenna.py`), because `signoff` checks no antennas. `make geometry` checks every built mirror row for its declared common-centroid pattern, dummies and unit orientation, and every guard ring for a closed, contacted tap (`tools/geometry.py`, `doc/geometry.rst`), because `signoff` checks no matching geometry. `make signoff` writes every view under `build/` and runs `signoff run signoff/potentiostat.toml`.
 
 ## 2 Tools
 
@@ -64,5 +65,5 @@ The folders are listed below.
 | `studies` | design studies with their generators and results |
 | `views` | committed SPICE and LEF views, compared with fresh ones by `signoff` |
 | `tests` | pytest suite, own inputs in `tests/cases`, planted faults in `tests/faults` |
-| `tools` | generators of committed data files |
+| `tools` | generators of committed data files, and the project's own antenna and geometry checks |
 | `doc` | design notes and the design review table |
