@@ -515,6 +515,18 @@ def test_unparsed_netlist_line(tmp_path, line):
         geometry.check(gds, spice, "sample_nvt_mirror")
 
 
+def test_crash_is_a_failure(tmp_path):
+    gds, spice = built(tmp_path, "sample_nvt_mirror")
+    script = (f"import sys, runpy\n"
+              f"import assayfront.geometry as g\n"
+              f"def crash(*args): raise ZeroDivisionError('planted')\n"
+              f"g.trace = crash\n"
+              f"sys.argv = ['geometry.py', {str(gds)!r}, {str(spice)!r}]\n"
+              f"runpy.run_path({str(TOOL)!r}, run_name='__main__')\n")
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert done.returncode == 2 and "the check crashed" in done.stderr
+
+
 def test_make_target_runs_every_cell():
     makefile = (Path(__file__).parents[1] / "Makefile").read_text()
     target = makefile[makefile.index("\ngeometry:"):]

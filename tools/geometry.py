@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import argparse
 import sys
+import traceback
 from pathlib import Path
 
 from assayfront.geometry import GeometryError, check
@@ -26,6 +27,10 @@ def main(argv: list[str] | None = None) -> int:
         results, _ = check(args.gds, args.spice, cell)
     except GeometryError as error:
         print(f"geometry {cell}: FAILED, {error}", file=sys.stderr)
+        return 2
+    except Exception:
+        traceback.print_exc()
+        print(f"geometry {cell}: FAILED, the check crashed", file=sys.stderr)
         return 2
 
     if not results:
