@@ -612,7 +612,7 @@ def check_mirror(group: Declared, net: Netlist, drawn: Trace) -> Result:
         ends = [e for e, u in (("left", sequence[0]), ("right", sequence[-1]))
                 if u != "dummy"]
         result.faults.append(f"the declared row {','.join(sequence)} has no dummy at "
-                             f"its {' and '.join(ends)} end")
+                             f"its {' and '.join(ends)} end{'s' if len(ends) > 1 else ''}")
     if len(letters) < 2:
         result.faults.append(f"the declared row {','.join(sequence)} holds fewer "
                              "than two devices")
