@@ -37,6 +37,7 @@ def flipped(lay: Layout) -> Layout:
     out.rects = [flip(r) for r in lay.rects]
     out.devices = list(lay.devices)
     out.elements = list(lay.elements)
+    out.groups = list(lay.groups)
     out.pins = {n: flip(r) for n, r in lay.pins.items()}
     out.anchors = {n: flip(r) for n, r in lay.anchors.items()}
     return out
@@ -47,6 +48,7 @@ def moved(lay: Layout, dx: int, dy: int) -> Layout:
     out.rects = [r.moved(dx, dy) for r in lay.rects]
     out.devices = list(lay.devices)
     out.elements = list(lay.elements)
+    out.groups = list(lay.groups)
     out.pins = {n: r.moved(dx, dy) for n, r in lay.pins.items()}
     out.anchors = {n: r.moved(dx, dy) for n, r in lay.anchors.items()}
     return out
