@@ -31,7 +31,10 @@ PRECISION = 0.01
 
 CUT_LAYERS = {"licon": (("sd", "tap", "poly"), "li"), "mcon": (("li",), "met1"),
               "via": (("met1",), "met2"), "via2": (("met2",), "met3"),
-              "via3": (("met3",), "met4")}
+              "via3": (("capm", "met3"), "met4")}
+
+# a via3 over a MIM lands on its top plate only, not on the metal 3 below
+FIRST_ONLY = {"via3"}
 
 GROUPS = re.compile(r"^\*\.groups (\d+)$")
 MIRROR = re.compile(r"^\*\.group mirror (\S+) units=((?:dummy|[A-Z])(?:,(?:dummy|[A-Z]))*)$")
@@ -421,8 +424,12 @@ def trace(path: str | Path, cell: str) -> Trace:
         return (x0 + x1) / 2, (y0 + y1) / 2
 
     islands, poly = merged(shapes("diff")), merged(shapes("poly"))
+
+    # a resistor body under its marker joins nothing; its heads stay poly
+    wires = gdstk.boolean(poly, merged(shapes("poly.res")), "not", precision=PRECISION)
     planes = {"sd": gdstk.boolean(islands, poly, "not", precision=PRECISION),
-              "tap": merged(shapes("tap")), "poly": poly}
+              "tap": merged(shapes("tap")), "poly": wires,
+              "capm": merged(shapes("capm"))}
     for metal in METALS:
         planes[metal] = merged(shapes(metal))
     gates = gdstk.boolean(poly, islands, "and", precision=PRECISION)
@@ -453,6 +460,8 @@ def trace(path: str | Path, cell: str) -> Trace:
         for k, point in enumerate(points):
             hits = [base[name] + found[k] for name, found in zip(lower, below)
                     if found[k] >= 0]
+            if cut in FIRST_ONLY:
+                hits = hits[:1]
             if top[k] >= 0 and hits:
                 for hit in hits:
                     join(hit, base[upper] + top[k])
