@@ -238,7 +238,7 @@ def test_monte_carlo_section_fails(tmp_path):
 def test_line_of_the_schematic():
     line = sizing.find_line(SCHEMATIC)
     assert line.r0.path == ("xr0",)
-    assert [e.path for e in line.c0] == [("xc0",)]
+    assert [e.path for e in line.c0] == [(f"xc0_{k}",) for k in range(9)]
     assert {e.path for e in line.line_mos} == {("xore",), ("xowe",), ("xbyn",), ("xbyp",)}
     assert {e.path for e in line.bypass} == {("xbyn",), ("xbyp",)}
     stack = {e.path for e in line.diode_mos if e.path[0] == "xeiref"}
@@ -246,11 +246,14 @@ def test_line_of_the_schematic():
     assert sizing.resistor_size(line.r0) == (1750, 0.35)
 
 
-def edited(tmp_path, old, new):
+def edited(tmp_path, old, new, *more):
     text = SCHEMATIC.read_text()
-    assert old in text
+    pairs = [(old, new), *zip(more[::2], more[1::2])]
+    for before, after in pairs:
+        assert before in text, before
+        text = text.replace(before, after)
     path = tmp_path / "bias_rc.spice"
-    path.write_text(text.replace(old, new))
+    path.write_text(text)
     return path
 
 
@@ -261,8 +264,8 @@ def test_netlist_without_r0_fails(tmp_path):
 
 
 def test_netlist_with_two_r0_fails(tmp_path):
-    path = edited(tmp_path, "XC0 pbias vdd",
-                  "XR1 g pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1750\nXC0 pbias vdd")
+    path = edited(tmp_path, "XC0_0 pbias vdd",
+                  "XR1 g pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1750\nXC0_0 pbias vdd")
     with pytest.raises(SizingError, match="2 res_xhigh_po"):
         sizing.find_line(path)
 
@@ -425,8 +428,10 @@ def test_external_capacitance_matches_ac():
 
 
 def test_c1_alone_matches_ac(tmp_path):
-    # C0 of 5 um x 5 um leaves C1 as most of the line
-    path = edited(tmp_path, "cap_mim_m3_1 w=70 l=70", "cap_mim_m3_1 w=5 l=5")
+    # C0 of one 5 um x 5 um unit leaves C1 as most of the line
+    units = [f"XC0_{k} pbias vdd sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2\n" for k in range(9)]
+    path = edited(tmp_path, units[0], units[0].replace("w=23.2 l=23.2", "w=5 l=5"),
+                  *[text for unit in units[1:] for text in (unit, "")])
     result = sizing.compare(path, Corner("tt", 27), BENCH)
     assert result.sizing.c1 > 3 * result.sizing.c0
     assert abs(result.fc_ratio - 1) < 0.05
