@@ -9,8 +9,8 @@ from pathlib import Path
 import pytest
 
 from assayfront import sizing
-from assayfront.sizing import (Corner, Element, Mim, Resistor, Sizing, SizingError,
-                               XhighPo)
+from assayfront.sizing import (Chain, Corner, Element, Line, Mim, Resistor, Sizing,
+                               SizingError, XhighPo)
 
 ROOT      = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "schematics" / "bias_rc.spice"
@@ -25,7 +25,7 @@ PLAIN_RESISTOR = XhighPo(dl=0, dw=0, crowding=0, head=0, tc1=-1e-3, tc1_rs=0, tc
 
 def line_sizing(r0=10e6, c0=10e-12, c1=0.0, external=0.0, c_diode=0.0, gm=10e-6,
                 r_bypass=1e-3):
-    resistor = Resistor(1750, 0.35, r0, 0.0, 0.0)
+    resistor = Chain((Resistor(1750, 0.35, r0, 0.0, 0.0),))
     return Sizing(Corner("tt", 27), resistor, resistor, (Mim(70, 70, c0, 0.0),), c1,
                   external, c_diode, c1, gm, r_bypass, 0.5)
 
@@ -237,13 +237,14 @@ def test_monte_carlo_section_fails(tmp_path):
 
 def test_line_of_the_schematic():
     line = sizing.find_line(SCHEMATIC)
-    assert line.r0.path == ("xr0",)
+    assert [e.path for e in line.r0] == [("xr0",)]
+    assert line.inner == ()
     assert [e.path for e in line.c0] == [(f"xc0_{k}",) for k in range(9)]
     assert {e.path for e in line.line_mos} == {("xore",), ("xowe",), ("xbyn",), ("xbyp",)}
     assert {e.path for e in line.bypass} == {("xbyn",), ("xbyp",)}
     stack = {e.path for e in line.diode_mos if e.path[0] == "xeiref"}
     assert len(stack) == 17
-    assert sizing.resistor_size(line.r0) == (1750, 0.35)
+    assert sizing.resistor_size(line.r0[0]) == (1750, 0.35)
 
 
 def edited(tmp_path, old, new, *more):
@@ -258,15 +259,25 @@ def edited(tmp_path, old, new, *more):
 
 
 def test_netlist_without_r0_fails(tmp_path):
+    path = edited(tmp_path, "XR0 g pbias vss", "XR0 nowhere pbias vss")
+    with pytest.raises(SizingError, match="xr0 on pbias is in no res_xhigh_po chain"):
+        sizing.find_line(path)
+    path = edited(tmp_path, "XR0 g pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1750", "")
+    with pytest.raises(SizingError, match="0 res_xhigh_po paths from g to pbias"):
+        sizing.find_line(path)
+
+
+def test_r0_that_stops_short_fails(tmp_path):
     path = edited(tmp_path, "XR0 g pbias vss", "XR0 g nowhere vss")
-    with pytest.raises(SizingError, match="0 res_xhigh_po from g to pbias"):
+    with pytest.raises(SizingError, match="does not reach pbias; it stops at nowhere, "
+                                          "which has 1 resistor head$"):
         sizing.find_line(path)
 
 
 def test_netlist_with_two_r0_fails(tmp_path):
     path = edited(tmp_path, "XC0_0 pbias vdd",
                   "XR1 g pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1750\nXC0_0 pbias vdd")
-    with pytest.raises(SizingError, match="2 res_xhigh_po"):
+    with pytest.raises(SizingError, match="2 res_xhigh_po paths"):
         sizing.find_line(path)
 
 
@@ -295,6 +306,167 @@ def test_bench_with_other_pin_order_fails(tmp_path):
     path = edited(tmp_path, ".subckt bias_rc vdd vss iref", ".subckt bias_rc vss vdd iref")
     with pytest.raises(SizingError, match="does not follow the pins"):
         sizing.bench_deck(path, Corner("tt", 27), BENCH)
+
+
+# ----------------------------------------------------------------------
+# R0 as a chain of segments
+# ----------------------------------------------------------------------
+
+R0_LINE = "XR0 g pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1750\n"
+
+
+def chained(tmp_path, lengths, flipped=(), order=None, extra=""):
+    """The schematic with R0 as segments in series from g, inner nets r0_1 on."""
+    nets = ["g"] + [f"r0_{k}" for k in range(1, len(lengths))] + ["pbias"]
+    lines = []
+    for k, length in enumerate(lengths):
+        ends = (nets[k + 1], nets[k]) if k in flipped else (nets[k], nets[k + 1])
+        lines.append(f"XR0_{k} {ends[0]} {ends[1]} vss "
+                     f"sky130_fd_pr__res_xhigh_po_0p35 l={length}\n")
+    if order is not None:
+        lines = [lines[k] for k in order]
+    return edited(tmp_path, R0_LINE, "".join(lines) + extra)
+
+
+def held_at(line, volts=0.5):
+    return {sizing.voltage_name(net): volts for net in line.nodes}
+
+
+def test_chain_is_read_from_g_in_either_listing(tmp_path):
+    # listed from pbias back to g, every other segment turned round
+    line = sizing.find_line(chained(tmp_path, [437.5] * 4, flipped=(1, 3),
+                                    order=(3, 2, 1, 0)))
+    assert [e.path for e in line.r0] == [(f"xr0_{k}",) for k in range(4)]
+    assert line.nodes == ("g", "r0_1", "r0_2", "r0_3", "pbias")
+
+
+def test_chain_value_is_the_sum_of_its_segments(tmp_path):
+    kit = sizing.section_parameters("tt")
+    line = sizing.find_line(chained(tmp_path, [437.5] * 4, flipped=(1, 3)))
+    chain = sizing.r0_chain(line, 27, kit, held_at(line))
+    segment = sizing.xhigh_po(437.5, 0.35, 27, kit, v_sub=-0.5)
+    assert chain.value == pytest.approx(4 * segment.value, rel=1e-12)
+    assert sum(s.heads for s in chain.segments) == pytest.approx(4 * segment.heads)
+    assert chain.positions == pytest.approx((0, 0.25, 0.5, 0.75, 1), rel=1e-12)
+    whole = sizing.xhigh_po(1750, 0.35, 27, kit, v_sub=-0.5)
+    assert chain.value == pytest.approx(whole.value, rel=1e-3)
+    assert chain.end_cap_line == pytest.approx(chain.end_cap_diode, rel=1e-12)
+
+
+def test_unequal_segments_in_both_orders(tmp_path):
+    kit = sizing.section_parameters("tt")
+    results = []
+    for lengths in ([400, 1200], [1200, 400]):
+        line = sizing.find_line(chained(tmp_path, lengths, extra="Cw0 r0_1 vss 10f\n"))
+        chain = sizing.r0_chain(line, 27, kit, held_at(line))
+        results.append((chain, sizing.parasitic_capacitance(line, chain.positions,
+                                                            {"v(vss)": 0.0})))
+    (short, (short_line, short_diode, _)), (long, (long_line, long_diode, _)) = results
+    assert short.value == pytest.approx(long.value, rel=1e-12)
+    assert short.positions[1] == pytest.approx(0.25, rel=1e-3)
+    assert long.positions[1] == pytest.approx(0.75, rel=1e-3)
+    assert short_line == pytest.approx(10e-15 * short.positions[1], rel=1e-12)
+    assert short_line == pytest.approx(long_diode, rel=1e-12)
+    assert short_diode == pytest.approx(long_line, rel=1e-12)
+    assert short.end_cap_line == pytest.approx(long.end_cap_diode, rel=1e-12)
+    assert short.end_cap_diode == pytest.approx(long.end_cap_line, rel=1e-12)
+
+
+def test_capacitor_on_an_inner_net_is_allowed(tmp_path):
+    line = sizing.find_line(chained(tmp_path, [875, 875], extra="Cw0 r0_1 pd 1f\n"))
+    assert [e.path for e in line.caps] == [("cw0",)]
+
+
+@pytest.mark.parametrize("lengths, extra, message", [
+    ([875, 875], "XRb r0_1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10\n",
+     "stops at r0_1, which has 3 resistor heads"),
+    ([875, 875], "Xprobe vss r0_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+     "stops at r0_1, which a device or a substrate terminal also touches"),
+    ([875, 875], "XRs pd fast r0_1 sky130_fd_pr__res_xhigh_po_0p35 l=10\n",
+     "stops at r0_1, which a device or a substrate terminal also touches"),
+    ([875, 875], "XCx r0_1 vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n",
+     "stops at r0_1, which a device"),
+    ([875, 875], R0_LINE.replace("XR0", "XR1"), "2 res_xhigh_po paths from g to pbias"),
+    ([875, 875], "XR1 g r0_9 vss sky130_fd_pr__res_xhigh_po_0p35 l=875\n"
+                 "XR2 r0_9 pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=875\n",
+     "2 res_xhigh_po paths from g to pbias"),
+    ([875, 875], "XR1 pbias nowhere vss sky130_fd_pr__res_xhigh_po_0p35 l=10\n",
+     "xr1 on pbias is in no res_xhigh_po chain from g"),
+    ([875, 875], "XR1 g loop vss sky130_fd_pr__res_xhigh_po_0p35 l=10\n"
+                 "XR2 loop g vss sky130_fd_pr__res_xhigh_po_0p35 l=10\n",
+     "a res_xhigh_po chain from g returns to g"),
+    ([875, 875], "XR1 g g vss sky130_fd_pr__res_xhigh_po_0p35 l=10\n",
+     "xr1 has both heads on g"),
+])
+def test_ambiguous_chain_fails(tmp_path, lengths, extra, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.find_line(chained(tmp_path, lengths, extra=extra))
+
+
+def test_chain_that_does_not_reach_pbias_fails(tmp_path):
+    path = chained(tmp_path, [875, 875])
+    path.write_text(path.read_text().replace("r0_1 pbias vss", "r0_1 nowhere vss"))
+    with pytest.raises(SizingError, match="does not reach pbias; it stops at nowhere"):
+        sizing.find_line(path)
+
+
+def test_chain_through_a_pin_fails(tmp_path):
+    path = chained(tmp_path, [875, 875])
+    path.write_text(path.read_text().replace(" r0_1 ", " ictrl "))
+    with pytest.raises(SizingError, match="stops at ictrl, which is a pin"):
+        sizing.find_line(path)
+
+
+def test_garbled_segment_fails(tmp_path):
+    kit = sizing.section_parameters("tt")
+    line = sizing.find_line(edited(tmp_path, R0_LINE,
+                                   "XR0_0 g r0_1 vss sky130_fd_pr__res_xhigh_po_0p35\n"
+                                   "XR0_1 r0_1 pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=875\n"))
+    with pytest.raises(SizingError, match="xr0_0: res_xhigh_po without l"):
+        sizing.r0_chain(line, 27, kit, held_at(line))
+    line = sizing.find_line(chained(tmp_path, [875, 875]))
+    with pytest.raises(SizingError, match="no voltage of v\\(xdut.r0_1\\)"):
+        sizing.r0_chain(line, 27, kit, {"v(pbias)": 0.5})
+    with pytest.raises(SizingError, match="positive resistance"):
+        Chain(())
+
+
+def test_substrate_off_the_supplies_fails(tmp_path):
+    line = sizing.find_line(edited(tmp_path, R0_LINE, R0_LINE.replace(" vss ", " pd ")))
+    with pytest.raises(SizingError, match="R0 substrate of xr0 on 'pd'"):
+        sizing.r0_chain(line, 27, sizing.section_parameters("tt"), held_at(line))
+
+
+def cap(name, first, second, value):
+    return Element("cap", (name,), "c", (first, second), {"c": value})
+
+
+def test_extracted_capacitors_are_shared_out_along_r0():
+    caps = (cap("c1", "pbias", "vdd", "100f"), cap("c2", "vss", "g", "40f"),
+            cap("c3", "g", "pbias", "4f"), cap("c4", "n1", "vss", "8f"),
+            cap("c5", "n1", "n2", "2f"), cap("c6", "n2", "pbias", "1f"),
+            cap("c7", "pbias", "x1", "20f"), cap("c8", "n1", "0", "2f"))
+    line = Line([], (), ("n1", "n2"), (), (), (), (), caps)
+    ratios = {"v(vdd)": 0.0, "v(vss)": 0.0, "v(xdut.x1)": 0.25}
+    line_side, diode_side, coupling = sizing.parasitic_capacitance(
+        line, (0.0, 0.25, 0.5, 1.0), ratios)
+
+    # pbias 100 fF, the bridge 4 fF, 20 fF to x1 at 0.75, n1 10 fF at a quarter
+    assert line_side == pytest.approx((100 + 4 + 15 + 2.5) * 1e-15, rel=1e-12)
+    assert diode_side == pytest.approx((40 + 7.5) * 1e-15, rel=1e-12)
+    assert coupling == pytest.approx(3e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("caps, positions, message", [
+    ((cap("c1", "pbias", "vdd", "1.2.3f"),), (0.0, 1.0), "'1.2.3f' is not a number"),
+    ((cap("c1", "pbias", "vdd", "-1f"),), (0.0, 1.0), "below 0 F"),
+    ((cap("c1", "pbias", "x9", "1f"),), (0.0, 1.0), "no follow ratio of v\\(xdut.x9\\)"),
+    ((cap("c1", "pbias", "vdd", "1f"),), (0.0, 0.5, 1.0), "3 positions for the 2 nets"),
+])
+def test_garbled_extracted_capacitor_fails(caps, positions, message):
+    line = Line([], (), (), (), (), (), (), caps)
+    with pytest.raises(SizingError, match=message):
+        sizing.parasitic_capacitance(line, positions, {"v(vdd)": 0.0})
 
 
 # ----------------------------------------------------------------------

@@ -207,7 +207,7 @@ XHIGH_PO = XhighPo()
 
 @dataclass(frozen=True)
 class Resistor:
-    """R0 from its squares, with the end capacitances of the kit's model."""
+    """One res_xhigh_po from its squares, with the end capacitances of the kit's model."""
     l:        float             # um, drawn
     w:        float             # um, drawn
     body:     float             # ohm, at temp
@@ -259,6 +259,43 @@ def xhigh_po(l: float, w: float, temp: float, kit: dict[str, float],
     end_cap = 0.5 * weff * (l + model.cap_l) * model.cap_area * 1e-12 \
         * kit["sw_fox_poly_cap"]
     return Resistor(l, w, body, 2 * head, end_cap)
+
+
+@dataclass(frozen=True)
+class Chain:
+    """R0 as res_xhigh_po segments in series, in order from the diode line."""
+    segments: tuple[Resistor, ...]
+
+    def __post_init__(self) -> None:
+        if not self.segments or not all(s.value > 0 for s in self.segments):
+            raise SizingError("R0 needs one or more segments of positive resistance")
+
+    @property
+    def value(self) -> float:
+        return sum(s.value for s in self.segments)
+
+    @property
+    def squares(self) -> float:
+        return sum(s.squares for s in self.segments)
+
+    @property
+    def positions(self) -> tuple[float, ...]:
+        """Fraction of R0 between g and each node, from 0 at g to 1 at pbias."""
+        total, run, fractions = self.value, 0.0, [0.0]
+        for segment in self.segments[:-1]:
+            run += segment.value
+            fractions.append(run / total)
+        return tuple(fractions + [1.0])
+
+    # the model's end capacitances, shared out by position as on the inner nets
+    @property
+    def end_cap_line(self) -> float:
+        x = self.positions
+        return sum(s.end_cap * (x[k] + x[k + 1]) for k, s in enumerate(self.segments))
+
+    @property
+    def end_cap_diode(self) -> float:
+        return 2 * sum(s.end_cap for s in self.segments) - self.end_cap_line
 
 
 @dataclass(frozen=True)
@@ -428,13 +465,78 @@ def flatten(path: Path, cell: str = CELL) -> tuple[list[str], list[Element]]:
 class Line:
     """The parts of bias_rc that the hand sizing reads from a netlist."""
     pins:     list[str]
-    r0:       Element
+    r0:       tuple[Element, ...]       # segments in series, from the diode line
+    inner:    tuple[str, ...]           # nets between the segments, from the diode line
     c0:       tuple[Element, ...]
     line_mos: tuple[Element, ...]       # a terminal on the line
     diode_mos: tuple[Element, ...]      # a terminal on the diode gate line
     bypass:   tuple[Element, ...]       # channel from the diode line to the line
-    line_caps: tuple[Element, ...]      # plain capacitors on the line
-    diode_caps: tuple[Element, ...]
+    caps:     tuple[Element, ...]       # plain capacitors on g, pbias or inside R0
+
+    @property
+    def nodes(self) -> tuple[str, ...]:
+        """The nets of R0 in order, g first and pbias last."""
+        return (DIODE,) + self.inner + (LINE,)
+
+
+def far_end(element: Element, node: str) -> str:
+    """The head of a resistor that is not on node."""
+    return element.nodes[1] if element.nodes[0] == node else element.nodes[0]
+
+
+def find_chain(path: Path, elements: list[Element]) -> tuple[tuple[Element, ...],
+                                                              tuple[str, ...]]:
+    """The one series chain of res_xhigh_po from the diode line to the line.
+
+    A net inside the chain carries the heads of exactly two segments and, of
+    everything else, only plain capacitors, so that its charge can be shared
+    out along R0.
+    """
+    resistors = [e for e in elements if e.kind == "res"]
+    heads: dict[str, list[Element]] = {}
+    for e in resistors:
+        for node in e.nodes[:2]:
+            heads.setdefault(node, []).append(e)
+    touched = {node for e in elements if e.kind not in ("res", "cap") for node in e.nodes}
+    touched |= {e.nodes[2] for e in resistors}
+
+    def why_not_inner(node: str) -> str | None:
+        if node in PINS or node == "0":
+            return "is a pin" if node in PINS else "is ground"
+        if node in touched:
+            return "a device or a substrate terminal also touches"
+        if len(heads[node]) != 2:
+            count = len(heads[node])
+            return f"has {count} resistor head{'' if count == 1 else 's'}"
+        return None
+
+    chains: list[tuple[tuple[Element, ...], tuple[str, ...]]] = []
+    for first in heads.get(DIODE, []):
+        if first.nodes[0] == first.nodes[1]:
+            raise SizingError(f"{path}: {'.'.join(first.path)} has both heads on {DIODE}")
+        segments, inner = [first], []
+        node = far_end(first, DIODE)
+        while node not in (DIODE, LINE):
+            reason = why_not_inner(node)
+            if reason:
+                raise SizingError(f"{path}: the res_xhigh_po chain from {DIODE} does not "
+                                  f"reach {LINE}; it stops at {node}, which {reason}")
+            inner.append(node)
+            segments.append(next(e for e in heads[node] if e is not segments[-1]))
+            node = far_end(segments[-1], node)
+        if node == DIODE:
+            raise SizingError(f"{path}: a res_xhigh_po chain from {DIODE} returns to {DIODE}")
+        chains.append((tuple(segments), tuple(inner)))
+
+    chained = {id(e) for segments, _ in chains for e in segments}
+    strays = [e for e in heads.get(LINE, []) if id(e) not in chained]
+    if strays:
+        raise SizingError(f"{path}: {'.'.join(strays[0].path)} on {LINE} is in no "
+                          f"res_xhigh_po chain from {DIODE}")
+    if len(chains) != 1:
+        raise SizingError(f"{path}: {len(chains)} res_xhigh_po paths from {DIODE} to "
+                          f"{LINE}, one expected")
+    return chains[0]
 
 
 def find_line(path: Path, cell: str = CELL) -> Line:
@@ -442,11 +544,7 @@ def find_line(path: Path, cell: str = CELL) -> Line:
     if sorted(pins) != sorted(PINS):
         raise SizingError(f"{path}: {cell} has pins {' '.join(pins)}, "
                           f"expected {' '.join(PINS)}")
-    resistors = [e for e in elements if e.kind == "res"
-                 and {e.nodes[0], e.nodes[1]} == {DIODE, LINE}]
-    if len(resistors) != 1:
-        raise SizingError(f"{path}: {len(resistors)} res_xhigh_po from {DIODE} to "
-                          f"{LINE}, one expected")
+    r0, inner = find_chain(path, elements)
     c0 = tuple(e for e in elements if e.kind == "mim" and LINE in e.nodes)
     if not c0:
         raise SizingError(f"{path}: no cap_mim on {LINE}")
@@ -461,12 +559,12 @@ def find_line(path: Path, cell: str = CELL) -> Line:
     bypass = tuple(e for e in mos if {e.nodes[0], e.nodes[2]} == {DIODE, LINE})
     if not bypass:
         raise SizingError(f"{path}: no bypass device from {DIODE} to {LINE}")
-    return Line(pins, resistors[0], c0,
+    nets = {DIODE, LINE, *inner}
+    return Line(pins, r0, inner, c0,
                 tuple(e for e in mos if e.on(LINE)),
                 tuple(e for e in mos if e.on(DIODE)),
                 bypass,
-                tuple(e for e in elements if e.kind == "cap" and e.on(LINE)),
-                tuple(e for e in elements if e.kind == "cap" and e.on(DIODE)))
+                tuple(e for e in elements if e.kind == "cap" and nets & set(e.nodes)))
 
 
 def resistor_size(element: Element) -> tuple[float, float]:
@@ -557,7 +655,8 @@ def line_devices(line: Line) -> list[Element]:
 
 
 def line_voltages(line: Line) -> list[str]:
-    nets = {net for e in line_devices(line) for net in e.nodes} | {DIODE, LINE}
+    nets = {net for e in line_devices(line) + list(line.caps) for net in e.nodes}
+    nets |= set(line.nodes)
     return sorted(name for name in map(voltage_name, nets) if name)
 
 
@@ -644,8 +743,8 @@ def node_capacitance(values: dict[str, float], element: Element, net: str,
 class Sizing:
     """Hand values of the bias line at one corner, in SI units."""
     corner:      Corner
-    r0:          Resistor
-    r0_flat:     Resistor       # without tc1 and tc2, as simulated
+    r0:          Chain
+    r0_flat:     Chain          # without tc1 and tc2, as simulated
     c0_parts:    tuple[Mim, ...]
     c1_devices:  float          # gates and junctions on the line, bypass open
     c1_external: float          # OTA mirror gates outside bias_rc
@@ -654,6 +753,9 @@ class Sizing:
     gm:          float          # diode side seen at the diode gate line
     r_bypass:    float          # transmission gate across R0, closed
     v_line:      float          # V
+    c_line_parasitic:  float = 0.0  # extracted capacitors, line side
+    c_diode_parasitic: float = 0.0  # extracted capacitors, diode side
+    c_r0_coupling:     float = 0.0  # between nets of R0, left out
 
     @property
     def c0(self) -> float:
@@ -661,7 +763,8 @@ class Sizing:
 
     @property
     def c1(self) -> float:
-        return self.c1_devices + self.r0.end_cap + self.c1_external
+        return self.c1_devices + self.r0.end_cap_line + self.c_line_parasitic \
+            + self.c1_external
 
     @property
     def c_line(self) -> float:
@@ -688,11 +791,12 @@ class Sizing:
     # line capacitance C_L, and V_line / I = (1/gm) / (1 + b1 s + b2 s^2)
     @property
     def c_diode(self) -> float:
-        return self.c_diode_devices + self.r0.end_cap
+        return self.c_diode_devices + self.r0.end_cap_diode + self.c_diode_parasitic
 
     @property
     def c_line_closed(self) -> float:
-        return self.c0 + self.c_line_closed_devices + self.r0.end_cap + self.c1_external
+        return self.c0 + self.c_line_closed_devices + self.r0.end_cap_line \
+            + self.c_line_parasitic + self.c1_external
 
     @property
     def r_closed(self) -> float:
@@ -722,9 +826,66 @@ class Sizing:
         return 1 / math.sqrt(x)
 
 
-def capacitors_on(elements: tuple[Element, ...]) -> float:
-    return sum(spice_number(e.params["c"]) for e in elements
-               if e.nodes[0] != e.nodes[1])
+def r0_chain(line: Line, temp: float, kit: dict[str, float], voltages: dict[str, float],
+             coefficients: bool = True) -> Chain:
+    """R0 at temp, each segment with its substrate term at the voltage of its r1 head."""
+    segments = []
+    for e in line.r0:
+        l, w = resistor_size(e)
+        substrate = {"vss": 0.0, "0": 0.0, "vdd": VDD}.get(e.nodes[2])
+        if substrate is None:
+            raise SizingError(f"R0 substrate of {'.'.join(e.path)} on '{e.nodes[2]}', "
+                              "not vss or vdd")
+        head = voltage_name(e.nodes[1])
+        if head not in voltages:
+            raise SizingError(f"no voltage of {head}, the r1 head of {'.'.join(e.path)}")
+        segments.append(xhigh_po(l, w, temp, kit, v_sub=substrate - voltages[head],
+                                 coefficients=coefficients))
+    return Chain(tuple(segments))
+
+
+# A net inside R0 at the fraction x of R0 from g has its charge counted x
+# on pbias and 1 - x on g. On the line side this is the Elmore delay of the
+# distributed RC from g to pbias, and with the bypass closed both ends move
+# together, so only the sum counts. Capacitors between two nets of R0 are
+# left out, because both ends follow g at DC; their sum is kept as
+# c_r0_coupling and bounds the error of C1. A capacitor from g straight to
+# pbias bridges R0 and is counted whole on the line, as at the -3 dB point.
+def parasitic_capacitance(line: Line, positions: tuple[float, ...],
+                          ratios: dict[str, float]) -> tuple[float, float, float]:
+    """Plain capacitors on g, pbias and R0's inner nets, as line side, diode
+    side and couplings inside R0.
+
+    A capacitor to any other net counts by 1 minus that net's follow ratio,
+    as the device terminals do.
+    """
+    if len(positions) != len(line.nodes):
+        raise SizingError(f"{len(positions)} positions for the {len(line.nodes)} nets of R0")
+    position = dict(zip(line.nodes, positions))
+    line_side = diode_side = coupling = 0.0
+    for e in line.caps:
+        first, second = e.nodes
+        c = spice_number(e.params["c"])
+        if not c >= 0:
+            raise SizingError(f"{'.'.join(e.path)}: capacitance {e.params['c']} below 0 F")
+
+        # R0's nets among themselves
+        if first in position and second in position:
+            if {first, second} == {DIODE, LINE}:
+                line_side += c
+            elif first != second:
+                coupling += c
+            continue
+
+        # the rest, shared out along R0
+        node, other = (first, second) if first in position else (second, first)
+        name = voltage_name(other)
+        if name is not None and name not in ratios:
+            raise SizingError(f"no follow ratio of {name}")
+        held = c * (1 - (ratios[name] if name else 0.0))
+        line_side += position[node] * held
+        diode_side += (1 - position[node]) * held
+    return line_side, diode_side, coupling
 
 
 def size(netlist: Path = NETLIST, corner: Corner = Corner("tt", 27),
@@ -749,11 +910,11 @@ def size(netlist: Path = NETLIST, corner: Corner = Corner("tt", 27),
 
     # C1 with the bypass open, the diode line and the line with it closed
     c1_devices = sum(node_capacitance(bypass_open, e, LINE, ratios)
-                     for e in line.line_mos) + capacitors_on(line.line_caps)
+                     for e in line.line_mos)
     c_line_closed = sum(node_capacitance(closed, e, LINE, ratios)
-                        for e in line.line_mos) + capacitors_on(line.line_caps)
+                        for e in line.line_mos)
     c_diode = sum(node_capacitance(closed, e, DIODE, ratios)
-                  for e in line.diode_mos) + capacitors_on(line.diode_caps)
+                  for e in line.diode_mos)
 
     # diode gm from iref stepped both ways
     dv = sections["down"][f"v(xdut.{DIODE})"] - sections["up"][f"v(xdut.{DIODE})"]
@@ -763,16 +924,10 @@ def size(netlist: Path = NETLIST, corner: Corner = Corner("tt", 27),
     if not gds > 0:
         raise SizingError(f"{corner.name}: the closed bypass conducts nothing")
 
-    l, w = resistor_size(line.r0)
-    v_line = bypass_open[f"v({LINE})"]
-    substrate = {"vss": 0.0, "0": 0.0, "vdd": VDD}.get(line.r0.nodes[2])
-    if substrate is None:
-        raise SizingError(f"R0 substrate on '{line.r0.nodes[2]}', not vss or vdd")
-    end = line.r0.nodes[1]
-    v_end = v_line if end == LINE else bypass_open[f"v(xdut.{DIODE})"]
-    r0 = xhigh_po(l, w, corner.temp, parameters, v_sub=substrate - v_end)
-    r0_flat = xhigh_po(l, w, corner.temp, parameters, v_sub=substrate - v_end,
-                       coefficients=False)
+    # R0 segment by segment, and the extracted capacitors shared out along it
+    r0 = r0_chain(line, corner.temp, parameters, bypass_open)
+    r0_flat = r0_chain(line, corner.temp, parameters, bypass_open, coefficients=False)
+    parasitic = parasitic_capacitance(line, r0.positions, ratios)
 
     c0 = []
     for e in line.c0:
@@ -780,7 +935,7 @@ def size(netlist: Path = NETLIST, corner: Corner = Corner("tt", 27),
             raise SizingError(f"{'.'.join(e.path)}: cap_mim without w and l")
         c0.append(mim(length_um(e.params["w"]), length_um(e.params["l"]), parameters))
     return Sizing(corner, r0, r0_flat, tuple(c0), c1_devices, c_external, c_diode,
-                  c_line_closed, gm, 1 / gds, v_line)
+                  c_line_closed, gm, 1 / gds, bypass_open[f"v({LINE})"], *parasitic)
 
 
 # ----------------------------------------------------------------------
@@ -889,7 +1044,8 @@ def compare(netlist: Path = NETLIST, corner: Corner = Corner("tt", 27),
 # ----------------------------------------------------------------------
 
 COLUMNS = [("corner", "{}"), ("R0 Mohm", "{:.3f}"), ("C0 pF", "{:.3f}"),
-           ("C1 pF", "{:.3f}"), ("fc kHz", "{:.3f}"), ("tau_slow us", "{:.1f}"),
+           ("C1 pF", "{:.3f}"), ("C1 extracted pF", "{:.3f}"), ("R0 coupling fF", "{:.1f}"),
+           ("fc kHz", "{:.3f}"), ("tau_slow us", "{:.1f}"),
            ("gm uS", "{:.2f}"), ("Cg pF", "{:.2f}"), ("R_byp kohm", "{:.0f}"),
            ("(C0+C1)/gm us", "{:.2f}"), ("tau_fast us", "{:.2f}"),
            ("tau_3dB us", "{:.2f}")]
@@ -900,7 +1056,8 @@ AC_COLUMNS = [("R0 flat Mohm", "{:.3f}"), ("fc flat kHz", "{:.3f}"),
 
 def row(sizing: Sizing) -> list:
     return [sizing.corner.name, sizing.r0.value / 1e6, sizing.c0 * 1e12,
-            sizing.c1 * 1e12, sizing.fc / 1e3, sizing.tau_slow * 1e6, sizing.gm * 1e6,
+            sizing.c1 * 1e12, sizing.c_line_parasitic * 1e12, sizing.c_r0_coupling * 1e15,
+            sizing.fc / 1e3, sizing.tau_slow * 1e6, sizing.gm * 1e6,
             sizing.c_diode * 1e12, sizing.r_bypass / 1e3, sizing.tau_line * 1e6,
             sizing.tau_fast * 1e6, sizing.tau_fast_3db * 1e6]
 
