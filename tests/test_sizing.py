@@ -4,17 +4,21 @@
 
 import math
 import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from assayfront import sizing
+from assayfront.build import build
 from assayfront.sizing import (Chain, Corner, Element, Line, Mim, Resistor, Sizing,
                                SizingError, XhighPo)
 
 ROOT      = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "schematics" / "bias_rc.spice"
 BENCH     = ROOT / "benches" / "bias_ac.sp"
+CONFIG    = "signoff/potentiostat.toml"
 
 ROUND_KIT = {"sw_sky130_fd_pr__res_xhigh_po_rs": 2000.0, "sw_poly_head_res": 1.0,
              "sw_polycd": 0.0, "sw_fox_poly_cap": 1.0, "sw_cap_mim_ca": 2e-15,
@@ -663,6 +667,71 @@ def test_flat_r0_matches_ngspice(tmp_path, temp):
     kit = sizing.section_parameters("tt")
     flat = sizing.xhigh_po(1750, 0.35, temp, kit, coefficients=False)
     assert flat.value == pytest.approx(simulated, rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+# Against ngspice on the extracted netlist
+# ----------------------------------------------------------------------
+# signoff extract reads the built views, so bias_rc is built into build/
+# first and extracted there afresh, in a few seconds
+
+def extract_bias_rc(root=ROOT):
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        pytest.fail("signoff is not on PATH, so bias_rc cannot be extracted")
+    netlist = root / "build" / "extracted" / "bias_rc.spice"
+    netlist.unlink(missing_ok=True)
+    build("bias_rc", root / "build")
+    done = subprocess.run([signoff, "extract", CONFIG, "bias_rc"], cwd=root,
+                          capture_output=True, text=True, timeout=600)
+    if done.returncode != 0 or not netlist.is_file():
+        pytest.fail(f"signoff extract bias_rc wrote no {netlist} (exit status "
+                    f"{done.returncode}): {done.stdout}{done.stderr}")
+    return netlist
+
+
+def test_extracted_line_is_read():
+    line = sizing.find_line(extract_bias_rc())
+    assert len(line.r0) == 40 and len(line.inner) == 39
+    assert {e.params["l"] for e in line.r0} == {"43.75"}
+    assert len(line.c0) == 9 and len(line.bypass) == 2
+    assert len([e for e in line.diode_mos if e.model.endswith("pfet_01v8_lvt")]) == 16
+
+
+# the limits of test_hand_values_match_ac on the schematic
+@pytest.mark.parametrize("corner", ["tt_27", "ss_m40", "ff_85"])
+def test_hand_values_match_ac_on_extracted_netlist(corner):
+    result = sizing.compare(extract_bias_rc(), Corner.parse(corner), BENCH)
+    assert result.sizing.c_line_parasitic > 0 and result.sizing.c_diode_parasitic > 0
+    assert sizing.agrees(result.sizing.fc_flat, result.ac["fc_khz"] * 1e3)
+    assert abs(result.fc_ratio - 1) < 0.02
+    assert sizing.agrees(result.sizing.tau_fast_3db, result.ac["tau_fast_us"] * 1e-6)
+
+
+def test_extraction_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="signoff is not on PATH"):
+        extract_bias_rc(tmp_path)
+
+
+def test_extraction_that_writes_nothing_fails(tmp_path, monkeypatch):
+    # a netlist left from an earlier run must not stand in for a fresh one
+    stale = tmp_path / "build" / "extracted" / "bias_rc.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(SCHEMATIC.read_text())
+    script = tmp_path / "signoff"
+    script.write_text("#!/bin/sh\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(pytest.fail.Exception, match="wrote no .*bias_rc.spice"):
+        extract_bias_rc(tmp_path)
+
+
+def test_extracted_netlist_without_ngspice_fails(monkeypatch, tmp_path):
+    netlist = extract_bias_rc()
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SizingError, match="ngspice is not on PATH"):
+        sizing.compare(netlist, Corner("tt", 27), BENCH)
 
 
 # ----------------------------------------------------------------------
