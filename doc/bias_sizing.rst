@@ -6,7 +6,7 @@ Sizing of the bias_rc bias line
 
 The OTA bias line of ``bias_rc`` is the diode gate line g filtered by R0
 (res_xhigh_po_0p35, L = 1750 µm) into the line pbias, which C0
-(cap_mim_m3_1, 70 µm × 70 µm) holds to vdd. The gates of the two bias
+(nine cap_mim_m3_1 units of 23.2 µm × 23.2 µm) holds to vdd. The gates of the two bias
 outputs (pfet_01v8_lvt W = 2 µm, L = 12 µm) sit on pbias, and a
 transmission gate across R0 (nfet_01v8 and pfet_01v8, W = 0.42 µm,
 L = 0.15 µm) is closed while fast is high and pd is low.
@@ -91,7 +91,8 @@ reference.
 
 The values below were printed by ``python -m assayfront.sizing bias --ac``
 on ``schematics/bias_rc.spice`` at commit e1ff377 with ngspice-45 and the
-installed sky130A, with no OTA mirror gates outside ``bias_rc``.
+installed sky130A, with no OTA mirror gates outside ``bias_rc``. C0 was one
+unit of 70 µm × 70 µm at that commit.
 
 ======  =======  =====  =====  ======  ========  =====  =====  ========  ==========  ========
 Corner  R0       C0     C1     f_c     R0 (C0    g_m    C_g    Bypass    (C0 + C1)   τ_fast
@@ -178,20 +179,101 @@ C_g is g_m/(2π f) at the −3 dB point of V(g) with fast low, and that of
 R_closed is |V(g) − V(pbias)| per ampere of a current drawn from pbias
 with fast high.
 
-5 Tests
+5 Extracted netlist
+-------------------
+
+``signoff extract signoff/potentiostat.toml bias_rc``, run from the
+worktree root after ``make views``, writes ``build/extracted/bias_rc.spice``.
+In it R0 is 40 segments of res_xhigh_po_0p35 (L = 43.75 µm) in series from
+g to pbias, C0 is the nine MIM units, and Magic adds the capacitors between
+nets. The sizing follows R0 from g through nets that carry the heads of
+exactly two segments and, apart from plain capacitors, nothing else. R0 is
+the sum of the segments, each with its own two heads and its substrate term
+at the voltage of its r1 head. A second path, a branch or a device on an
+inner net, a chain that does not reach pbias and a resistor on pbias
+outside the chain are refused.
+
+The extracted capacitors are counted as follows.
+
+- A capacitor from g or pbias to another net counts on that node by 1 minus
+  the follow ratio of the other net, as a device terminal does.
+- A capacitor from g straight to pbias bridges R0 and counts whole on
+  pbias, as it does at the −3 dB point.
+- The charge of a net inside R0, with the end capacitances of the kit's
+  model, counts x on pbias and 1 − x on g, where x is the fraction of R0
+  between g and the net. On pbias this is the Elmore delay of the
+  distributed RC.
+- Capacitors between two nets of R0 are left out, because both of their
+  ends follow g at DC. Their sum is printed as ``R0 coupling`` and bounds
+  the error of C1.
+
+The values below were printed at commit 2e04137 with ngspice-45 and the
+installed sky130A by the two commands that follow, the first after
+``make views`` and the extract above. The schematic had the nine C0 units
+at that commit, so its figures differ slightly from those of section 3.
+
+::
+
+    python -m assayfront.sizing bias --ac --corners tt_27,ss_m40,ff_85
+        --netlist build/extracted/bias_rc.spice
+    python -m assayfront.sizing bias --ac --corners tt_27,ss_m40,ff_85
+
+The hand values with the kit's temperature coefficients are listed first.
+C1 (extracted) is the part of C1 from the extracted capacitors, which the
+schematic does not have.
+
+======  ========  ========  =====  =====  ===========  ======  ======  =====  =====
+Corner  R0        R0        C1     C1     C1           f_c     f_c     C_g    C_g
+        sch.      extr.     sch.   extr.  (extracted)  sch.    extr.   sch.   extr.
+(unit)  MΩ        MΩ        pF     pF     pF           kHz     kHz     pF     pF
+======  ========  ========  =====  =====  ===========  ======  ======  =====  =====
+tt_27   12.841    12.833    0.273  0.784  0.510        1.229   1.170   27.03  27.19
+ss_m40  15.125    15.113    0.265  0.776  0.510        1.044   0.994   25.22  25.37
+ff_85   11.117    11.110    0.278  0.790  0.510        1.419   1.351   28.02  28.18
+======  ========  ========  =====  =====  ===========  ======  ======  =====  =====
+
+The comparison with .ac uses R0 flat, as in section 4.
+
+======  ======  ======  =====  ======  ======  =====  ======  ======  =====  ======  ======  =====
+Corner  f_c                    f_c                    τ_3dB                  τ_3dB
+        schematic              extracted              schematic              extracted
+------  ---------------------  ---------------------  ---------------------  ---------------------
+\       Hand    .ac     Ratio  Hand    .ac     Ratio  Hand    .ac     Ratio  Hand    .ac     Ratio
+(unit)  kHz     kHz            kHz     kHz            µs      µs             µs      µs
+======  ======  ======  =====  ======  ======  =====  ======  ======  =====  ======  ======  =====
+tt_27   1.223   1.223   1.000  1.164   1.166   0.999  8.07    7.97    1.013  8.29    8.20    1.011
+ss_m40  1.224   1.224   1.000  1.165   1.166   0.999  5.48    5.27    1.039  5.60    5.41    1.037
+ff_85   1.222   1.222   1.000  1.164   1.165   0.999  8.51    8.85    0.961  8.70    9.05    0.961
+======  ======  ======  =====  ======  ======  =====  ======  ======  =====  ======  ======  =====
+
+The extraction lowers f_c by about 5 %, from 1.229 kHz to 1.170 kHz at
+tt_27. Almost all of it is the 0.51 pF of extracted capacitance on pbias,
+of which the capacitor from pbias to vdd is 0.454 pF. The 40 segments
+together are 8 kΩ below the single resistor of the schematic, because the
+0.0592 µm that each segment loses from its length outweighs its two heads.
+The hand f_c agrees with .ac on the extracted netlist within 0.1 % and
+τ_3dB within 4 %, as on the schematic. The couplings inside R0 that are
+left out total 7.3 fF, which is 0.07 % of C0 + C1.
+
+6 Tests
 -------
 
-``tests/test_sizing.py`` holds the hand formulas against round numbers, the
-kit's R0 and C0 written out by hand, garbled, missing and failing simulator
-output, missing kit and netlist parts, and the comparisons of section 4 on
-the schematic at tt_27, ss_m40 and ff_85 (f_c within 2 %, τ_3dB within
-25 %), with 1 pF outside ``bias_rc``, and with C0 reduced to 5 µm × 5 µm so
-that C1 sets f_c. The comparison of the hand f_c with the temperature
-coefficients against .ac at ss_m40 and ff_85 fails by 15 % for the reason
-of section 4 and stays in the suite as an expected failure.
+``tests/test_sizing.py`` holds the hand formulas against round numbers,
+the kit's R0 and C0 written out by hand, garbled, missing and failing
+simulator output, missing kit and netlist parts, and the comparisons of
+section 4 on the schematic at tt_27, ss_m40 and ff_85 (f_c within 2 %,
+τ_3dB within 25 %), with 1 pF outside ``bias_rc``, and with C0 reduced to
+one unit of 5 µm × 5 µm so that C1 sets f_c. The comparisons of section 5
+run with the same limits on ``bias_rc`` built into ``build/`` and
+extracted afresh by the test, which fails when signoff, the extracted
+netlist or ngspice is missing. R0 as a chain is tested with segments
+listed in either order, turned round and of unequal length, and with each
+netlist that the sizing refuses. The comparison of the hand f_c with the
+temperature coefficients against .ac at ss_m40 and ff_85 fails by 15 % for
+the reason of section 4 and stays in the suite as an expected failure.
 
-The following was not run. No extracted netlist of ``bias_rc`` exists yet.
-On one, the sizing counts plain capacitors on g and pbias but not the pieces
-of a net split by resistance extraction, and both g and pbias must keep
-their names. Mismatch, the sf and fs sections and the res and cap corners
-of the kit were not run.
+The following was not run. The extracted netlist was compared at tt_27,
+ss_m40 and ff_85 only. Whether the extracted capacitor from pbias to vdd
+overlaps the capacitance of the MIM model was not examined. g and pbias
+must keep their names in an extracted netlist. Mismatch, the sf and fs
+sections and the res and cap corners of the kit were not run.
