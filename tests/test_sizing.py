@@ -4,17 +4,21 @@
 
 import math
 import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from assayfront import sizing
-from assayfront.sizing import (Corner, Element, Mim, Resistor, Sizing, SizingError,
-                               XhighPo)
+from assayfront.build import build
+from assayfront.sizing import (Chain, Corner, Element, Line, Mim, Resistor, Sizing,
+                               SizingError, XhighPo)
 
 ROOT      = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "schematics" / "bias_rc.spice"
 BENCH     = ROOT / "benches" / "bias_ac.sp"
+CONFIG    = "signoff/potentiostat.toml"
 
 ROUND_KIT = {"sw_sky130_fd_pr__res_xhigh_po_rs": 2000.0, "sw_poly_head_res": 1.0,
              "sw_polycd": 0.0, "sw_fox_poly_cap": 1.0, "sw_cap_mim_ca": 2e-15,
@@ -25,7 +29,7 @@ PLAIN_RESISTOR = XhighPo(dl=0, dw=0, crowding=0, head=0, tc1=-1e-3, tc1_rs=0, tc
 
 def line_sizing(r0=10e6, c0=10e-12, c1=0.0, external=0.0, c_diode=0.0, gm=10e-6,
                 r_bypass=1e-3):
-    resistor = Resistor(1750, 0.35, r0, 0.0, 0.0)
+    resistor = Chain((Resistor(1750, 0.35, r0, 0.0, 0.0),))
     return Sizing(Corner("tt", 27), resistor, resistor, (Mim(70, 70, c0, 0.0),), c1,
                   external, c_diode, c1, gm, r_bypass, 0.5)
 
@@ -237,33 +241,47 @@ def test_monte_carlo_section_fails(tmp_path):
 
 def test_line_of_the_schematic():
     line = sizing.find_line(SCHEMATIC)
-    assert line.r0.path == ("xr0",)
-    assert [e.path for e in line.c0] == [("xc0",)]
+    assert [e.path for e in line.r0] == [("xr0",)]
+    assert line.inner == ()
+    assert [e.path for e in line.c0] == [(f"xc0_{k}",) for k in range(9)]
     assert {e.path for e in line.line_mos} == {("xore",), ("xowe",), ("xbyn",), ("xbyp",)}
     assert {e.path for e in line.bypass} == {("xbyn",), ("xbyp",)}
     stack = {e.path for e in line.diode_mos if e.path[0] == "xeiref"}
     assert len(stack) == 17
-    assert sizing.resistor_size(line.r0) == (1750, 0.35)
+    assert sizing.resistor_size(line.r0[0]) == (1750, 0.35)
 
 
-def edited(tmp_path, old, new):
+def edited(tmp_path, old, new, *more):
     text = SCHEMATIC.read_text()
-    assert old in text
+    pairs = [(old, new), *zip(more[::2], more[1::2])]
+    for before, after in pairs:
+        assert before in text, before
+        text = text.replace(before, after)
     path = tmp_path / "bias_rc.spice"
-    path.write_text(text.replace(old, new))
+    path.write_text(text)
     return path
 
 
 def test_netlist_without_r0_fails(tmp_path):
+    path = edited(tmp_path, "XR0 g pbias vss", "XR0 nowhere pbias vss")
+    with pytest.raises(SizingError, match="xr0 on pbias is in no res_xhigh_po chain"):
+        sizing.find_line(path)
+    path = edited(tmp_path, "XR0 g pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1750", "")
+    with pytest.raises(SizingError, match="0 res_xhigh_po paths from g to pbias"):
+        sizing.find_line(path)
+
+
+def test_r0_that_stops_short_fails(tmp_path):
     path = edited(tmp_path, "XR0 g pbias vss", "XR0 g nowhere vss")
-    with pytest.raises(SizingError, match="0 res_xhigh_po from g to pbias"):
+    with pytest.raises(SizingError, match="does not reach pbias; it stops at nowhere, "
+                                          "which has 1 resistor head$"):
         sizing.find_line(path)
 
 
 def test_netlist_with_two_r0_fails(tmp_path):
-    path = edited(tmp_path, "XC0 pbias vdd",
-                  "XR1 g pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1750\nXC0 pbias vdd")
-    with pytest.raises(SizingError, match="2 res_xhigh_po"):
+    path = edited(tmp_path, "XC0_0 pbias vdd",
+                  "XR1 g pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1750\nXC0_0 pbias vdd")
+    with pytest.raises(SizingError, match="2 res_xhigh_po paths"):
         sizing.find_line(path)
 
 
@@ -292,6 +310,167 @@ def test_bench_with_other_pin_order_fails(tmp_path):
     path = edited(tmp_path, ".subckt bias_rc vdd vss iref", ".subckt bias_rc vss vdd iref")
     with pytest.raises(SizingError, match="does not follow the pins"):
         sizing.bench_deck(path, Corner("tt", 27), BENCH)
+
+
+# ----------------------------------------------------------------------
+# R0 as a chain of segments
+# ----------------------------------------------------------------------
+
+R0_LINE = "XR0 g pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=1750\n"
+
+
+def chained(tmp_path, lengths, flipped=(), order=None, extra=""):
+    """The schematic with R0 as segments in series from g, inner nets r0_1 on."""
+    nets = ["g"] + [f"r0_{k}" for k in range(1, len(lengths))] + ["pbias"]
+    lines = []
+    for k, length in enumerate(lengths):
+        ends = (nets[k + 1], nets[k]) if k in flipped else (nets[k], nets[k + 1])
+        lines.append(f"XR0_{k} {ends[0]} {ends[1]} vss "
+                     f"sky130_fd_pr__res_xhigh_po_0p35 l={length}\n")
+    if order is not None:
+        lines = [lines[k] for k in order]
+    return edited(tmp_path, R0_LINE, "".join(lines) + extra)
+
+
+def held_at(line, volts=0.5):
+    return {sizing.voltage_name(net): volts for net in line.nodes}
+
+
+def test_chain_is_read_from_g_in_either_listing(tmp_path):
+    # listed from pbias back to g, every other segment turned round
+    line = sizing.find_line(chained(tmp_path, [437.5] * 4, flipped=(1, 3),
+                                    order=(3, 2, 1, 0)))
+    assert [e.path for e in line.r0] == [(f"xr0_{k}",) for k in range(4)]
+    assert line.nodes == ("g", "r0_1", "r0_2", "r0_3", "pbias")
+
+
+def test_chain_value_is_the_sum_of_its_segments(tmp_path):
+    kit = sizing.section_parameters("tt")
+    line = sizing.find_line(chained(tmp_path, [437.5] * 4, flipped=(1, 3)))
+    chain = sizing.r0_chain(line, 27, kit, held_at(line))
+    segment = sizing.xhigh_po(437.5, 0.35, 27, kit, v_sub=-0.5)
+    assert chain.value == pytest.approx(4 * segment.value, rel=1e-12)
+    assert sum(s.heads for s in chain.segments) == pytest.approx(4 * segment.heads)
+    assert chain.positions == pytest.approx((0, 0.25, 0.5, 0.75, 1), rel=1e-12)
+    whole = sizing.xhigh_po(1750, 0.35, 27, kit, v_sub=-0.5)
+    assert chain.value == pytest.approx(whole.value, rel=1e-3)
+    assert chain.end_cap_line == pytest.approx(chain.end_cap_diode, rel=1e-12)
+
+
+def test_unequal_segments_in_both_orders(tmp_path):
+    kit = sizing.section_parameters("tt")
+    results = []
+    for lengths in ([400, 1200], [1200, 400]):
+        line = sizing.find_line(chained(tmp_path, lengths, extra="Cw0 r0_1 vss 10f\n"))
+        chain = sizing.r0_chain(line, 27, kit, held_at(line))
+        results.append((chain, sizing.parasitic_capacitance(line, chain.positions,
+                                                            {"v(vss)": 0.0})))
+    (short, (short_line, short_diode, _)), (long, (long_line, long_diode, _)) = results
+    assert short.value == pytest.approx(long.value, rel=1e-12)
+    assert short.positions[1] == pytest.approx(0.25, rel=1e-3)
+    assert long.positions[1] == pytest.approx(0.75, rel=1e-3)
+    assert short_line == pytest.approx(10e-15 * short.positions[1], rel=1e-12)
+    assert short_line == pytest.approx(long_diode, rel=1e-12)
+    assert short_diode == pytest.approx(long_line, rel=1e-12)
+    assert short.end_cap_line == pytest.approx(long.end_cap_diode, rel=1e-12)
+    assert short.end_cap_diode == pytest.approx(long.end_cap_line, rel=1e-12)
+
+
+def test_capacitor_on_an_inner_net_is_allowed(tmp_path):
+    line = sizing.find_line(chained(tmp_path, [875, 875], extra="Cw0 r0_1 pd 1f\n"))
+    assert [e.path for e in line.caps] == [("cw0",)]
+
+
+@pytest.mark.parametrize("lengths, extra, message", [
+    ([875, 875], "XRb r0_1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10\n",
+     "stops at r0_1, which has 3 resistor heads"),
+    ([875, 875], "Xprobe vss r0_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+     "stops at r0_1, which a device or a substrate terminal also touches"),
+    ([875, 875], "XRs pd fast r0_1 sky130_fd_pr__res_xhigh_po_0p35 l=10\n",
+     "stops at r0_1, which a device or a substrate terminal also touches"),
+    ([875, 875], "XCx r0_1 vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n",
+     "stops at r0_1, which a device"),
+    ([875, 875], R0_LINE.replace("XR0", "XR1"), "2 res_xhigh_po paths from g to pbias"),
+    ([875, 875], "XR1 g r0_9 vss sky130_fd_pr__res_xhigh_po_0p35 l=875\n"
+                 "XR2 r0_9 pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=875\n",
+     "2 res_xhigh_po paths from g to pbias"),
+    ([875, 875], "XR1 pbias nowhere vss sky130_fd_pr__res_xhigh_po_0p35 l=10\n",
+     "xr1 on pbias is in no res_xhigh_po chain from g"),
+    ([875, 875], "XR1 g loop vss sky130_fd_pr__res_xhigh_po_0p35 l=10\n"
+                 "XR2 loop g vss sky130_fd_pr__res_xhigh_po_0p35 l=10\n",
+     "a res_xhigh_po chain from g returns to g"),
+    ([875, 875], "XR1 g g vss sky130_fd_pr__res_xhigh_po_0p35 l=10\n",
+     "xr1 has both heads on g"),
+])
+def test_ambiguous_chain_fails(tmp_path, lengths, extra, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.find_line(chained(tmp_path, lengths, extra=extra))
+
+
+def test_chain_that_does_not_reach_pbias_fails(tmp_path):
+    path = chained(tmp_path, [875, 875])
+    path.write_text(path.read_text().replace("r0_1 pbias vss", "r0_1 nowhere vss"))
+    with pytest.raises(SizingError, match="does not reach pbias; it stops at nowhere"):
+        sizing.find_line(path)
+
+
+def test_chain_through_a_pin_fails(tmp_path):
+    path = chained(tmp_path, [875, 875])
+    path.write_text(path.read_text().replace(" r0_1 ", " ictrl "))
+    with pytest.raises(SizingError, match="stops at ictrl, which is a pin"):
+        sizing.find_line(path)
+
+
+def test_garbled_segment_fails(tmp_path):
+    kit = sizing.section_parameters("tt")
+    line = sizing.find_line(edited(tmp_path, R0_LINE,
+                                   "XR0_0 g r0_1 vss sky130_fd_pr__res_xhigh_po_0p35\n"
+                                   "XR0_1 r0_1 pbias vss sky130_fd_pr__res_xhigh_po_0p35 l=875\n"))
+    with pytest.raises(SizingError, match="xr0_0: res_xhigh_po without l"):
+        sizing.r0_chain(line, 27, kit, held_at(line))
+    line = sizing.find_line(chained(tmp_path, [875, 875]))
+    with pytest.raises(SizingError, match="no voltage of v\\(xdut.r0_1\\)"):
+        sizing.r0_chain(line, 27, kit, {"v(pbias)": 0.5})
+    with pytest.raises(SizingError, match="positive resistance"):
+        Chain(())
+
+
+def test_substrate_off_the_supplies_fails(tmp_path):
+    line = sizing.find_line(edited(tmp_path, R0_LINE, R0_LINE.replace(" vss ", " pd ")))
+    with pytest.raises(SizingError, match="R0 substrate of xr0 on 'pd'"):
+        sizing.r0_chain(line, 27, sizing.section_parameters("tt"), held_at(line))
+
+
+def cap(name, first, second, value):
+    return Element("cap", (name,), "c", (first, second), {"c": value})
+
+
+def test_extracted_capacitors_are_shared_out_along_r0():
+    caps = (cap("c1", "pbias", "vdd", "100f"), cap("c2", "vss", "g", "40f"),
+            cap("c3", "g", "pbias", "4f"), cap("c4", "n1", "vss", "8f"),
+            cap("c5", "n1", "n2", "2f"), cap("c6", "n2", "pbias", "1f"),
+            cap("c7", "pbias", "x1", "20f"), cap("c8", "n1", "0", "2f"))
+    line = Line([], (), ("n1", "n2"), (), (), (), (), caps)
+    ratios = {"v(vdd)": 0.0, "v(vss)": 0.0, "v(xdut.x1)": 0.25}
+    line_side, diode_side, coupling = sizing.parasitic_capacitance(
+        line, (0.0, 0.25, 0.5, 1.0), ratios)
+
+    # pbias 100 fF, the bridge 4 fF, 20 fF to x1 at 0.75, n1 10 fF at a quarter
+    assert line_side == pytest.approx((100 + 4 + 15 + 2.5) * 1e-15, rel=1e-12)
+    assert diode_side == pytest.approx((40 + 7.5) * 1e-15, rel=1e-12)
+    assert coupling == pytest.approx(3e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("caps, positions, message", [
+    ((cap("c1", "pbias", "vdd", "1.2.3f"),), (0.0, 1.0), "'1.2.3f' is not a number"),
+    ((cap("c1", "pbias", "vdd", "-1f"),), (0.0, 1.0), "below 0 F"),
+    ((cap("c1", "pbias", "x9", "1f"),), (0.0, 1.0), "no follow ratio of v\\(xdut.x9\\)"),
+    ((cap("c1", "pbias", "vdd", "1f"),), (0.0, 0.5, 1.0), "3 positions for the 2 nets"),
+])
+def test_garbled_extracted_capacitor_fails(caps, positions, message):
+    line = Line([], (), (), (), (), (), (), caps)
+    with pytest.raises(SizingError, match=message):
+        sizing.parasitic_capacitance(line, positions, {"v(vdd)": 0.0})
 
 
 # ----------------------------------------------------------------------
@@ -425,8 +604,10 @@ def test_external_capacitance_matches_ac():
 
 
 def test_c1_alone_matches_ac(tmp_path):
-    # C0 of 5 um x 5 um leaves C1 as most of the line
-    path = edited(tmp_path, "cap_mim_m3_1 w=70 l=70", "cap_mim_m3_1 w=5 l=5")
+    # C0 of one 5 um x 5 um unit leaves C1 as most of the line
+    units = [f"XC0_{k} pbias vdd sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2\n" for k in range(9)]
+    path = edited(tmp_path, units[0], units[0].replace("w=23.2 l=23.2", "w=5 l=5"),
+                  *[text for unit in units[1:] for text in (unit, "")])
     result = sizing.compare(path, Corner("tt", 27), BENCH)
     assert result.sizing.c1 > 3 * result.sizing.c0
     assert abs(result.fc_ratio - 1) < 0.05
@@ -486,6 +667,71 @@ def test_flat_r0_matches_ngspice(tmp_path, temp):
     kit = sizing.section_parameters("tt")
     flat = sizing.xhigh_po(1750, 0.35, temp, kit, coefficients=False)
     assert flat.value == pytest.approx(simulated, rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+# Against ngspice on the extracted netlist
+# ----------------------------------------------------------------------
+# signoff extract reads the built views, so bias_rc is built into build/
+# first and extracted there afresh, in a few seconds
+
+def extract_bias_rc(root=ROOT):
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        pytest.fail("signoff is not on PATH, so bias_rc cannot be extracted")
+    netlist = root / "build" / "extracted" / "bias_rc.spice"
+    netlist.unlink(missing_ok=True)
+    build("bias_rc", root / "build")
+    done = subprocess.run([signoff, "extract", CONFIG, "bias_rc"], cwd=root,
+                          capture_output=True, text=True, timeout=600)
+    if done.returncode != 0 or not netlist.is_file():
+        pytest.fail(f"signoff extract bias_rc wrote no {netlist} (exit status "
+                    f"{done.returncode}): {done.stdout}{done.stderr}")
+    return netlist
+
+
+def test_extracted_line_is_read():
+    line = sizing.find_line(extract_bias_rc())
+    assert len(line.r0) == 40 and len(line.inner) == 39
+    assert {e.params["l"] for e in line.r0} == {"43.75"}
+    assert len(line.c0) == 9 and len(line.bypass) == 2
+    assert len([e for e in line.diode_mos if e.model.endswith("pfet_01v8_lvt")]) == 16
+
+
+# the limits of test_hand_values_match_ac on the schematic
+@pytest.mark.parametrize("corner", ["tt_27", "ss_m40", "ff_85"])
+def test_hand_values_match_ac_on_extracted_netlist(corner):
+    result = sizing.compare(extract_bias_rc(), Corner.parse(corner), BENCH)
+    assert result.sizing.c_line_parasitic > 0 and result.sizing.c_diode_parasitic > 0
+    assert sizing.agrees(result.sizing.fc_flat, result.ac["fc_khz"] * 1e3)
+    assert abs(result.fc_ratio - 1) < 0.02
+    assert sizing.agrees(result.sizing.tau_fast_3db, result.ac["tau_fast_us"] * 1e-6)
+
+
+def test_extraction_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="signoff is not on PATH"):
+        extract_bias_rc(tmp_path)
+
+
+def test_extraction_that_writes_nothing_fails(tmp_path, monkeypatch):
+    # a netlist left from an earlier run must not stand in for a fresh one
+    stale = tmp_path / "build" / "extracted" / "bias_rc.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(SCHEMATIC.read_text())
+    script = tmp_path / "signoff"
+    script.write_text("#!/bin/sh\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(pytest.fail.Exception, match="wrote no .*bias_rc.spice"):
+        extract_bias_rc(tmp_path)
+
+
+def test_extracted_netlist_without_ngspice_fails(monkeypatch, tmp_path):
+    netlist = extract_bias_rc()
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SizingError, match="ngspice is not on PATH"):
+        sizing.compare(netlist, Corner("tt", 27), BENCH)
 
 
 # ----------------------------------------------------------------------
