@@ -45,7 +45,7 @@ The cells below are built and listed in the sign-off configuration.
 | `sample_nor2` | 2-input NOR of the control logic, series pfets, same devices and taps |
 | `sample_cascode_mirror` | 1:1 pfet_01v8_lvt mirror in ABBA with cascodes whose bodies are their sources, ntap guard ring around the main row |
 | `sample_capacitor` | 2 × 2 cap_mim_m3_1 units of 12 µm × 10 µm, pins on met2 (doc/capacitor.rst) |
-| `bias_rc` | schematic only (`schematics/bias_rc.spice`): held-gate-line E_Iref with cascodes, R0, C0, the fast bypass and two OTA bias outputs, run by the bench `benches/bias.sp` |
+| `bias_rc` | held-gate-line E_Iref with cascodes, R0, C0, the fast bypass and two OTA bias outputs, drawn by `blocks.BiasRC` and checked against `schematics/bias_rc.spice`; benches `benches/bias.sp` and `benches/bias_ac.sp` (`doc/bias_rc.rst`) |
 
 The sample cells hold the primitives to the kit's DRC and LVS in each device flavour.
 
@@ -66,6 +66,12 @@ A cascode device puts one cascode per letter in a second row above the main row.
                           drains=("x1", "x2"), gate="g", source="vdd", cascode=cascode,
                           cascode_gate="vc", outputs=("in", "out"), cascode_body="source")
 
+The block `bias_rc` is built and written in one call.
+
+    from assayfront import blocks
+    b = blocks.BiasRC(iref=750e-9, r="res_xhigh_po", c="cap_mim_m3_1", fast_settle=True)
+    b.write(spice="out/bias.spice", gds="out/bias.gds", lef="out/bias.lef")
+
 Sizes are in micrometres. A device checks W, L and nf against the kit's model bins on construction, and a mirror checks its pattern against its ratio.
 
 ## 5 Layout of the repository
@@ -74,9 +80,9 @@ The folders are listed below.
 
 | Folder | Content |
 | --- | --- |
-| `src/assayfront` | the library (`dev`, `prims`, `logic`, `blocks`, `views`, `readback`, `build`) |
+| `src/assayfront` | the library (`dev`, `prims`, `logic`, `route`, `bias`, `blocks`, `sizing`, `geometry`, `views`, `readback`, `build`) |
 | `signoff` | sign-off configuration, the locked specification and the pending list |
-| `schematics` | SPICE schematics of cells that have no layout yet |
+| `schematics` | SPICE schematics drawn apart from the layouts, against which `signoff` checks them |
 | `benches` | ngspice benches run by `signoff`, and their measurement scripts |
 | `studies` | design studies with their generators and results |
 | `views` | committed SPICE and LEF views, compared with fresh ones by `signoff` |
