@@ -6,7 +6,7 @@ from __future__ import annotations
 
 import math
 import re
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -28,6 +28,11 @@ CUT_GAP_NM = 2000.0
 # probe distance beyond a gate edge, and the precision of the Booleans, in nm
 PROBE     = 0.5
 PRECISION = 0.01
+
+# net mappings tried before a row with unlabelled nets is called undecided
+MAPPING_LIMIT = 100000
+
+UNLABELLED = "<unlabelled net "
 
 CUT_LAYERS = {"licon": (("sd", "tap", "poly"), "li"), "mcon": (("li",), "met1"),
               "via": (("met1",), "met2"), "via2": (("met2",), "met3"),
@@ -306,6 +311,33 @@ def declared_signature(net: Netlist, devices: tuple[str, ...]) -> tuple:
     return signature(frozenset(net.devices[d].g for d in devices), links)
 
 
+@dataclass(frozen=True)
+class Chain:
+    a:     str
+    b:     str
+    gates: frozenset[str]
+    sizes: tuple[tuple[int, int], ...]
+
+    def touches(self, name: str) -> bool:
+        return name in (self.a, self.b) or name in self.gates
+
+
+def declared_chains(net: Netlist) -> list[Chain]:
+    """Chains of every transistor of the netlist, each with its own gate nets."""
+    edges, sizes, gates = [], [], []
+    for dev in net.devices.values():
+        for _ in range(dev.nf):
+            edges.append((dev.s, dev.d))
+            sizes.append((round(dev.w / dev.nf * 1000), round(dev.l * 1000)))
+            gates.append(dev.g)
+    incident = Counter(n for edge in edges for n in edge)
+    terminals = {n for n, count in incident.items() if count != 2 or n in net.ports
+                 or any(terminal not in "ds" for _, terminal in net.uses.get(n, []))}
+    return [Chain(a, b, frozenset(gates[e] for e, _ in steps),
+                  tuple(sorted(sizes[e] for e, _ in steps)))
+            for a, b, steps in chains(edges, terminals)]
+
+
 # ----------------------------------------------------------------------
 # GDS and its connectivity
 # ----------------------------------------------------------------------
@@ -343,6 +375,7 @@ class DrawnUnit:
     gates:       list[Gate]
     signature:   tuple
     links:       list[tuple[str, str, list[tuple[Gate, bool]]]]
+    chains:      list[Chain] = field(default_factory=list)
 
     @property
     def centre(self) -> tuple[float, float]:
@@ -359,6 +392,7 @@ class Trace:
     tap_net:  list[str]
     cuts:     dict[str, list[tuple[float, float]]]
     problems: list[str]
+    labels:   set[str] = field(default_factory=set)
 
 
 def _locate(points, polygons) -> list[int]:
@@ -493,7 +527,7 @@ def trace(path: str | Path, cell: str) -> Trace:
 
     def net_name(node: int) -> str:
         texts = names.get(root(node))
-        return "+".join(sorted(texts)) if texts else f"<unlabelled net {root(node)}>"
+        return "+".join(sorted(texts)) if texts else f"{UNLABELLED}{root(node)}>"
 
     # gates, with the diffusion on either side
     found_gates: list[Gate] = []
@@ -545,10 +579,127 @@ def trace(path: str | Path, cell: str) -> Trace:
         gate_nets = frozenset(net_name(g.net) for g in members)
         sig = signature(gate_nets, [(a, b, tuple(g.size for g, _ in steps))
                                     for a, b, steps in links])
-        units.append(DrawnUnit(members, sig, links))
+        runs = [Chain(a, b, frozenset(net_name(g.net) for g, _ in steps),
+                      tuple(sorted(g.size for g, _ in steps)))
+                for a, b, steps in links]
+        units.append(DrawnUnit(members, sig, links, runs))
 
     tap_net = [net_name(base["tap"] + k) for k in range(len(planes["tap"]))]
-    return Trace(cell, units, planes["tap"], tap_net, cuts, problems)
+    labels = {text for texts in names.values() for text in texts}
+    return Trace(cell, units, planes["tap"], tap_net, cuts, problems, labels)
+
+
+# ----------------------------------------------------------------------
+# Nets without a label
+# ----------------------------------------------------------------------
+
+def unlabelled(name: str) -> bool:
+    return name.startswith(UNLABELLED)
+
+
+def renamed(sig: tuple, mapping: dict[str, str]) -> tuple:
+    """A drawn signature with its unlabelled nets given declared names."""
+    gates, links = sig
+    return signature(frozenset(mapping.get(g, g) for g in gates),
+                     [(mapping.get(a, a), mapping.get(b, b), sizes)
+                      for (a, b), sizes in links])
+
+
+def _same_chain(drawn: Chain, declared: Chain, fit) -> bool:
+    if drawn.sizes != declared.sizes or len(drawn.gates) != len(declared.gates):
+        return False
+    if not all(any(fit(g, h) for h in declared.gates) for g in drawn.gates):
+        return False
+    return ((fit(drawn.a, declared.a) and fit(drawn.b, declared.b))
+            or (fit(drawn.a, declared.b) and fit(drawn.b, declared.a)))
+
+
+# A labelled drawn net stands only for the declared net of its name, and a
+# mapped one only for the net it is mapped to. Any other unlabelled net may
+# stand for any declared net that is neither labelled nor mapped, so chains
+# out to the rest of the cell are compared without naming their far ends.
+def net_mappings(declared: dict[str, set[tuple]], counts: Counter, net: Netlist,
+                 drawn: Trace) -> tuple[list[str], list[dict[str, str]]]:
+    """Declared nets of a row that carry no label, and every fitting mapping onto them.
+
+    A mapping takes unlabelled drawn nets one to one onto those declared
+    nets. It fits when it gives every lettered unit its declared count, and
+    when every chain that touches a mapped net, drawn or declared, has its
+    counterpart on the other side.
+    """
+    def names(sig: tuple) -> set[str]:
+        return set(sig[0]) | {n for ends, _ in sig[1] for n in ends}
+
+    def profile(sig: tuple) -> tuple:
+        return len(sig[0]), tuple(sorted(sizes for _, sizes in sig[1]))
+
+    free = sorted({n for sigs in declared.values() for sig in sigs for n in names(sig)}
+                  - drawn.labels)
+    if not free:
+        return free, [{}]
+
+    # candidates in the same place of a drawn unit of the same sizes
+    candidates: dict[str, set[str]] = {n: set() for n in free}
+    for sigs in declared.values():
+        for sig in sigs:
+            for unit in drawn.units:
+                if profile(unit.signature) != profile(sig):
+                    continue
+                gates = {g for g in unit.signature[0] if unlabelled(g)}
+                ends = {e for pair, _ in unit.signature[1] for e in pair if unlabelled(e)}
+                for n in free:
+                    if n in sig[0]:
+                        candidates[n] |= gates
+                    if any(n in pair for pair, _ in sig[1]):
+                        candidates[n] |= ends
+
+    known = declared_chains(net)
+    runs = [c for u in drawn.units for c in u.chains]
+    letter_of = {sig: letter for letter, sigs in declared.items() for sig in sigs}
+
+    def fits(mapping: dict[str, str]) -> bool:
+        tally = Counter(letter_of.get(renamed(u.signature, mapping)) for u in drawn.units)
+        if any(tally[letter] != count for letter, count in counts.items()
+               if letter != "dummy"):
+            return False
+        taken = set(mapping.values())
+
+        def fit(drawn_name: str, name: str) -> bool:
+            if not unlabelled(drawn_name):
+                return drawn_name == name
+            if drawn_name in mapping:
+                return mapping[drawn_name] == name
+            return name not in drawn.labels and name not in taken
+
+        for drawn_name, name in mapping.items():
+            here = [c for c in runs if c.touches(drawn_name)]
+            there = [c for c in known if c.touches(name)]
+            if not all(any(_same_chain(c, k, fit) for k in there) for c in here) \
+                    or not all(any(_same_chain(c, k, fit) for c in here) for k in there):
+                return False
+        return True
+
+    found: list[dict[str, str]] = []
+    tried = 0
+
+    def extend(index: int, mapping: dict[str, str]) -> None:
+        nonlocal tried
+        if index == len(free):
+            tried += 1
+            if tried > MAPPING_LIMIT:
+                raise GeometryError(f"more than {MAPPING_LIMIT} mappings of unlabelled "
+                                    f"drawn nets onto {', '.join(free)} to try")
+            if fits(mapping):
+                found.append(dict(mapping))
+            return
+        for candidate in sorted(candidates[free[index]]):
+            if candidate not in mapping:
+                mapping[candidate] = free[index]
+                extend(index + 1, mapping)
+                del mapping[candidate]
+
+    extend(0, {})
+    return free, found
 
 
 # ----------------------------------------------------------------------
@@ -650,8 +801,28 @@ def check_mirror(group: Declared, net: Netlist, drawn: Trace) -> Result:
                             f"every unit (found {sorted(common)})")
     source = common.pop()
 
+    # unlabelled nets of the row
+    counts = Counter(sequence)
+    free, mappings = net_mappings(declared, counts, net, drawn)
+    if not mappings:
+        wanted = ", ".join(f"{counts[k]} {k}" for k in letters)
+        result.faults.append(f"no one-to-one mapping of unlabelled drawn nets onto "
+                             f"{', '.join(free)} gives the declared units ({wanted}) "
+                             "with their connections")
+        return result
+    if len(mappings) > 1:
+        raise GeometryError(f"group {group.name}: {len(mappings)} mappings of unlabelled "
+                            f"drawn nets onto {', '.join(free)} fit, so the drawn units "
+                            "cannot be told apart")
+    mapping = mappings[0]
+    if free:
+        result.lines.append(f"{len(free)} declared nets without a label mapped one to "
+                            f"one: {', '.join(free)}")
+    sig_of = {id(u): renamed(u.signature, mapping) for u in drawn.units}
+    drawn_source = next((d for d, n in mapping.items() if n == source), source)
+
     # the drawn row
-    matched = [u for u in drawn.units if letter_of.get(u.signature, "dummy") != "dummy"]
+    matched = [u for u in drawn.units if letter_of.get(sig_of[id(u)], "dummy") != "dummy"]
     if not matched:
         result.faults.append("none of its units is found in the GDS")
         return result
@@ -666,18 +837,18 @@ def check_mirror(group: Declared, net: Netlist, drawn: Trace) -> Result:
     inside = [i for i, u in enumerate(row) if id(u) in chosen]
     first, last = inside[0], inside[-1]
     for u in row[first:last + 1]:
-        if u.signature not in letter_of:
+        if sig_of[id(u)] not in letter_of:
             result.faults.append(f"a unit that is not part of the group lies in the row "
                                  f"at {_um(u.centre[0])}, {_um(u.centre[1])} um")
     lead = next((i for i, u in enumerate(sequence) if u != "dummy"), len(sequence))
     tail = next((i for i, u in enumerate(sequence[::-1]) if u != "dummy"), len(sequence))
     left = 0
     while left < lead and first - left - 1 >= 0 \
-            and letter_of.get(row[first - left - 1].signature) == "dummy":
+            and letter_of.get(sig_of[id(row[first - left - 1])]) == "dummy":
         left += 1
     right = 0
     while right < tail and last + right + 1 < len(row) \
-            and letter_of.get(row[last + right + 1].signature) == "dummy":
+            and letter_of.get(sig_of[id(row[last + right + 1])]) == "dummy":
         right += 1
     if left != lead:
         result.faults.append(f"{left} dummies drawn at the left end of the row, "
@@ -686,7 +857,7 @@ def check_mirror(group: Declared, net: Netlist, drawn: Trace) -> Result:
         result.faults.append(f"{right} dummies drawn at the right end of the row, "
                              f"{tail} declared")
     units = row[first - left:last + right + 1]
-    seen = tuple(letter_of.get(u.signature, "?") for u in units)
+    seen = tuple(letter_of.get(sig_of[id(u)], "?") for u in units)
     result.gates = [g for u in units for g in u.gates]
     result.boxes = [(g.x0, g.y0, g.x1, g.y1) for g in result.gates]
     if seen != sequence:
@@ -723,7 +894,7 @@ def check_mirror(group: Declared, net: Netlist, drawn: Trace) -> Result:
     for index, (u, s) in enumerate(zip(units, seen)):
         if s in ("dummy", "?"):
             continue
-        turn = orientation(u, source)
+        turn = orientation(u, drawn_source)
         if any(h == 0 for _, h in turn):
             result.faults.append(f"unit {index} ({s}) has a gate whose source side "
                                  "cannot be found")
