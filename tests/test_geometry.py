@@ -55,11 +55,16 @@ def unit_ref(cell):
 class Edit:
     """A GDS read in nm, with the column of each unit of its mirror row."""
 
-    def __init__(self, gds, cell):
+    def __init__(self, gds, cell, top=None):
         self.path = gds
         self.lib = gdstk.read_gds(str(gds), unit=1e-9)
         self.cell = self.lib.top_level()[0]
-        diffs = sorted(self.on("diff"), key=lambda p: p.bounding_box()[0][0])
+        self.top = top
+
+        # the mirror row is the lowest row of diffusion
+        low = min(p.bounding_box()[0][1] for p in self.on("diff"))
+        diffs = sorted((p for p in self.on("diff") if p.bounding_box()[0][1] == low),
+                       key=lambda p: p.bounding_box()[0][0])
         self.x = [p.bounding_box()[0][0] for p in diffs]
         self.pitch = self.x[1] - self.x[0]
         pad = unit_ref(cell).layout().bbox(("diff", "poly", "li", "met1"))[0]
@@ -72,8 +77,18 @@ class Edit:
     def column(self, i):
         x0 = self.x[i] + self.left
         x1 = x0 + self.pitch
-        return [p for p in self.cell.polygons
-                if x0 <= p.bounding_box()[0][0] and p.bounding_box()[1][0] <= x1]
+        shapes = [p for p in self.cell.polygons
+                  if x0 <= p.bounding_box()[0][0] and p.bounding_box()[1][0] <= x1]
+        if self.top is None:
+            return shapes
+
+        # below the top, and not part of a tap that crosses it to a cascode
+        taps = [p.bounding_box() for p in shapes
+                if p.bounding_box()[0][1] < self.top < p.bounding_box()[1][1]]
+        return [p for p in shapes if p.bounding_box()[1][1] <= self.top
+                and not any(a[0] <= p.bounding_box()[0][0] and a[1] <= p.bounding_box()[0][1]
+                            and p.bounding_box()[1][0] <= b[0]
+                            and p.bounding_box()[1][1] <= b[1] for a, b in taps)]
 
     def shift(self, i, dx):
         for p in self.column(i):
@@ -97,6 +112,21 @@ class Edit:
         for p in shapes:
             p.mirror((middle, 0), (middle, 1))
             p.translate(back, 0)
+        return self
+
+    def redrain(self, i, y, dy):
+        """Move the via of unit i that lands at height y by dy, its met1 stretched along."""
+        via = next(p for p in self.column(i) if p in self.on("via")
+                   and p.bounding_box()[0][1] < y < p.bounding_box()[1][1])
+        (vx0, vy0), (vx1, vy1) = via.bounding_box()
+        stub = next(p for p in self.column(i) if p in self.on("met1")
+                    and p.bounding_box()[0][0] <= vx0 and vx1 <= p.bounding_box()[1][0]
+                    and p.bounding_box()[0][1] <= vy0 and vy1 <= p.bounding_box()[1][1])
+        (x0, y0), (x1, y1) = stub.bounding_box()
+        layer, datatype = LAYERS["met1"]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1 + max(dy, 0)),
+                                      layer=layer, datatype=datatype))
+        via.translate(0, dy)
         return self
 
     def remove(self, shapes):
@@ -296,6 +326,74 @@ def test_label_off_its_metal_is_undecided(tmp_path):
     edit.save()
     with pytest.raises(GeometryError, match="lies on no met2 shape"):
         geometry.check(gds, spice, "sample_nvt_mirror")
+
+
+# ----------------------------------------------------------------------
+# Nets without a label
+# ----------------------------------------------------------------------
+
+class Bare(views.Drawable):
+    """sample_cascode_mirror with the labels of some nets taken off."""
+
+    def __init__(self, nets):
+        self.nets = nets
+
+    def layout(self):
+        lay = blocks.sample_cascode_mirror().layout()
+        lay.name = "bare"
+        for net in self.nets:
+            del lay.pins[net]
+            lay.ports.remove(net)
+        return lay
+
+
+def bare(tmp_path, nets=("x1", "x2")):
+    """The cell without labels, the heights of its drain trunks, and the top of both."""
+    gds, spice = written(Bare(nets), tmp_path, "bare")
+    labelled, _ = built(tmp_path, "sample_cascode_mirror")
+    cell = gdstk.read_gds(str(labelled), unit=1e-9).top_level()[0]
+    heights = {lb.text: lb.origin[1] for lb in cell.labels}
+    top = max(p.bounding_box()[1][1] for p in Edit(labelled, "sample_cascode_mirror").on("met2")
+              if p.bounding_box()[0][1] < heights["x2"] < p.bounding_box()[1][1])
+    return gds, spice, heights, top
+
+
+def test_unlabelled_drains_are_mapped(tmp_path):
+    gds, spice, _, _ = bare(tmp_path)
+    assert "x1" not in {lb.text for lb in gdstk.read_gds(str(gds)).top_level()[0].labels}
+    found = results(gds, spice, "bare")
+    assert all(r.passed for r in found.values()), [r.faults for r in found.values()]
+    assert "2 declared nets without a label mapped one to one: x1, x2" in found["mirror"].lines
+    assert run(gds, spice).returncode == 0
+
+
+def test_unlabelled_drains_swapped_units_fail(tmp_path):
+    gds, spice, _, top = bare(tmp_path)
+    Edit(gds, "sample_cascode_mirror", top=top).swap(1, 2).save()
+    found = results(gds, spice, "bare")["mirror"]
+    assert any("drawn row dummy,B,A,B,A,dummy differs" in f for f in found.faults), found.faults
+    assert any("past the 5 nm tolerance" in f for f in found.faults)
+    assert run(gds, spice).returncode == 1
+
+
+def test_unlabelled_drain_on_the_other_net_fails(tmp_path):
+    gds, spice, heights, top = bare(tmp_path)
+    edit = Edit(gds, "sample_cascode_mirror", top=top)
+    edit.redrain(1, heights["x1"], heights["x2"] - heights["x1"]).save()
+    found = results(gds, spice, "bare")
+    assert found["mirror"].faults == [
+        "no one-to-one mapping of unlabelled drawn nets onto x1, x2 gives the declared "
+        "units (2 A, 2 B) with their connections"]
+    assert any("not found in the GDS" in f for f in found["ring"].faults)
+    assert run(gds, spice).returncode == 1
+
+
+def test_unlabelled_drains_and_outputs_are_undecided(tmp_path):
+    gds, spice, _, _ = bare(tmp_path, ("x1", "x2", "in", "out"))
+    with pytest.raises(GeometryError, match="2 mappings of unlabelled drawn nets onto "
+                                            "x1, x2 fit"):
+        geometry.check(gds, spice, "bare")
+    assert run(gds, spice).returncode == 2
 
 
 # ----------------------------------------------------------------------
