@@ -48,6 +48,21 @@ drawn unit takes the letter of the declared unit it equals. Units of
 from vdd to the drain net, and a dummy as a chain from vdd back to vdd with
 vdd on its gate.
 
+Inner nets of a block carry no label, because the sign-off tool takes every
+label in the top cell as a port. The declared nets of a row that no label in
+the cell names are therefore mapped one to one onto unlabelled drawn nets
+before the units are compared. A labelled drawn net stands only for the
+declared net of its name. A mapping fits when it gives every lettered unit
+its declared count, and when every chain that touches a mapped net has its
+counterpart on the other side, with the same W and L, the same labelled or
+mapped nets, and any other unlabelled net standing for a declared net that
+is neither labelled nor mapped. The chains of the cell outside the row tie
+the mapping down. In ``bias_rc`` the drains eiref_x1 and eiref_x2 and the
+gate g carry no label, and the E_Iref units alone fit either way round, but
+only one mapping puts the cascode whose drain is the labelled ictrl on
+eiref_x2. Exactly one mapping must fit. When none fits, the mirror fails,
+and when several fit, the check cannot decide.
+
 The row of a mirror is the set of drawn units that lie across the band of its
 lettered units, in order along the row. The lettered units must be
 contiguous, the declared number of dummies must follow at each end, and the
@@ -127,8 +142,9 @@ declaration or unparsed line in the subcircuit, and a declaration that names
 a device the netlist lacks. It is also returned when a label lies on no metal,
 when one net carries two labels, when a gate is not a rectangle or lacks a
 source and drain on opposite sides, when an inner node joins other than two
-gates, when two letters of a row have the same nets and sizes, and when a
-ring is not a rectangular frame. A declared group that is not found in the
+gates, when two letters of a row have the same nets and sizes, when more
+than one mapping of unlabelled nets fits a row, and when a ring is not a
+rectangular frame. A declared group that is not found in the
 GDS returns code 1.
 
 ``make geometry`` writes the views and runs the check on every
@@ -152,6 +168,11 @@ sample_nvt_mirror   dummy,A,B,B,A,dummy             0.0 nm    1.145 µm     1.19
 sample_pfet_ratio   dummy,C,A,B,C,C,B,A,C,dummy     0.0 nm    1.205 µm     1.165 µm
 ==================  ==============================  ========  ===========  ==========
 
+``bias_rc`` was checked after the mapping of unlabelled nets was added. It
+passed in 0.5 s with the row dummy,A,B,B,A,dummy, a centroid distance of
+0.0 nm, a widest licon gap of 1.175 µm and a widest mcon gap of 1.085 µm,
+and every lettered unit runs source to drain in +x.
+
 Every lettered unit of ``eiref_mirror``, ``sample_nvt_mirror`` and
 ``sample_pfet_ratio`` runs source to drain in +x, and those of
 ``sample_nfet_mirror`` run +x and −x in their two fingers.
@@ -161,8 +182,12 @@ Every lettered unit of ``eiref_mirror``, ``sample_nvt_mirror`` and
 
 The check does not cover the cases below.
 
-- Nets are named only by pin labels. A group whose nets carry no label in
-  the cell cannot be matched and fails, even when it is drawn correctly.
+- Nets are named by pin labels and by the one mapping of unlabelled nets
+  that fits. A row whose unlabelled nets are not tied down by the chains
+  around them cannot be decided, even when it is drawn correctly.
+- The chains of the netlist and of the drawing are compared around mapped
+  nets only. Series devices that the netlist joins through an inner net but
+  the drawing contacts in between do not compare and fail the mapping.
 - A unit is one diffusion island, so rows that share diffusion between units
   are not supported and fail.
 - Only rectangular rings are measured, and only licon and mcon cuts on the
