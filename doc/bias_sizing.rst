@@ -174,10 +174,10 @@ C_g         27.03 pF    26.26 pF
 R_closed    281.4 kΩ    281.9 kΩ
 ==========  ==========  ==========
 
-The .ac value of g_m is the inverse of |V(g)| per ampere at 1 Hz, that of
-C_g is g_m/(2π f) at the −3 dB point of V(g) with fast low, and that of
-R_closed is |V(g) − V(pbias)| per ampere of a current drawn from pbias
-with fast high.
+The .ac value of g_m is the inverse of the magnitude of V(g) per ampere at
+1 Hz, that of C_g is g_m/(2π f) at the −3 dB point of V(g) with fast low,
+and that of R_closed is the magnitude of V(g) − V(pbias) per ampere of a
+current drawn from pbias with fast high.
 
 5 Extracted netlist
 -------------------
