@@ -27,8 +27,10 @@ A row whose test or run is not built yet names the step that builds it.
      - E_Iref is taken from the diode node ahead of R0. The noise bench adds
        the thermal noise of every res_xhigh_po body from its .ac transfer.
      - noise row and a hand check of the body term for one resistor. Not
-       built yet: the noise bench comes with the OTA step. The eiref_mirror
-       cell already takes its gate from the diode node.
+       built yet: the noise bench comes with the OTA step. The laid-out
+       bias_rc takes E_Iref from the held gate line ahead of R0, and its
+       LVS against schematics/bias_rc.spice passed in the signoff run of
+       4303b31.
    * - R2
      - The gate line pulled to vdd in sleep shares charge with C0 and wakes
        60 to 90 mV off, then decays with R0 (C0 + C1) of about 110 µs, so
@@ -37,22 +39,29 @@ A row whose test or run is not built yet names the step that builds it.
      - Series switches in the mirror branches, pull-ups on the diode side,
        fast held until the bias line is within 0.1 %, final value read 1 ms
        after the edge, and a 10 ms sleep case.
-     - wakeup and wakeup_long_sleep rows. Not built yet: bias_rc step
-       (power-down) and the wakeup bench.
+     - wakeup and wakeup_long_sleep rows. Not built yet: the wakeup
+       bench. bias_rc has its power-down switches in the output branches
+       and the held gate line, and the rows eiref_wake, bias_line_wake and
+       their long-sleep forms run after extraction (signoff run of
+       4303b31, doc/bias_rc.rst 5). They stay unmet: the line is disturbed
+       by the sample switch and then settles with a time constant of 5 to
+       10 µs with R0 bypassed.
    * - R3
      - Leakage onto the filtered line moves E_Iref by gm·R0 times the
        leakage, 17 nA or more at ff and 85 °C with a minimum pull-up.
      - serious
      - E_Iref ahead of R0, and long or stacked pull-ups on the filtered line
        budgeted at 20 pA or less at ff and 85 °C.
-     - transfer_error at ff_85 and tt_85, and a leakage figure in the
-       bias_rc characterisation. Not built yet: bias_rc step.
+     - transfer_error at ff_85 and tt_85 (not built yet, OTA step), and
+       the row bias_line_leakage of bias_rc after extraction, met at all
+       twelve corners with at most 0.57 pA (signoff run of 4303b31). The
+       pull-up of bias_rc sits on the diode side (iref, L = 1 µm).
    * - R4
      - With the setpoint centre at 0.6 V one OTA loses its tail current for
        vcell within ±0.1 V, and a lower switch point puts both noisy NMOS
        pairs on at vcell = 0.
      - serious
-     - vcm = max(0.35 V, 0.2 V + |vcell|/2), hand-over from a replica of the
+     - vcm = max(0.35 V, 0.2 V + abs(vcell)/2), hand-over from a replica of the
        PMOS pair's headroom, NMOS inputs of about 1600 µm².
      - loop and offset rows at the five vcell points, transfer sweep at
        ss_m40. Not built yet: OTA step.
@@ -81,8 +90,9 @@ A row whose test or run is not built yet names the step that builds it.
      - Cascodes on both sides of E_Iref and of the copy, ictrl range cut to
        0.3 to 0.7 V, transfer row at three ictrl voltages.
      - transfer_error at victrl 0.3, 0.5 and 0.7 V. Not built yet: transfer
-       bench. The eiref_mirror study of doc/eiref_mirror.rst measures the
-       uncascoded E_Iref error at 0.3 and 0.7 V.
+       bench. For E_Iref, the row eiref_error of the cascoded bias_rc after
+       extraction is met at all twelve corners, −0.74 nA to +0.49 nA against
+       ±1.0 nA (signoff run of 4303b31). The copy is the OTA step's.
    * - R8
      - σ = 0.64 mV gives 3σ = 1.92 mV, and the 40-sample mean ± 3s passes
        about half the time.
@@ -101,7 +111,10 @@ A row whose test or run is not built yet names the step that builds it.
        of them exceed 10 nA.
      - moderate
      - Few, long or stacked power-down switches, budgeted one by one.
-     - powerdown_current stretch row at ff_85. Not built yet: bias_rc step.
+     - powerdown_current stretch row at ff_85 (not built yet, wakeup
+       bench). bias_rc alone draws 1.20 nA at ff_85 in power-down after
+       extraction (stretch row bias_powerdown_current, signoff run of
+       4303b31), with its two pd switches of W 40 µm L 0.5 µm.
    * - R11
      - About 265 spec runs and 48 fault runs must fit 40 minutes on two
        cores.
@@ -306,8 +319,10 @@ netlists). Its findings are given below with what became of each.
      - simulated and by calculation
      - Row eiref_wake_long_sleep added (bias.sp with sleep_us = 10000). It
        gives 4.9 µs at ss_m40 to 29.5 µs at ff_85 on the schematic (20.4 µs
-       at tt_27, met at 3 of the 12 corners) and is listed as unmet. The
-       leakage budget of the line is not set yet.
+       at tt_27, met at 3 of the 12 corners) and 5.2 µs to 30.7 µs after
+       extraction (met at 4, signoff run of 4303b31), and is listed as
+       unmet, with bias_line_wake_long_sleep beside it. The leakage budget
+       of the line is not set yet.
    * - D2
      - The minimum bypass gate is 109 to 623 kΩ over corners, and the gate
        line shares the node while fast is high, so the joined line settles
@@ -319,7 +334,10 @@ netlists). Its findings are given below with what became of each.
        L = 0.35 µm was tried on the schematic and made E_Iref and the line
        slower at tt_27, ss_85, ff_85 and ss_m40 (charge at the opening of
        the gate), so the minimum gate stays. bias_line_wake is listed as
-       unmet.
+       unmet. After layout the hand sizing (doc/bias_sizing.rst) gives 106
+       to 604 kΩ of bypass and 27 pF of E_Iref gates on the gate line, so
+       even an ideal bypass leaves (C0 + C_g)/g_m near 6.6 µs, and the
+       extracted rows stay unmet (doc/bias_rc.rst 6).
    * - D3
      - At vcell = −0.7 V the 1 nA line of E_Iref and the 0.95 nA allowed at
        the fall of fast leave 0.05 nA of the 1.9 nA band for the loops and

@@ -14,6 +14,8 @@ uses the switch.
 
 A switch is built as follows.
 
+.. code-block:: python
+
     from assayfront import dev, prims
     sw = prims.Switch(kind="tg", n=dev.nfet_01v8(w=0.42, l=0.15),
                       p=dev.pfet_01v8(w=0.42, l=0.15), a="g", b="pbias",
