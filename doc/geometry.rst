@@ -156,24 +156,31 @@ a copy of a built GDS or netlist.
 4 Results
 ---------
 
-``make geometry`` was run on the cells of the library on this machine, and
-every cell passed, as the table below shows. Each cell took under 0.3 s.
+``make geometry`` was run at commit f06c662 on every cell of the library,
+and every cell passed, as the table below shows. A ring around a resistor
+has no row of its own, and cells with no declared group are listed at the
+end.
 
-==================  ==============================  ========  ===========  ==========
-Cell                Drawn row                       Centroid  licon gap    mcon gap
-==================  ==============================  ========  ===========  ==========
-eiref_mirror        dummy,A,B,B,A,dummy             0.0 nm    1.215 µm     1.165 µm
-sample_nfet_mirror  dummy,B,B,A,A,B,B,dummy         0.0 nm    1.085 µm     1.165 µm
-sample_nvt_mirror   dummy,A,B,B,A,dummy             0.0 nm    1.145 µm     1.195 µm
-sample_pfet_ratio   dummy,C,A,B,C,C,B,A,C,dummy     0.0 nm    1.205 µm     1.165 µm
-==================  ==============================  ========  ===========  ==========
+=====================  ==============================  ========  ===========  ==========
+Cell                   Drawn row                       Centroid  licon gap    mcon gap
+=====================  ==============================  ========  ===========  ==========
+bias_rc                dummy,A,B,B,A,dummy             0.0 nm    1.175 µm     1.085 µm
+eiref_cascode          dummy,A,B,B,A,dummy             0.0 nm    1.175 µm     1.085 µm
+eiref_mirror           dummy,A,B,B,A,dummy             0.0 nm    1.215 µm     1.165 µm
+sample_cascode_mirror  dummy,A,B,B,A,dummy             0.0 nm    1.115 µm     1.235 µm
+sample_nfet_mirror     dummy,B,B,A,A,B,B,dummy         0.0 nm    1.085 µm     1.165 µm
+sample_nvt_mirror      dummy,A,B,B,A,dummy             0.0 nm    1.145 µm     1.195 µm
+sample_pfet_ratio      dummy,C,A,B,C,C,B,A,C,dummy     0.0 nm    1.205 µm     1.165 µm
+sample_resistor        ring only                       none      1.255 µm     1.325 µm
+sample_resistor_r0     ring only                       none      1.035 µm     1.145 µm
+=====================  ==============================  ========  ===========  ==========
 
-``bias_rc`` was checked after the mapping of unlabelled nets was added. It
-passed in 0.5 s with the row dummy,A,B,B,A,dummy, a centroid distance of
-0.0 nm, a widest licon gap of 1.175 µm and a widest mcon gap of 1.085 µm,
-and every lettered unit runs source to drain in +x.
+The cells sample_capacitor, sample_inverter, sample_nor2, sample_switch_p
+and sample_switch_tg declare no group, and the check passes them with a
+note. In bias_rc the three declared nets of the E_Iref row that carry no
+label (g, eiref_x1 and eiref_x2) are mapped one to one onto the drawn nets.
 
-Every lettered unit of ``eiref_mirror``, ``sample_nvt_mirror`` and
+Every lettered unit of the E_Iref rows, ``sample_nvt_mirror`` and
 ``sample_pfet_ratio`` runs source to drain in +x, and those of
 ``sample_nfet_mirror`` run +x and −x in their two fingers.
 
