@@ -15,7 +15,7 @@ import pytest
 from assayfront import blocks, prims
 from assayfront.build import build
 from assayfront.capacitor import (ARRAY_MAX, SIDE_MAX, SIDE_MIN, Capacitor,
-                                  CapacitorError, unit_farads)
+                                  CapacitorError, capacitance_deck, unit_farads)
 from assayfront.tech import LAYERS, KitError
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -279,20 +279,6 @@ def test_capacitor_is_a_primitive():
 # Extracted sample cell against the hand value
 # ----------------------------------------------------------------------
 
-DECK = """\
-{cell} extracted, capacitance at 1 MHz
-.lib {kit}/libs.tech/combined/sky130.lib.spice tt
-.include {netlist}
-xdut top 0 {cell}
-vtop top 0 dc 0 ac 1
-.control
-set num_threads=1
-ac lin 1 1meg 1meg
-let cap = -imag(i(vtop)) / (2 * pi * 1meg)
-print cap
-.endc
-.end
-"""
 
 
 def tool(name):
@@ -317,7 +303,7 @@ def test_extracted_sample_against_hand_value(tmp_path):
 
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
     deck = tmp_path / "cap.sp"
-    deck.write_text(DECK.format(cell=SAMPLE, kit=kit, netlist=netlist))
+    deck.write_text(capacitance_deck(cell=SAMPLE, kit=kit, netlist=netlist))
     run = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True,
                          text=True, timeout=600)
     found = re.findall(r"^cap\s*=\s*(\S+)", run.stdout, re.M)

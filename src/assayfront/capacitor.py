@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from .dev import contact_column
 from .layout import Element, Layout
@@ -223,3 +224,29 @@ def unit_side(c: float, units: int) -> float:
     """Side in um of square units that give c farads with that many in parallel."""
     side = math.sqrt(c / units / CAP_AREA) - CAP_GROW
     return round(side * 1000 / R.grid) * R.grid / 1000
+
+
+# ----------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------
+
+# the capacitance from the first pin to the second, grounded, at 1 MHz
+CAPACITANCE_DECK = """\
+{cell} extracted, capacitance at 1 MHz
+.lib {kit}/libs.tech/combined/sky130.lib.spice tt
+.include {netlist}
+xdut top 0 {cell}
+vtop top 0 dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let cap = -imag(i(vtop)) / (2 * pi * 1meg)
+print cap
+.endc
+.end
+"""
+
+
+def capacitance_deck(cell: str, kit: str | Path, netlist: str | Path) -> str:
+    """An ngspice deck that prints the capacitance of a two-pin cell at tt."""
+    return CAPACITANCE_DECK.format(cell=cell, kit=kit, netlist=netlist)

@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from assayfront.capacitor import Capacitor, unit_farads
+from assayfront.capacitor import Capacitor, capacitance_deck, unit_farads
 
 HERE   = Path(__file__).resolve().parent
 ROOT   = HERE.parents[1]
@@ -49,20 +49,6 @@ FORMS = {
     "xdc":       (xdc, units(1, "r", "vss", 22.4, 22.4), "Xdc, one unit"),
 }
 
-DECK = """\
-{cell} extracted, capacitance at 1 MHz
-.lib {kit}/libs.tech/combined/sky130.lib.spice tt
-.include {netlist}
-xdut top 0 {cell}
-vtop top 0 dc 0 ac 1
-.control
-set num_threads=1
-ac lin 1 1meg 1meg
-let cap = -imag(i(vtop)) / (2 * pi * 1meg)
-print cap
-.endc
-.end
-"""
 
 
 # ----------------------------------------------------------------------
@@ -113,7 +99,7 @@ def extracted_farads(name: str) -> float:
     netlist = ROOT / "build" / "extracted" / f"{name}.spice"
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
     deck = WORK / f"{name}_cap.sp"
-    deck.write_text(DECK.format(cell=name, kit=kit, netlist=netlist))
+    deck.write_text(capacitance_deck(cell=name, kit=kit, netlist=netlist))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, capture_output=True,
                           text=True)
     found = re.findall(r"^cap\s*=\s*(\S+)", done.stdout, re.M)
