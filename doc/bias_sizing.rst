@@ -259,7 +259,7 @@ left out total 7.3 fF, which is 0.07 % of C0 + C1.
 -------
 
 ``tests/test_sizing.py`` holds the hand formulas against round numbers,
-the kit's R0 and C0 written out by hand, garbled, missing and failing
+the kit's R0 and C0 from the hand formulas, garbled, missing and failing
 simulator output, missing kit and netlist parts, and the comparisons of
 section 4 on the schematic at tt_27, ss_m40 and ff_85 (f_c within 2 %,
 τ_3dB within 25 %), with 1 pF outside ``bias_rc``, and with C0 reduced to

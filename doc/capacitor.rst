@@ -136,7 +136,7 @@ to use.
 5 Sign-off
 ----------
 
-``sample_capacitor`` holds 2 × 2 units of 12 µm × 10 µm (0.987 pF by hand)
+``sample_capacitor`` holds 2 × 2 units of 12 µm × 10 µm (0.987 pF from the hand formula)
 in a cell of 30.0 µm × 21.4 µm. ``signoff run signoff/potentiostat.toml
 --only drawn`` passed drc, lvs, pex and lef on it, and ``tools/antenna.py``
 found no violation. Its extracted netlist holds the four units, 48.0 fF
