@@ -5,14 +5,14 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from . import dev
 from .dev import Mosfet, contact_column
-from .layout import Layout, Rect
+from .layout import Layout
 from .logic import Group, Member
 from .prims import Capacitor, GuardRing, Resistor
-from .route import Channel, Terminal, flipped, moved
+from .route import Channel, Terminal, moved
 from .tech import RULES
 from .views import Drawable
 
@@ -34,7 +34,6 @@ class Part:
     """One placed piece of the block, with the block nets of its pins."""
     layout: Layout
     routed: tuple[str, ...]
-    flip:   bool = False
 
 
 def ringed(drawable: Drawable | Layout, net: str, name: str) -> Layout:
@@ -76,7 +75,6 @@ class BiasRC(Drawable):
     c0_um:       float = 23.2
     c0_units:    int = 3
     name:        str = "bias_rc"
-    parts:       list[Part] = field(init=False, default_factory=list)
 
     def __post_init__(self) -> None:
         if not isinstance(self.iref, (int, float)) or isinstance(self.iref, bool) \
@@ -198,14 +196,12 @@ class BiasRC(Drawable):
 
         def put(row: list[Part], above: bool) -> None:
             x = 0
-            for i, part in enumerate(row):
-                piece = flipped(part.layout) if part.flip else part.layout
-                x0, y0, x1, y1 = piece.bbox()
+            for part in row:
+                x0, y0, x1, y1 = part.layout.bbox()
                 dy = channel.height + ROW_GAP - y0 if above else -ROW_GAP - y1
-                piece = moved(piece, x - x0, dy)
-                keep = {n: n for n in piece.nets() if n in nets}
-                prefix = f"{part.layout.name}_"
-                lay.place(piece, nets={**keep, **{n: n for n in nets}}, prefix=prefix)
+                piece = moved(part.layout, x - x0, dy)
+                lay.place(piece, nets={n: n for n in nets},
+                          prefix=f"{part.layout.name}_")
                 plates = [r for r in piece.rects if r.layer == "met3"]
                 for net in part.routed:
                     if plates:

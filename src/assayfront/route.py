@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# route.py  Via stacks, flips and channel routing of blocks
+# route.py  Via stacks, moves and channel routing of blocks
 # ----------------------------------------------------------------------
 
 from __future__ import annotations
@@ -27,21 +27,6 @@ class RouteError(ValueError):
 # ----------------------------------------------------------------------
 # Transforms
 # ----------------------------------------------------------------------
-
-def flipped(lay: Layout) -> Layout:
-    """The same layout mirrored about the x axis."""
-    def flip(r: Rect) -> Rect:
-        return Rect(r.layer, r.x0, -r.y1, r.x1, -r.y0, r.net)
-
-    out = Layout(lay.name, ports=list(lay.ports))
-    out.rects = [flip(r) for r in lay.rects]
-    out.devices = list(lay.devices)
-    out.elements = list(lay.elements)
-    out.groups = list(lay.groups)
-    out.pins = {n: flip(r) for n, r in lay.pins.items()}
-    out.anchors = {n: flip(r) for n, r in lay.anchors.items()}
-    return out
-
 
 def moved(lay: Layout, dx: int, dy: int) -> Layout:
     out = Layout(lay.name, ports=list(lay.ports))

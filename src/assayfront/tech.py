@@ -41,7 +41,6 @@ LAYERS: dict[str, tuple[int, int]] = {
     "met4.label": (71, 5),
     "capm":       (89, 44),
     "poly.res":   (66, 13),
-    "rpm":        (86, 20),
     "urpm":       (79, 20),
     "nsdm":       (93, 44),
     "psdm":       (94, 20),
