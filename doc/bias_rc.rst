@@ -108,8 +108,9 @@ the pending list. The sample cells ``sample_resistor`` and
 
 The rows of ``bias_rc`` run on the extracted netlist at the twelve corners
 of the lock, with the bench ``benches/bias.sp``. The table below gives the
-figures of the signoff run of commit 4303b31. The bias line after 10 ms of
-sleep was read from the same runs with ``benches/settle.py``.
+figures of the signoff run of commit 4303b31, and those of
+bias_line_wake_long_sleep from the run of commit 3f87722, which added the
+row. The other figures of that run are the same as those of 4303b31.
 
 ========================  ===========  ====================================  ========
 Row                       Limit        Result (worst corner)                 Status
