@@ -158,3 +158,46 @@ def test_keepout_of_another_net():
 def test_channel_refuses(terminals, words):
     with pytest.raises(RouteError, match=words):
         Channel(0, ["a"]).route(Layout("t"), terminals)
+
+
+@pytest.mark.parametrize("width, fits", [(1650, True), (1640, False)])
+def test_two_risers_over_one_span(width, fits):
+    # the first riser takes the centre, so the second needs 640 nm to one side
+    ch = Channel(0, ["a", "b"])
+    top = ch.height + 2000
+    terminals = [pin("a", 0, top, width, top + 400),
+                 pin("b", 0, top + 1000, width, top + 1400)]
+    if fits:
+        ch.route(Layout("t"), terminals)
+    else:
+        with pytest.raises(RouteError, match="no free riser"):
+            ch.route(Layout("t"), terminals)
+
+
+def test_terminal_order_does_not_matter():
+    top = Channel(0, ["a", "b"]).height + 2000
+    terminals = [pin("a", 0, top, 3000, top + 400),
+                 pin("b", 5000, top, 6000, top + 400)]
+    drawn = []
+    for order in (terminals, terminals[::-1]):
+        lay = Layout("t")
+        Channel(0, ["a", "b"]).route(lay, order)
+        drawn.append(sorted(lay.rects, key=lambda r: (r.layer, r.x0, r.y0)))
+    assert drawn[0] == drawn[1]
+
+
+def test_own_metal3_is_no_keepout():
+    plate = Rect("met3", -5000, 3000, 5000, 9000, "a")
+    lay = Layout("t")
+    ch = Channel(0, ["a"], keepout=[plate])
+    ch.route(lay, [Terminal("a", plate)])
+    assert len(lay.on("via2")) == 1     # at the trunk only, none on the plate
+
+
+@pytest.mark.parametrize("nets, ports, words", [
+    (["a", "a"], [], "repeat"),
+    (["a"], ["b"], "no trunk"),
+])
+def test_channel_refuses_its_nets(nets, ports, words):
+    with pytest.raises(RouteError, match=words):
+        Channel(0, nets, ports=ports)

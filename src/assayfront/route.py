@@ -143,10 +143,8 @@ class Channel:
         trunks = {}
         for net in self.nets:
             xs = reach.get(net, [])
-            if not xs and net not in self.ports:
-                raise RouteError(f"net '{net}' has a trunk but no terminal")
             if not xs:
-                raise RouteError(f"port '{net}' reaches no terminal")
+                raise RouteError(f"net '{net}' has a trunk but no terminal")
             ty = self.trunk_y(net)
             x0 = min(xs) - R.via2 // 2 - R.m2_enc_via2_1
             x1 = max(max(xs) + R.via2 // 2 + R.m2_enc_via2_1, x0 + TRUNK_MIN)
