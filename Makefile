@@ -7,7 +7,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 CELL   ?=
 N      ?= 500
-SOURCES := $(shell find src -name '*.py' -o -name '*.json') pyproject.toml
+SOURCES := $(shell find src -name '*.py' -o -name '*.json' -o -name '*.csv') pyproject.toml
 
 .PHONY: all views signoff antenna test mc geometry update-views lock clean
 
