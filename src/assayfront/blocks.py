@@ -264,3 +264,16 @@ CELLS.update({"sample_inverter": sample_inverter, "sample_nor2": sample_nor2})
 from .bias import BiasRC, bias_rc  # noqa: E402,F401
 
 CELLS["bias_rc"] = bias_rc
+
+
+# ----------------------------------------------------------------------
+# Schematic cells, no layout yet
+# ----------------------------------------------------------------------
+
+from .ota import OtaRe, OtaWe, Potentiostat  # noqa: E402,F401
+
+SCHEMATICS: dict[str, Callable[[], OtaRe | OtaWe | Potentiostat]] = {
+    "ota_re":       OtaRe,
+    "ota_we":       OtaWe,
+    "potentiostat": Potentiostat,
+}

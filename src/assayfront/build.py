@@ -8,13 +8,16 @@ import argparse
 import sys
 from pathlib import Path
 
-from .blocks import CELLS
+from .blocks import CELLS, SCHEMATICS
 
 
 def build(cell: str, out: Path) -> None:
+    if cell in SCHEMATICS:
+        SCHEMATICS[cell]().write(spice=out / "views" / f"{cell}.spice")
+        return
     if cell not in CELLS:
         raise SystemExit(f"build: unknown cell '{cell}'; cells are "
-                         f"{', '.join(sorted(CELLS))}")
+                         f"{', '.join(sorted(CELLS) + sorted(SCHEMATICS))}")
     CELLS[cell]().write(spice=out / "views" / f"{cell}.spice",
                         gds=out / "gds" / f"{cell}.gds",
                         lef=out / "views" / f"{cell}.lef")
@@ -28,9 +31,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--list", action="store_true", help="print the cell names")
     args = parser.parse_args(argv)
     if args.list:
-        print(" ".join(sorted(CELLS)))
+        print(" ".join(sorted(CELLS) + sorted(SCHEMATICS)))
         return 0
-    for cell in args.cells or sorted(CELLS):
+    for cell in args.cells or sorted(CELLS) + sorted(SCHEMATICS):
         build(cell, Path(args.out))
     return 0
 
