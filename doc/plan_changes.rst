@@ -205,3 +205,65 @@ section 2 and fall to the OTA step. The budget fits the 12 nA limit by
 signoff runs the mismatch of eiref_mismatch at tt and 27 °C only, and the
 95 % upper bound of a σ taken from 40 samples is about 1.23 times the
 estimate, which this budget does not cover (review D5).
+
+9 OTA circuits (sections 4.2, 4.3, 5.3 and 5.5)
+-----------------------------------------------
+
+The OTAs are built as the schematics ``ota_re`` and ``ota_we`` of
+``src/assayfront/ota.py``, and ``potentiostat`` joins them with ``bias_rc``.
+They keep the plan's structure of two Miller-compensated stages with
+complementary input pairs, a class-A output of 2 µA in OTA1 and a class-AB
+output with a cascoded 1:1 copy in OTA2. The changes below were made while
+the schematics were sized, and each names the measurement that forced it.
+
+==========================================  ==============================================
+Change                                      Reason
+==========================================  ==============================================
+Each Miller capacitor returns from the      A series nulling resistor of res_xhigh_po
+output into the source of the NMOS          leaves the node between it and the capacitor
+folding cascode (b2), with no nulling       with no DC path but the 1e15 Ω shunt of the
+resistor.                                   project's options. The kit's body model then
+                                            admits a second DC solution with that node
+                                            near 1e12 V, which ngspice's operating point
+                                            found at ss and −40 °C (WE at the rail, the
+                                            gate of the output device at −0.73 V). The
+                                            return into a low-impedance node also gives
+                                            the supply rejection that section 6 asks for.
+OTA2's output devices and their copies are  An off pfet_01v8_lvt of W = 40 µm, L = 1 µm
+pfet_01v8 and nfet_01v8, with standard      passes 5 nA at V_SG = 8 mV at ff and 85 °C, so
+threshold.                                  a quiescent current of 10 nA cannot be set, and
+                                            its gate would sit at vdda, beyond the first
+                                            stage's range.
+OTA2's class-AB control is a push current   A floating class-AB control needs two stacked
+less a mirrored copy of the PMOS output     V_SG of pfet_01v8, 1.7 V at ss and −40 °C. The
+current, which sets the NMOS output         subtraction sets the quiescent current by device
+current.                                    ratios at every corner (6 nA at tt and 27 °C),
+                                            and fast raises the push current fourfold.
+The PMOS pairs have their bodies on vdda.   With the body on the tail node, the pair ran
+                                            out of drain headroom at vcm = 0.2 V at ff and
+                                            85 °C, and the offset grew to 9 to 17 mV.
+The top sources of the summing stage are a  The load devices' share of the offset scales
+small fixed current plus a mirrored half    with their current. The NMOS half is then off
+of the steered NMOS tail.                   with the NMOS pair.
+The NMOS input devices are 400 µm² each     The offset needs 400 µm². With the combined
+(W = 40 µm, L = 10 µm).                     library the flicker noise of nfet_01v8_lvt is
+                                            8.3 pA/√Hz against 2.0 pA/√Hz of
+                                            pfet_01v8_lvt at 1 µA, 10 Hz and
+                                            10 µm × 10 µm (``sh studies/ota/flicker.sh``),
+                                            a ratio of 4.1 and not about 270, and the
+                                            smaller pair raised the phase margin at the
+                                            hand-over.
+Each OTA has one supply switch (pfet_01v8,  One switch carries the whole OTA, so fewer
+W = 80 µm, L = 0.5 µm) that opens vdda in   devices leak in power-down than with a switch
+power-down.                                 in each branch.
+The hand-over voltage vsw is one V_SG of a  The steering device is wide and at low current
+dense pfet_01v8_lvt diode below vdda.       density, so it conducts once the tail node is
+                                            within the difference of the two V_SG of vdda,
+                                            which follows the threshold of the pfet_01v8_lvt
+                                            tail at every corner.
+==========================================  ==============================================
+
+The copy of OTA2 is in weak inversion at ±640 nA, because the cascodes and
+the output devices share the 0.2 V between WE and the rail at the window
+ends. Its random error is therefore far above the σ line of 1.0 nA of
+section 8, and the copy's matching remains open for the next step.
