@@ -141,3 +141,15 @@ def test_netlists_parse_in_ngspice(tmp_path):
     assert abs(float(values["v(we)"]) - 0.35) < 1e-3
     assert abs(float(values["v(re)"]) - 0.35) < 1e-3
     assert abs(float(values["i(vctrl)"]) - 750e-9) < 5e-9
+
+
+def test_output_devices_and_copies_share_their_source_nets():
+    lines = {l.split()[0]: l.split() for l in OtaWe().netlist().splitlines()
+             if l.startswith("X")}
+    # drain gate source body
+    assert lines["Xmop"][3] == lines["Xmcp"][3] == "vdda"
+    assert lines["Xmon"][3] == lines["Xmcn"][3] == "vss"
+    assert lines["Xmop"][2] == lines["Xmcp"][2] == "gp"
+    assert lines["Xmon"][2] == lines["Xmcn"][2] == "gn"
+    assert lines["Xmopc"][2] == lines["Xmcpc"][2] == "vcp2"
+    assert lines["Xmonc"][2] == lines["Xmcnc"][2] == "vcn2"
