@@ -65,9 +65,10 @@ geometry: views
 test: $(VENV)/installed
 	$(PY) -m pytest -q tests
 
-mc:
-	@echo "make mc: the offset bench is not built yet (signoff/pending, assayfront:bench:offset)" >&2
-	@exit 1
+# the offset bench with N mismatch samples at the five vcell points
+mc: views
+	signoff sim signoff/potentiostat.toml offset --schematic --corner tt_27 \
+	    --samples $(N) --at vcell=-0.7,-0.35,0,0.35,0.8
 
 # refreshes the project's copy of the locked specification
 lock:

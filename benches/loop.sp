@@ -24,7 +24,11 @@ vpd   pd    0 0
 vfast fast  0 {fast * vsup}
 vctrl ictrl 0 {victrl}
 
-xdut vdd vss vin vref re ce we iref ictrl pd fast potentiostat
+* the three cells joined as in potentiostat, OTA2's input apart from WE
+* so that its loop can carry a probe
+xbias vdd vss iref ictrl pd fast pbias ibn_re ibn_we bias_rc
+xre   vdd vss vin re ce pd pbias ibn_re ota_re
+xwe   vdd vss vref wsense we ictrl pd fast pbias ibn_we ota_we
 
 * ----------------------------------------------------------------------
 * Test cell, RE wire through the probe
@@ -34,15 +38,26 @@ rce ce    sol 10k
 rre rwire sol 10k
 cce ce    0   10p
 
-* series and shunt injection
-vprobe re rwire dc 0 ac 0
-iprobe 0  re    dc 0 ac 0
+* series and shunt injection, RE and WE loops
+vprobe  re      rwire dc 0 ac 0
+iprobe  0       re    dc 0 ac 0
+vprobew wsense  we    dc 0 ac 0
+iprobew 0       wsense dc 0 ac 0
 
 * ----------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------
 .control
 set num_threads=1
+
+* a second DC solution with a node at a rail would give a loop gain of the
+* wrong state, so the figures are printed only from the held setpoints
+op
+let held = abs(v(we) - v(vref)) < 0.02 & abs(v(re) - v(vin)) < 0.02
+if held = 0
+  echo "loop: WE or RE is off its setpoint at the operating point"
+  quit 1
+end
 
 * OTA1 loop, series injection then shunt injection
 alter @vprobe[acmag] = 1
@@ -71,31 +86,29 @@ let fu_re_khz = fu_re / 1k
 echo "pm_re_deg = $&pm_re_deg"
 echo "fu_re_khz = $&fu_re_khz"
 
-* OTA2 loop from vref to WE
+* OTA2 loop, series injection then shunt injection
 alter @iprobe[acmag] = 0
-alter @vvref[acmag] = 1
+alter @vprobew[acmag] = 1
 ac dec 10 10 10meg
-let follow_we = v(we) / v(vref)
-let loop_we   = follow_we / (1 - follow_we)
-let gain_we   = mag(loop_we)
-let phase_we  = 180 / pi * cph(loop_we)
+let v_series = v(wsense)
+let i_series = i(vprobew)
+set plot_series = $curplot
+
+alter @vprobew[acmag] = 0
+alter @iprobew[acmag] = 1
+ac dec 10 10 10meg
+let v_series = {$plot_series}.v_series
+let i_series = {$plot_series}.i_series
+let v_shunt  = v(wsense)
+let i_shunt  = i(vprobew)
+
+let loop_we  = -1 / (1 - 1 / (2 * (i_series * v_shunt - v_series * i_shunt) + v_series + i_shunt))
+let gain_we  = mag(loop_we)
+let phase_we = 180 / pi * cph(loop_we)
 meas ac fu_we when gain_we=1 fall=1
 meas ac phase_we_fu find phase_we when gain_we=1 fall=1
 let pm_we_deg = 180 + phase_we_fu
 let fu_we_khz = fu_we / 1k
 echo "pm_we_deg = $&pm_we_deg"
 echo "fu_we_khz = $&fu_we_khz"
-
-* OTA1 loop from vin to RE
-alter @vvref[acmag] = 0
-alter @vvin[acmag] = 1
-ac dec 10 10 10meg
-let follow_re       = v(re) / v(vin)
-let loop_re_closed  = follow_re / (1 - follow_re)
-let gain_re_closed  = mag(loop_re_closed)
-let phase_re_closed = 180 / pi * cph(loop_re_closed)
-meas ac fu_re_closed when gain_re_closed=1 fall=1
-meas ac phase_re_closed_fu find phase_re_closed when gain_re_closed=1 fall=1
-let pm_re_cl_deg = 180 + phase_re_closed_fu
-echo "pm_re_cl_deg = $&pm_re_cl_deg"
 .endc

@@ -50,6 +50,7 @@ def test_no_ideal_element_and_no_multiplier(cls):
     for line in cls().netlist().splitlines():
         if line[:1].isalpha():
             assert line[0] in "X.", line
+        assert "res_xhigh_po" not in line
         assert " m=" not in line
 
 
@@ -60,11 +61,15 @@ def test_series_devices_are_spelt_out():
     assert all("l=20 " in l for l in bottom)
 
 
-def test_miller_capacitor_returns_into_b2():
-    for cls in (OtaRe, OtaWe):
-        caps = [l for l in cls().netlist().splitlines() if "cap_mim_m3_1" in l]
-        assert len(caps) == 3
-        assert all(l.split()[1:3] == ["b2", "out"] for l in caps)
+@pytest.mark.parametrize("cls, gate", [(OtaRe, "o2"), (OtaWe, "gp")])
+def test_miller_capacitor_reaches_the_gate_through_the_nulling_resistor(cls, gate):
+    lines = cls().netlist().splitlines()
+    caps = [l for l in lines if "cap_mim_m3_1" in l]
+    assert len(caps) == cls().miller_units
+    assert all(l.split()[1:3] == ["z", "out"] for l in caps)
+    rz = [l for l in lines if l.startswith("Xrz ")]
+    assert len(rz) == 1 and rz[0].split()[1:5] == [gate, "z", "vss",
+                                                    "sky130_fd_pr__res_high_po_0p35"]
 
 
 def test_copy_matches_the_output_devices():
@@ -88,7 +93,15 @@ def test_mim_side_just_past_the_limit_is_refused():
 
 def test_no_miller_unit_is_refused():
     with pytest.raises(SchematicError):
-        miller(Circuit("x", ("b2", "out")), 0, 20)
+        miller(Circuit("x", ("g", "out")), "g", 0, 20, 60)
+
+
+def test_nulling_resistor_just_past_its_limits_is_refused():
+    miller(Circuit("x", ("g", "out")), "g", 1, 20, 1000)
+    with pytest.raises(SchematicError):
+        miller(Circuit("x", ("g", "out")), "g", 1, 20, 1000.5)
+    with pytest.raises(SchematicError):
+        miller(Circuit("x", ("g", "out")), "g", 1, 20, 0.9)
 
 
 def test_duplicate_instance_name_is_refused():

@@ -11,6 +11,8 @@ from .dev import Mosfet, nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, sta
 
 MIM_SIDE_MAX = 30.0      # um, largest cap_mim_m3_1 unit
 MIM_DENSITY  = 2.0       # fF/um2, cap_mim_m3_1 area capacitance
+NULLING_MIN  = 1.0       # um, res_high_po_0p35 nulling resistor
+NULLING_MAX  = 1000.0
 
 
 class SchematicError(ValueError):
@@ -45,6 +47,19 @@ class Mim:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    """res_high_po at 0.35 um. Its model is linear, unlike res_xhigh_po, whose
+    body current saturates near 1 mA at any voltage, so a node that reaches
+    DC only through res_xhigh_po has a second operating point near 1e12 V
+    under the 1e15 Ohm shunt of the project's options."""
+    name:   str
+    plus:   str
+    minus:  str
+    body:   str
+    length: float
+
+
+@dataclass(frozen=True)
 class Call:
     name:  str
     nodes: tuple[str, ...]
@@ -57,6 +72,7 @@ class Circuit:
     ports: tuple[str, ...]
     fets:  list[Fet] = field(default_factory=list)
     mims:  list[Mim] = field(default_factory=list)
+    resistors: list[Resistor] = field(default_factory=list)
     calls: list[Call] = field(default_factory=list)
 
     def fet(self, name: str, drain: str, gate: str, source: str, body: str,
@@ -65,7 +81,7 @@ class Circuit:
 
     def lines(self) -> list[str]:
         names = [f.name for f in self.fets] + [m.name for m in self.mims] + \
-                [c.name for c in self.calls]
+                [r.name for r in self.resistors] + [c.name for c in self.calls]
         if len(set(names)) != len(names):
             raise SchematicError(f"{self.name}: an instance name is used twice")
         out = [f".subckt {self.name} {' '.join(self.ports)}"]
@@ -73,6 +89,9 @@ class Circuit:
             for d in stack_devices(f.device, f.name, f.drain, f.gate, f.source, f.body):
                 out.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} sky130_fd_pr__{d.model} "
                            f"w={_um(d.w)} l={_um(d.l)} nf={d.nf}")
+        for r in self.resistors:
+            out.append(f"X{r.name} {r.plus} {r.minus} {r.body} "
+                       f"sky130_fd_pr__res_high_po_0p35 l={_um(r.length)}")
         for m in self.mims:
             out.append(f"X{m.name} {m.top} {m.bottom} sky130_fd_pr__cap_mim_m3_1 "
                        f"w={_um(m.side)} l={_um(m.side)}")
@@ -117,7 +136,7 @@ class InputStage:
     bottom:        Mosfet = nfet_01v8_lvt(1.6, 20, ns=11)
 
     def circuit(self, name: str) -> Circuit:
-        c = Circuit(name, ("vdda", "vss", "vp", "vn", "o1", "o2", "b2",
+        c = Circuit(name, ("vdda", "vss", "vp", "vn", "o1", "o2",
                            "pbias", "vcp", "vcn", "vsw"))
 
         # tail and PMOS pair, bodies on vdda
@@ -200,13 +219,17 @@ class Control:
         c.fet("mhp", "out", "pdb", "vp", "vdd", self.hold_p)
 
 
-def miller(c: Circuit, units: int, side: float) -> None:
-    """Compensation from the output into b2, the source of the folding
-    cascode, so no feed-forward zero and no nulling resistor."""
+def miller(c: Circuit, gate: str, units: int, side: float, nulling: float) -> None:
+    """Miller capacitor from the output to the gate of the output device,
+    with a res_high_po nulling resistor of length nulling (um) at 0.35 um."""
     if units < 1:
         raise SchematicError(f"{c.name}: a Miller capacitor needs at least one unit")
+    if not NULLING_MIN <= nulling <= NULLING_MAX:
+        raise SchematicError(f"{c.name}: nulling resistor of {nulling} um is outside "
+                             f"{NULLING_MIN} to {NULLING_MAX} um")
+    c.resistors.append(Resistor("rz", gate, "z", "vss", nulling))
     for i in range(units):
-        c.mims.append(Mim(f"cc{i}", "b2", "out", side))
+        c.mims.append(Mim(f"cc{i}", "z", "out", side))
 
 
 # ----------------------------------------------------------------------
@@ -221,8 +244,9 @@ class OtaRe:
     control:      Control = Control()
     output:       Mosfet = pfet_01v8_lvt(8, 1)
     sink:         Mosfet = nfet_01v8_lvt(32, 8)
-    miller_units: int = 3
+    miller_units: int = 5
     miller_side:  float = 29.0
+    nulling:      float = 60.0
     name:         str = "ota_re"
 
     PORTS = ("vdd", "vss", "vp", "vn", "out", "pd", "pbias", "ibn")
@@ -234,11 +258,11 @@ class OtaRe:
         self.control.add(top)
         top.calls.append(Call("b", ("vdda", "vss", "ibn", "pbias", "vcp", "vcn", "vsw"),
                               bias.name))
-        top.calls.append(Call("s", ("vdda", "vss", "vp", "vn", "o1", "o2", "b2",
+        top.calls.append(Call("s", ("vdda", "vss", "vp", "vn", "o1", "o2",
                                      "pbias", "vcp", "vcn", "vsw"), stage.name))
         top.fet("mo", "out", "o2", "vdda", "vdda", self.output)
         top.fet("msk", "out", "ibn", "vss", "vss", self.sink)
-        miller(top, self.miller_units, self.miller_side)
+        miller(top, "o2", self.miller_units, self.miller_side, self.nulling)
         return [stage, bias, top]
 
     def netlist(self) -> str:
@@ -281,8 +305,9 @@ class OtaWe:
     vcn2_bottom:  Mosfet = nfet_01v8(0.5, 0.5)
     vcn2_top:     Mosfet = nfet_01v8(2, 0.5)
     vcn2_source:  Mosfet = pfet_01v8_lvt(0.8, 12)
-    miller_units: int = 3
+    miller_units: int = 5
     miller_side:  float = 29.0
+    nulling:      float = 250.0
     name:         str = "ota_we"
 
     PORTS = ("vdd", "vss", "vp", "vn", "out", "ictrl", "pd", "fast", "pbias", "ibn")
@@ -294,7 +319,7 @@ class OtaWe:
         self.control.add(top)
         top.calls.append(Call("b", ("vdda", "vss", "ibn", "pbias", "vcp", "vcn", "vsw"),
                               bias.name))
-        top.calls.append(Call("s", ("vdda", "vss", "vp", "vn", "o1", "gp", "b2",
+        top.calls.append(Call("s", ("vdda", "vss", "vp", "vn", "o1", "gp",
                                      "pbias", "vcp", "vcn", "vsw"), stage.name))
 
         # output pair and its copy, cascoded alike
@@ -328,7 +353,7 @@ class OtaWe:
         top.fet("mk1", "vcn2", "vcn2", "s", "vss", self.vcn2_top)
         top.fet("mks", "vcn2", "pbias", "vdda", "vdda", self.vcn2_source)
 
-        miller(top, self.miller_units, self.miller_side)
+        miller(top, "gp", self.miller_units, self.miller_side, self.nulling)
         return [stage, bias, top]
 
     def netlist(self) -> str:

@@ -1,0 +1,107 @@
+OTA1, OTA2 and the potentiostat schematic
+=========================================
+
+1 Design
+--------
+
+``ota_re`` (OTA1) drives CE so that RE follows vin, and ``ota_we`` (OTA2)
+holds WE at vref and copies its output current into ictrl.
+``potentiostat`` joins them with ``bias_rc``, so that
+I_ctrl = E_Iref + I_P,copy − I_N,copy = E_Iref + I_cell. The three cells are
+schematics written from the typed objects ``ota.OtaRe``, ``ota.OtaWe`` and
+``ota.Potentiostat`` (source ``src/assayfront/ota.py``), with every device
+size a field of the object. They have no layout yet.
+
+.. code-block:: python
+
+   from assayfront import ota
+   ota.Potentiostat().write(spice="out/potentiostat.spice")
+   ota.OtaRe().write(spice="out/ota_re.spice")
+
+Both OTAs share one input stage. A PMOS pair and an NMOS pair fold into one
+summing stage with cascodes on both sides. The PMOS tail current comes from
+the filtered bias line ``pbias`` of ``bias_rc``, and a steering device moves
+it to the NMOS pair once the tail node comes within about 0.2 V of vdda, so
+that only the PMOS pair conducts at the rest point. The steered current also
+feeds the top sources of the summing stage, which therefore carry only a
+small fixed current while the NMOS pair is off. The bottom sources are a
+long nfet_01v8_lvt mirror. Each OTA derives its cascode and steering
+voltages from the 250 nA that ``bias_rc`` sources into its ``ibn`` input.
+
+The compensation capacitor of each OTA runs from the output into ``b2``, the
+source of the NMOS folding cascode, so there is no feed-forward zero and no
+nulling resistor. OTA1 ends in a pfet_01v8_lvt output device with an
+nfet_01v8_lvt sink of 2 µA. OTA2 ends in a pfet_01v8 and an nfet_01v8 output
+device, each with a cascode, and a copy of both with its own cascodes into
+ictrl. The NMOS output current is a push current from ``pbias`` less a
+mirrored copy of the PMOS output current, which sets a quiescent current of
+about 6 nA by device ratios and a largest sink current of about 800 nA.
+While ``fast`` is high the push current is raised fourfold. The reasons for
+these choices are in ``doc/plan_changes.rst`` section 9.
+
+In power-down one pfet_01v8 switch opens the OTA's supply ``vdda``, and a
+transmission gate ties the output to the setpoint input (CE to vin and WE
+to vref).
+
+2 Ports
+-------
+
+The ports of ``potentiostat`` are those of the plan and are listed below.
+
+======  =========  ===========================================================
+Port    Direction  Description
+======  =========  ===========================================================
+vdd     supply     1.2 V
+vss     supply     ground, substrate
+vin     input      RE setpoint, 0.2 V to 1.0 V
+vref    input      WE setpoint, 0.2 V to 1.0 V
+re      input      reference electrode, sensed only
+ce      output     counter electrode, OTA1 output
+we      in/out     working electrode, OTA2 output
+iref    input      750 nA drawn out of the pin by the chip reference
+ictrl   output     I_ctrl, into a load held between 0.3 V and 0.7 V
+pd      input      power-down, active high
+fast    input      bypass of R0 and boost of OTA2 while high
+======  =========  ===========================================================
+
+The OTAs have the ports below. ``vp`` is the non-inverting input and ``vn``
+the inverting input, which ``potentiostat`` ties to RE for OTA1 and to WE
+for OTA2.
+
+======  ======  ======  ====================================================
+ota_re  ota_we  Kind    Description
+======  ======  ======  ====================================================
+vdd     vdd     supply  1.2 V
+vss     vss     supply  ground
+vp      vp      input   setpoint, vin or vref
+vn      vn      input   sensed electrode, RE or WE
+out     out     output  CE or WE
+\       ictrl   output  copy of the output current
+pd      pd      input   power-down, active high
+\       fast    input   boost of the push current
+pbias   pbias   input   filtered PMOS bias line of ``bias_rc``
+ibn     ibn     input   250 nA from ``bias_rc``
+======  ======  ======  ====================================================
+
+3 Main devices
+--------------
+
+The devices that set the figures are listed below.
+
+=====================  ==================================  ================================
+Device                 OTA1                                OTA2
+=====================  ==================================  ================================
+PMOS pair              pfet_01v8_lvt 75/20, body on vdda   the same
+NMOS pair              nfet_01v8_lvt 40/10                 the same
+tail from pbias        pfet_01v8_lvt 0.8/12, 100 nA        pfet_01v8_lvt 0.48/12, 60 nA
+fixed top sources      pfet_01v8_lvt 2.1/120, 25 nA        pfet_01v8_lvt 1.26/126, 15 nA
+bottom mirror          nfet_01v8_lvt 1.6/220               the same
+output                 pfet_01v8_lvt 8/1                   pfet_01v8 200/0.5, nfet_01v8 20/0.5
+output cascodes        none                                pfet_01v8 200/0.5, nfet_01v8 20/1
+copy                   none                                equal to the output and cascodes
+compensation           3 × cap_mim_m3_1 29 µm, 5.0 pF      the same
+supply switch          pfet_01v8 80/0.5                    the same
+=====================  ==================================  ================================
+
+Sizes are W/L in µm, and an L above 20 µm is a chain of series gates of
+at most 20 µm. The sizing and its budgets are in ``doc/ota_sizing.rst``.

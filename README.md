@@ -46,8 +46,11 @@ The cells below are built and listed in the sign-off configuration.
 | `sample_cascode_mirror` | 1:1 pfet_01v8_lvt mirror in ABBA with cascodes whose bodies are their sources, ntap guard ring around the main row |
 | `sample_capacitor` | 2 × 2 cap_mim_m3_1 units of 12 µm × 10 µm, pins on met2 (doc/capacitor.rst) |
 | `bias_rc` | held-gate-line E_Iref with cascodes, R0, C0, the fast bypass and two OTA bias outputs, drawn by `blocks.BiasRC` and checked against `schematics/bias_rc.spice`; benches `benches/bias.sp` and `benches/bias_ac.sp` (`doc/bias_rc.rst`) |
+| `ota_re` | OTA1, schematic only: complementary input pairs into a folded cascode, class-A output of 2 µA (`ota.OtaRe`, `doc/ota.rst`) |
+| `ota_we` | OTA2, schematic only: the same input stage, class-AB output with a cascoded 1:1 copy into ictrl (`ota.OtaWe`) |
+| `potentiostat` | schematic only: `bias_rc`, `ota_re` and `ota_we` joined (`ota.Potentiostat`); benches `benches/loop.sp`, `offset.sp`, `noise.sp` and `transfer.sp` |
 
-The sample cells hold the primitives to the kit's DRC and LVS in each device flavour.
+The sample cells hold the primitives to the kit's DRC and LVS in each device flavour. The three schematic cells have no layout yet, so `signoff` runs their rows on the schematic and holds each row open until the layout exists. `make mc N=500` runs the offset bench with N mismatch samples at the five vcell points.
 
 ## 4 Use
 
@@ -66,6 +69,12 @@ A cascode device puts one cascode per letter in a second row above the main row.
                           drains=("x1", "x2"), gate="g", source="vdd", cascode=cascode,
                           cascode_gate="vc", outputs=("in", "out"), cascode_body="source")
 
+The OTAs and the potentiostat are schematics written from typed objects, with every device size a field.
+
+    from assayfront import ota
+    ota.Potentiostat().write(spice="out/potentiostat.spice")
+    ota.OtaWe(miller_units=4).write(spice="out/ota_we.spice")
+
 The block `bias_rc` is built and written in one call.
 
     from assayfront import blocks
@@ -80,7 +89,7 @@ The folders are listed below.
 
 | Folder | Content |
 | --- | --- |
-| `src/assayfront` | the library (`dev`, `prims`, `logic`, `route`, `bias`, `blocks`, `sizing`, `gmid`, `geometry`, `views`, `readback`, `build`) and its gm/ID tables (`doc/gmid.rst`) |
+| `src/assayfront` | the library (`dev`, `prims`, `logic`, `route`, `bias`, `ota`, `blocks`, `sizing`, `gmid`, `geometry`, `views`, `readback`, `build`) and its gm/ID tables (`doc/gmid.rst`) |
 | `signoff` | sign-off configuration, the locked specification and the pending list |
 | `schematics` | SPICE schematics drawn apart from the layouts, against which `signoff` checks them |
 | `benches` | ngspice benches run by `signoff`, and their measurement scripts |
