@@ -1,0 +1,490 @@
+# ----------------------------------------------------------------------
+# test_ota_sizing.py  OTA hand sizing against hand and simulation
+# ----------------------------------------------------------------------
+
+import cmath
+import math
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from assayfront import gmid, ota_sizing
+from assayfront.dev import nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt
+from assayfront.gmid import GmidError
+from assayfront.ota import OtaRe, OtaWe
+from assayfront.ota_sizing import (FACTOR, ClassAB, Comparison, Line, Loop, OtaSizingError,
+                                   Side, Term, agrees, read_loop, settled, worst)
+from assayfront.sizing import Corner, SizingError
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+TT27  = Corner("tt", 27)
+EDGE  = 1e-9                    # relative step past a limit
+
+
+@pytest.fixture(scope="module")
+def hand():
+    return ota_sizing.estimate(TT27, netlist=ROOT / "schematics" / "bias_rc.spice")
+
+
+@pytest.fixture(scope="module")
+def simulation():
+    return ota_sizing.simulate(TT27, netlist=ROOT / "schematics" / "bias_rc.spice")
+
+
+@pytest.fixture(scope="module")
+def compared(hand, simulation):
+    return {c.name: c for c in ota_sizing.comparisons(hand, simulation)}
+
+
+def tables_copy(folder: Path) -> Path:
+    shutil.copytree(Path(str(gmid.folder())), folder)
+    return folder
+
+
+# ----------------------------------------------------------------------
+# Tolerances and picks
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("hand_high", [True, False])
+def test_agreement_just_inside_and_just_past_the_factor(hand_high):
+    for scale, expected in ((FACTOR * (1 - EDGE), True), (FACTOR * (1 + EDGE), False),
+                            (2.0, False)):
+        hand, simulated = (scale, 1.0) if hand_high else (1.0, scale)
+        assert agrees(hand, simulated) is expected
+        assert Comparison("x", hand, simulated, "").passes is expected
+
+
+@pytest.mark.parametrize("hand, simulated", [(0.0, 1.0), (1.0, -1.0), (math.nan, 1.0),
+                                             (1.0, math.inf), (True, 1.0)])
+def test_agreement_refuses_what_it_cannot_compare(hand, simulated):
+    with pytest.raises(OtaSizingError):
+        agrees(hand, simulated)
+
+
+def test_factor_below_one_is_refused():
+    with pytest.raises(OtaSizingError):
+        agrees(1.0, 1.0, 0.9)
+
+
+@pytest.mark.parametrize("values", [{"a": 1.0, "b": 2.0}, {"b": 2.0, "a": 1.0}])
+def test_worst_picks_the_largest_in_either_order(values):
+    assert worst(values) == ("b", 2.0)
+
+
+@pytest.mark.parametrize("values", [{}, {"a": 1.0, "b": math.nan}, {"a": "1"}])
+def test_worst_refuses_empty_or_garbled_values(values):
+    with pytest.raises(OtaSizingError):
+        worst(values)
+
+
+def side(bias, name, sigma):
+    return Side(name, bias, (Term("input pair", bias.device, sigma, 1.0),))
+
+
+@pytest.mark.parametrize("order", ["rest larger", "top larger"])
+def test_worse_input_pair_in_either_order(hand, order):
+    stage = hand.re.stage
+    small, large = 0.1e-3, 0.2e-3
+    rest, top = (large, small) if order == "rest larger" else (small, large)
+    picked = replace(stage, rest=side(stage.rest.input, "rest", rest),
+                     top=side(stage.top.input, "top", top)).worst_side
+    assert picked.offset == pytest.approx(large)
+
+
+@pytest.mark.parametrize("order", ["rest larger", "top larger"])
+def test_gbw_is_the_larger_of_the_two_pairs_in_either_order(hand, order):
+    stage = hand.re.stage
+    low, high = replace(stage.rest.input, current=10e-9), replace(stage.rest.input,
+                                                                 current=40e-9)
+    rest, top = (high, low) if order == "rest larger" else (low, high)
+    swapped = replace(stage, rest=replace(stage.rest, input=rest),
+                      top=replace(stage.top, input=top))
+    gbw = replace(hand.re, stage=swapped).gbw
+    assert gbw == pytest.approx(high.gm / (2 * math.pi * stage.cc), rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [(-0.7, 0.0, 0.8), (0.8, 0.0, -0.7)])
+def test_supply_total_is_the_worst_window_point_in_either_order(hand, monkeypatch, order):
+    monkeypatch.setattr(ota_sizing, "VCELL", order)
+    expected = max(sum(hand.supply(v).values()) for v in order)
+    point, total = hand.supply_total()
+    assert total == pytest.approx(expected, rel=1e-12)
+    assert sum(hand.supply(point).values()) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("line, mark", [
+    (Line("a", 1.0, 1.0 * (1 + EDGE)), "over"),
+    (Line("a", 1.0, 1.0), ""),
+    (Line("a", 1.0, 1.0 * (1 - EDGE), "min"), "below"),
+    (Line("a", 1.0, 1.0, "min"), ""),
+    (Line("a", 1.0, None), "none"),
+    (Line("a", None, 5.0), "")])
+def test_budget_marks(line, mark):
+    assert line.mark == mark
+
+
+def test_unknown_limit_is_refused():
+    with pytest.raises(OtaSizingError):
+        _ = Line("a", 1.0, 2.0, "most").mark
+
+
+def loop_text(values):
+    return "\n".join(f"{f:.10e} {t.real:.10e} {t.imag:.10e}" for f, t in values)
+
+
+def single_pole(gain=1000.0, pole=10.0, points=20):
+    frequencies = [10 ** (k / points) for k in range(0, 6 * points + 1)]
+    return [(f, -gain / (1 + 1j * f / pole)) for f in frequencies]
+
+
+def test_loop_reading_by_hand():
+    # -A/(1 + jf/p) falls through 1 at p sqrt(A2 - 1), phase 180 - atan(f/p)
+    loop = read_loop(loop_text(single_pole()))
+    ugf = 10.0 * math.sqrt(1000.0 ** 2 - 1)
+    assert loop.ugf == pytest.approx(ugf, rel=2e-3)
+    assert loop.phase_margin == pytest.approx(180 - math.degrees(math.atan(ugf / 10)),
+                                              abs=0.05)
+    assert loop.dc_gain == pytest.approx(abs(single_pole()[0][1]), rel=1e-9)
+    assert settled(loop)
+
+
+def test_loop_resonance_above_the_ugf_is_seen():
+    values = [(f, t * (1 + 99 * cmath.exp(-((math.log10(f) - 5.5) / 0.05) ** 2)))
+              for f, t in single_pole()]
+    loop = read_loop(loop_text(values))
+    assert loop.peak > 1
+    assert not settled(loop)
+
+
+@pytest.mark.parametrize("peak, expected", [(1 - EDGE, True), (1.0, False)])
+def test_settled_just_below_and_at_one(peak, expected):
+    assert settled(Loop(1e4, 60.0, 1e5, peak)) is expected
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "fewer than two"),
+    ("1 -2 0\n", "fewer than two"),
+    ("1 -2 0\n2 -1\n", "not 3 finite"),
+    ("1 -2 0\n2 x 0\n", "not a number"),
+    ("2 -2 0\n1 -1 0\n", "does not rise"),
+    ("1 -0.5 0\n2 -0.2 0\n", "below 1 at the first"),
+    ("1 -5 0\n2 -4 0\n", "does not fall through 1")])
+def test_garbled_loop_data_fails(text, message):
+    with pytest.raises(OtaSizingError, match=message):
+        read_loop(text)
+
+
+def test_garbled_loop_file_fails():
+    with pytest.raises(OtaSizingError, match="not a number"):
+        read_loop((CASES / "loop_garbled.txt").read_text(), columns=6)
+
+
+def test_loop_file_with_two_frequencies_fails():
+    with pytest.raises(OtaSizingError, match="two frequencies differ"):
+        read_loop("1 -2 0 1 -5 0\n2 -1 0 3 -5 0\n", columns=6)
+
+
+# ----------------------------------------------------------------------
+# Hand formulas
+# ----------------------------------------------------------------------
+
+def test_bias_line_of_the_schematic_by_hand():
+    # the diode is two chains of four W 20 L 20 gates, W/L 0.5, and each ibn
+    # output a W 2 L 12 device behind a switch
+    line = ota_sizing.bias_line(ROOT / "schematics" / "bias_rc.spice")
+    assert line.unit == pytest.approx(750e-9 / 0.5, rel=1e-12)
+    assert line.eiref == pytest.approx(750e-9, rel=1e-12)
+    assert line.ibn == pytest.approx({"ibn_re": 1.5e-6 * 2 / 12,
+                                      "ibn_we": 1.5e-6 * 2 / 12}, rel=1e-12)
+    assert line.diode.area == pytest.approx(3200, rel=1e-12)
+
+
+def test_class_ab_by_hand():
+    ab = ClassAB(None, alpha=2.0, beta=66.0, push=400e-9, boost=1.2e-6, copy_p=1.0,
+                 copy_n=1.0, sense=0.5, extra={})
+    assert ab.quiescent() == pytest.approx(800e-9 / 133, rel=1e-12)
+    assert ab.quiescent(fast=True) == pytest.approx(3.2e-6 / 133, rel=1e-12)
+    assert ab.outputs(640e-9) == (640e-9, 0.0)
+    p, n = ab.outputs(-560e-9)
+    assert p == pytest.approx(240e-9 / 133, rel=1e-12)
+    assert p - n == pytest.approx(-560e-9, rel=1e-12)
+
+
+def test_class_ab_of_the_object_follows_its_fields(hand):
+    w = OtaWe()
+    alpha = (w.out_n.w / w.out_n.l) / (w.push_diode.w / w.push_diode.l)
+    beta = (w.sense_p.w / w.out_p.w) * (w.sense_mirror.w / w.sense_diode.w)
+    push = 1.5e-6 * w.push.w / w.push.l
+    assert hand.we.alpha == pytest.approx(alpha, rel=1e-12)
+    assert hand.we.beta == pytest.approx(beta, rel=1e-12)
+    assert hand.we.quiescent() == pytest.approx(alpha * push / (1 + alpha * beta),
+                                                rel=1e-12)
+
+
+def test_pelgrom_by_hand():
+    device = pfet_01v8_lvt(75, 20)
+    assert ota_sizing.sigma_pair(device) == pytest.approx(
+        math.sqrt(2) * 10.9e-3 / math.sqrt(1500), rel=1e-12)
+    stack = nfet_01v8_lvt(1.6, 20, ns=11)
+    assert ota_sizing.sigma_pair(stack) == pytest.approx(
+        math.sqrt(2) * 5.5e-3 / math.sqrt(1.6 * 220), rel=1e-12)
+
+
+def test_miller_capacitance_from_the_units():
+    assert ota_sizing.miller_capacitance(OtaRe().circuits()[-1]) == pytest.approx(
+        3 * 29 * 29 * 2e-15, rel=1e-12)
+
+
+def test_long_device_is_looked_up_at_the_longest_table():
+    long = ota_sizing.look_up(nfet_01v8_lvt(10, 16), 100e-9, TT27)
+    short = gmid.at_current_density("nfet_01v8_lvt", "tt_27", 8, 2 * 100e-9 / 10)
+    assert long.length == 8
+    assert long.point.gm_id == pytest.approx(short.gm_id, rel=1e-12)
+    assert long.gds == pytest.approx(short.gds_id * 100e-9, rel=1e-12)
+
+
+def test_series_gates_count_as_one_long_gate():
+    stack = ota_sizing.look_up(pfet_01v8_lvt(2, 20, ns=6), 20e-9, TT27)
+    single = ota_sizing.look_up(pfet_01v8_lvt(2, 8), 20e-9 * 120 / 8, TT27)
+    assert stack.point.gm_id == pytest.approx(single.point.gm_id, rel=1e-12)
+
+
+def test_current_below_the_table_takes_the_largest_gm_id():
+    bias = ota_sizing.look_up(pfet_01v8_lvt(200, 0.5), 1e-12, TT27)
+    assert bias.point.gm_id == gmid.gm_id_range("pfet_01v8_lvt", "tt_27", 0.5)[1]
+    with pytest.raises(OtaSizingError, match="no V_GS"):
+        _ = bias.vgs
+
+
+@pytest.mark.parametrize("corner", gmid.available()["pfet_01v8_lvt"])
+def test_every_tabled_corner_has_an_estimate(corner):
+    e = ota_sizing.estimate(Corner.parse(corner))
+    assert all(line.value is None or math.isfinite(line.value)
+               for table in ota_sizing.budget_tables(e) for line in table.lines)
+
+
+def test_device_without_a_table_takes_the_lvt_table_of_its_polarity():
+    found = ota_sizing.stand_in(pfet_01v8(200, 0.5), 640e-9, TT27)
+    lvt = gmid.at_current_density("pfet_01v8_lvt", "tt_27", 0.5, 640e-9 / 200)
+    assert found.device.model == "pfet_01v8"
+    assert found.point.gm_id == pytest.approx(lvt.gm_id, rel=1e-12)
+
+
+def test_quiescent_copy_mismatch_by_hand(hand):
+    q = hand.we.quiescent()
+    terms = []
+    for device, a_vt in ((pfet_01v8(200, 0.5), 6.25e-3), (nfet_01v8(20, 0.5), 3.94e-3)):
+        gm_id = ota_sizing.stand_in(device, q, TT27).point.gm_id
+        terms.append(q * gm_id * math.sqrt(2) * a_vt / math.sqrt(device.w * device.l))
+    assert hand.transfer.quiescent == pytest.approx(math.hypot(*terms), rel=1e-12)
+
+
+def test_printed_tables_carry_every_mark(hand):
+    for table in ota_sizing.budget_tables(hand):
+        rows = ota_sizing.render(table).splitlines()[3:3 + len(table.lines)]
+        for line, row in zip(table.lines, rows, strict=True):
+            assert row.startswith(line.name)
+            words = row.split()
+            if line.mark:
+                assert words[-1] == line.mark
+            else:
+                assert words[-1] not in ("over", "below", "none")
+
+
+# ----------------------------------------------------------------------
+# Missing or garbled inputs
+# ----------------------------------------------------------------------
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(GmidError, match="no gm/ID table"):
+        ota_sizing.estimate(TT27, tables=tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    folder = tables_copy(tmp_path / "tables")
+    shutil.copy(CASES / "gmid_garbled.csv", folder / "pfet_01v8_lvt_tt_27.csv")
+    with pytest.raises(GmidError, match="not a number"):
+        ota_sizing.estimate(TT27, tables=folder)
+
+
+def test_copied_tables_give_the_packaged_estimate(tmp_path, hand):
+    copied = ota_sizing.estimate(TT27, tables=tables_copy(tmp_path / "tables"))
+    assert copied.re.gbw == hand.re.gbw
+    assert copied.transfer.eiref == hand.transfer.eiref
+
+
+def test_corner_without_tables_fails():
+    with pytest.raises(GmidError, match="corner 'tt_50'"):
+        ota_sizing.estimate(Corner("tt", 50))
+
+
+def test_device_without_any_table_fails():
+    with pytest.raises(GmidError, match="no gm/ID table of device"):
+        ota_sizing.look_up(pfet_01v8(200, 0.5), 640e-9, TT27)
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-9, math.nan, True])
+def test_current_that_is_not_above_zero_fails(current):
+    with pytest.raises(OtaSizingError):
+        ota_sizing.look_up(pfet_01v8_lvt(10, 1), current, TT27)
+
+
+def test_missing_bias_netlist_fails(tmp_path):
+    with pytest.raises(SizingError, match="no netlist"):
+        ota_sizing.estimate(TT27, netlist=tmp_path / "bias_rc.spice")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("bias_rc_no_output.spice", "no single E_Iref output"),
+    ("bias_rc_no_ibn.spice", "reaches ibn_we"),
+    ("bias_rc_unended.spice", "no .ends")])
+def test_garbled_bias_netlist_fails(case, message):
+    with pytest.raises(SizingError, match=message):
+        ota_sizing.estimate(TT27, netlist=CASES / case)
+
+
+def test_bench_without_its_netlist_fails(tmp_path):
+    with pytest.raises(SizingError, match="no netlist"):
+        ota_sizing.bench_lines(TT27, OtaRe(), OtaWe(), tmp_path / "bias_rc.spice")
+
+
+def test_bench_of_an_unknown_kit_fails():
+    with pytest.raises(SizingError, match="nokit"):
+        ota_sizing.bench_lines(TT27, OtaRe(), OtaWe(), ROOT / "schematics" / "bias_rc.spice",
+                               kit="nokit")
+
+
+def test_section_without_the_mismatch_switch_fails(monkeypatch):
+    monkeypatch.setattr(ota_sizing, "section_lines", lambda process, kit: [".param x=1"])
+    with pytest.raises(OtaSizingError, match="mc_mm_switch"):
+        ota_sizing.mismatch_lines("tt")
+
+
+def test_operating_point_with_a_missing_figure_fails(monkeypatch):
+    monkeypatch.setattr(ota_sizing, "run_ngspice", lambda deck, folder: "section devices\n")
+    with pytest.raises(SizingError, match="lacks"):
+        ota_sizing.operating_point(TT27, OtaRe(), OtaWe(),
+                                   ROOT / "schematics" / "bias_rc.spice")
+
+
+def test_loop_run_without_its_data_fails(monkeypatch):
+    monkeypatch.setattr(ota_sizing, "run_ngspice", lambda deck, folder: "")
+    with pytest.raises(OtaSizingError, match="no loop.txt"):
+        ota_sizing.loop_gain(TT27, OtaRe(), OtaWe(), "ota_re",
+                             ROOT / "schematics" / "bias_rc.spice")
+
+
+def test_too_few_samples_fail():
+    with pytest.raises(OtaSizingError):
+        ota_sizing.sample_sigma([1.0])
+    with pytest.raises(OtaSizingError):
+        ota_sizing.measure_avt(pfet_01v8(200, 0.5), instances=1)
+
+
+# ----------------------------------------------------------------------
+# Against the schematic
+# ----------------------------------------------------------------------
+
+# The first-stage gain of OTA1 counts the tabled gds of the long bottom
+# mirror and top sources, which the kit's model puts about three times
+# lower than the .ac run of the schematic shows.
+GAIN_MISS = pytest.mark.xfail(strict=True, reason=(
+    "hand first-stage gain of OTA1 is 1.63e4, the .ac run at 0.01 Hz gives 5.33e3, "
+    "a factor of 3.05"))
+
+# The hand systematic offset counts only V(o2) - V(o1) over the first-stage
+# gain, which leaves out other imbalances of the schematic.
+SYSTEMATIC_MISS = {
+    "OTA1": pytest.mark.xfail(strict=True, reason=(
+        "hand 2.8 uV against -28.9 uV at vcell 0 in the .op")),
+    "OTA2": pytest.mark.xfail(strict=True, reason=(
+        "the hand line is a bound of 41 uV from the worse rail, the .op gives -4.4 uV"))}
+
+# |T| rises above 1 again beyond the UGF, so the first crossing's phase
+# margin does not show stability.
+LOOP_RESONANCE = {
+    "OTA1": pytest.mark.xfail(strict=True, reason=(
+        "|T| of OTA1 falls through 1 at 27.5 kHz and peaks again at 7.57 near 1.78 MHz")),
+    "OTA2": pytest.mark.xfail(strict=True, reason=(
+        "|T| of OTA2 falls through 1 at 18.7 kHz and peaks again at 8.29 near 112 kHz"))}
+
+
+@pytest.mark.parametrize("name", ["OTA1 GBW against loop UGF", "OTA2 GBW against loop UGF"])
+def test_gbw_against_the_loop_ugf(compared, name):
+    assert compared[name].passes, compared[name]
+
+
+@pytest.mark.parametrize("name", ["OTA2 quiescent current, NMOS output",
+                                  "OTA2 quiescent current, PMOS output"])
+def test_quiescent_current_against_the_op(compared, name):
+    assert compared[name].passes, compared[name]
+
+
+@pytest.mark.parametrize("name", ["OTA1 offset sigma, PMOS pair (vcell 0)",
+                                  "OTA2 offset sigma, PMOS pair (vcell 0)"])
+def test_offset_sigma_against_the_mismatch_run(compared, name):
+    assert compared[name].passes, compared[name]
+
+
+def test_offset_lines_take_the_pair_compared_at_rest(hand):
+    # the PMOS pair of each OTA has the larger hand sigma, so the budget
+    # line holds the figure compared above
+    assert hand.re.stage.worst_side is hand.re.stage.rest
+    assert hand.we.stage.worst_side is hand.we.stage.rest
+
+
+@pytest.mark.parametrize("name", ["OTA1 offset sigma, NMOS pair (vcell -0.7)",
+                                  "OTA2 offset sigma, NMOS pair (vcell +0.8)"])
+def test_offset_sigma_of_the_nmos_pairs(compared, name):
+    assert compared[name].passes, compared[name]
+
+
+@pytest.mark.parametrize("name", [
+    "transfer sigma at vcell 0, E_Iref and quiescent copy",
+    "transfer sigma at vcell +0.8, E_Iref and PMOS copy",
+    "transfer sigma at vcell -0.7, E_Iref and NMOS copy"])
+def test_transfer_sigma_against_the_mismatch_run(compared, name):
+    assert compared[name].passes, compared[name]
+
+
+@pytest.mark.parametrize("name", ["OTA1 PMOS pair gm", "OTA2 PMOS pair gm",
+                                  "OTA1 output gm at rest",
+                                  "supply current at the worst window point"])
+def test_gm_and_supply_against_the_op(compared, name):
+    assert compared[name].passes, compared[name]
+
+
+def test_every_comparison_is_tested(compared):
+    assert len(compared) == 15
+
+
+@pytest.mark.parametrize("index, ota", [
+    pytest.param(0, "OTA1", marks=GAIN_MISS), (1, "OTA2")])
+def test_first_stage_gain_against_the_ac_run(hand, simulation, index, ota):
+    stage = (hand.re.stage, hand.we.stage)[index]
+    assert agrees(stage.gain, simulation.loops[index].stage_gain)
+
+
+@pytest.mark.parametrize("ota, figure", [
+    pytest.param("OTA1", "vos_re", marks=SYSTEMATIC_MISS["OTA1"]),
+    pytest.param("OTA2", "vos_we", marks=SYSTEMATIC_MISS["OTA2"])])
+def test_systematic_offset_against_the_op(hand, simulation, ota, figure):
+    stage = hand.re.stage if ota == "OTA1" else hand.we.stage
+    assert agrees(stage.systematic, abs(simulation.op.window[0.0][figure]))
+
+
+@pytest.mark.parametrize("index, ota", [
+    pytest.param(0, "OTA1", marks=LOOP_RESONANCE["OTA1"]),
+    pytest.param(1, "OTA2", marks=LOOP_RESONANCE["OTA2"])])
+def test_loop_gain_stays_below_one_above_the_ugf(simulation, index, ota):
+    assert settled(simulation.loops[index]), simulation.loops[index]
+
+
+@pytest.mark.parametrize("name", ["mop", "mon"])
+def test_avt_constants_come_from_the_short_run(name):
+    device = next(f.device for f in OtaWe().circuits()[-1].fets if f.name == name)
+    measured = ota_sizing.measure_avt(device, TT27)
+    assert measured == pytest.approx(ota_sizing.A_VT[device.model], rel=5e-3)

@@ -80,7 +80,7 @@ The folders are listed below.
 
 | Folder | Content |
 | --- | --- |
-| `src/assayfront` | the library (`dev`, `prims`, `logic`, `route`, `bias`, `blocks`, `sizing`, `gmid`, `geometry`, `views`, `readback`, `build`) and its gm/ID tables (`doc/gmid.rst`) |
+| `src/assayfront` | the library (`dev`, `prims`, `logic`, `route`, `bias`, `blocks`, `ota`, `sizing`, `gmid`, `ota_sizing`, `geometry`, `views`, `readback`, `build`), its gm/ID tables (`doc/gmid.rst`) and the OTA hand sizing (`doc/ota_sizing.rst`) |
 | `signoff` | sign-off configuration, the locked specification and the pending list |
 | `schematics` | SPICE schematics drawn apart from the layouts, against which `signoff` checks them |
 | `benches` | ngspice benches run by `signoff`, and their measurement scripts |
