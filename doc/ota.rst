@@ -28,10 +28,15 @@ small fixed current while the NMOS pair is off. The bottom sources are a
 long nfet_01v8_lvt mirror. Each OTA derives its cascode and steering
 voltages from the 250 nA that ``bias_rc`` sources into its ``ibn`` input.
 
-The compensation capacitor of each OTA runs from the output into ``b2``, the
-source of the NMOS folding cascode, so there is no feed-forward zero and no
-nulling resistor. OTA1 ends in a pfet_01v8_lvt output device with an
-nfet_01v8_lvt sink of 2 µA. OTA2 ends in a pfet_01v8 and an nfet_01v8 output
+Each OTA is compensated by a Miller capacitor from the output to the gate of
+its output device, in series with a res_high_po_0p35 nulling resistor:
+5 × cap_mim_m3_1 of 29 µm (8.4 pF) with 60 µm of resistor (61 kΩ at tt and
+27 °C) in OTA1, and the same capacitor with 250 µm (250 kΩ) on the gate of
+OTA2's PMOS output device. A return into the source of the NMOS folding
+cascode (``b2``) was tried first and oscillated (``doc/plan_changes.rst``
+section 9).
+
+OTA1 ends in a pfet_01v8_lvt output device with an nfet_01v8_lvt sink of 2 µA. OTA2 ends in a pfet_01v8 and an nfet_01v8 output
 device, each with a cascode, and a copy of both with its own cascodes into
 ictrl. The NMOS output current is a push current from ``pbias`` less a
 mirrored copy of the PMOS output current, which sets a quiescent current of
@@ -99,7 +104,8 @@ bottom mirror          nfet_01v8_lvt 1.6/220               the same
 output                 pfet_01v8_lvt 8/1                   pfet_01v8 200/0.5, nfet_01v8 20/0.5
 output cascodes        none                                pfet_01v8 200/0.5, nfet_01v8 20/1
 copy                   none                                equal to the output and cascodes
-compensation           3 × cap_mim_m3_1 29 µm, 5.0 pF      the same
+compensation           5 × cap_mim_m3_1 29 µm, 8.4 pF      the same
+nulling resistor       res_high_po_0p35 l = 60 µm          l = 250 µm
 supply switch          pfet_01v8 80/0.5                    the same
 =====================  ==================================  ================================
 

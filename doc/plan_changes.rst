@@ -219,16 +219,23 @@ the schematics were sized, and each names the measurement that forced it.
 ==========================================  ==============================================
 Change                                      Reason
 ==========================================  ==============================================
-Each Miller capacitor returns from the      A series nulling resistor of res_xhigh_po
-output into the source of the NMOS          leaves the node between it and the capacitor
-folding cascode (b2), with no nulling       with no DC path but the 1e15 Ω shunt of the
-resistor.                                   project's options. The kit's body model then
+Each Miller capacitor (5 × cap_mim_m3_1 of  A return into the source of the NMOS folding
+29 µm) runs from the output to the gate of  cascode (b2), tried first, oscillated: the
+the output device through a nulling         loop of the cascode and the capacitor peaked
+resistor of res_high_po_0p35, 60 µm in      at |T| = 7.6 near 1.78 MHz in OTA1 and 8.3
+OTA1 and 250 µm in OTA2.                    near 112 kHz in OTA2 above the UGF, and a
+                                            1 mV step swung the output rail to rail
+                                            (``doc/ota_sizing.rst``). A nulling
+                                            resistor of res_xhigh_po leaves the node
+                                            between it and the capacitor with no DC
+                                            path but the 1e15 Ω shunt of the project's
+                                            options, and the kit's body model then
                                             admits a second DC solution with that node
-                                            near 1e12 V, which ngspice's operating point
-                                            found at ss and −40 °C (WE at the rail, the
-                                            gate of the output device at −0.73 V). The
-                                            return into a low-impedance node also gives
-                                            the supply rejection that section 6 asks for.
+                                            near 1e12 V, which ngspice found at ss and
+                                            −40 °C (WE at the rail, the gate of the
+                                            output device at −0.73 V). The res_high_po
+                                            model is a linear resistor and has no such
+                                            solution.
 OTA2's output devices and their copies are  An off pfet_01v8_lvt of W = 40 µm, L = 1 µm
 pfet_01v8 and nfet_01v8, with standard      passes 5 nA at V_SG = 8 mV at ff and 85 °C, so
 threshold.                                  a quiescent current of 10 nA cannot be set, and

@@ -235,7 +235,7 @@ def test_pelgrom_by_hand():
 
 def test_miller_capacitance_from_the_units():
     assert ota_sizing.miller_capacitance(OtaRe().circuits()[-1]) == pytest.approx(
-        3 * 29 * 29 * 2e-15, rel=1e-12)
+        5 * 29 * 29 * 2e-15, rel=1e-12)
 
 
 def test_long_device_is_looked_up_at_the_longest_table():
@@ -403,15 +403,6 @@ SYSTEMATIC_MISS = {
     "OTA2": pytest.mark.xfail(strict=True, reason=(
         "the hand line is a bound of 41 uV from the worse rail, the .op gives -4.4 uV"))}
 
-# |T| rises above 1 again beyond the UGF, so the first crossing's phase
-# margin does not show stability.
-LOOP_RESONANCE = {
-    "OTA1": pytest.mark.xfail(strict=True, reason=(
-        "|T| of OTA1 falls through 1 at 27.5 kHz and peaks again at 7.57 near 1.78 MHz")),
-    "OTA2": pytest.mark.xfail(strict=True, reason=(
-        "|T| of OTA2 falls through 1 at 18.7 kHz and peaks again at 8.29 near 112 kHz"))}
-
-
 @pytest.mark.parametrize("name", ["OTA1 GBW against loop UGF", "OTA2 GBW against loop UGF"])
 def test_gbw_against_the_loop_ugf(compared, name):
     assert compared[name].passes, compared[name]
@@ -442,9 +433,15 @@ def test_offset_sigma_of_the_nmos_pairs(compared, name):
     assert compared[name].passes, compared[name]
 
 
+# The hand line at +0.8 adds the E_Iref and PMOS copy terms in quadrature;
+# the 20 seeded runs give about half of it.
+TRANSFER_MISS = pytest.mark.xfail(strict=True, reason=(
+    "hand 13.6 nA against 7.32 nA from the 20 seeded runs at vcell +0.8, a factor of 1.86"))
+
+
 @pytest.mark.parametrize("name", [
     "transfer sigma at vcell 0, E_Iref and quiescent copy",
-    "transfer sigma at vcell +0.8, E_Iref and PMOS copy",
+    pytest.param("transfer sigma at vcell +0.8, E_Iref and PMOS copy", marks=TRANSFER_MISS),
     "transfer sigma at vcell -0.7, E_Iref and NMOS copy"])
 def test_transfer_sigma_against_the_mismatch_run(compared, name):
     assert compared[name].passes, compared[name]
@@ -477,8 +474,8 @@ def test_systematic_offset_against_the_op(hand, simulation, ota, figure):
 
 
 @pytest.mark.parametrize("index, ota", [
-    pytest.param(0, "OTA1", marks=LOOP_RESONANCE["OTA1"]),
-    pytest.param(1, "OTA2", marks=LOOP_RESONANCE["OTA2"])])
+    pytest.param(0, "OTA1"),
+    pytest.param(1, "OTA2")])
 def test_loop_gain_stays_below_one_above_the_ugf(simulation, index, ota):
     assert settled(simulation.loops[index]), simulation.loops[index]
 

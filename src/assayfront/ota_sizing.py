@@ -425,10 +425,10 @@ class Stage:
 
 
 def miller_capacitance(top: Circuit) -> float:
-    """MIM units from the output into b2, at the area density."""
-    units = [m for m in top.mims if {m.top, m.bottom} == {"b2", "out"}]
+    """MIM units from the output to the nulling resistor, at the area density."""
+    units = [m for m in top.mims if {m.top, m.bottom} == {"z", "out"}]
     if not units:
-        raise OtaSizingError(f"{top.name}: no compensation capacitor from out to b2")
+        raise OtaSizingError(f"{top.name}: no compensation capacitor from out to z")
     return sum(m.side ** 2 for m in units) * MIM_DENSITY * 1e-15
 
 
