@@ -32,16 +32,20 @@ gm, gds, V_GS         Table look-up at the device's id/W. A device longer than
                       is used and V_GS is unknown.
 pfet_01v8, nfet_01v8  No table exists, so the lvt table of the same polarity
                       is read at the device's own size and current.
-GBW                   gm of one input device over 2π Cc, with Cc from the MIM
-                      units at 2 fF/µm².
-Output pole           gm of the OTA1 output device over 15 pF.
+GBW                   gm of one input device over 2π Cc, with Cc the Miller
+                      capacitor from the MIM units between z and out at
+                      2 fF/µm². The nulling resistor does not enter.
+Output pole           gm of the OTA1 output device over 15 pF, the
+                      non-dominant pole of Miller compensation when Cc is far
+                      above the gate capacitance of the output device.
 Class-AB current      α I_push / (1 + α β) with the ratios of the device fields.
 Offset σ              Root sum of squares over the matched pairs of the input
                       stage, each √2 A_VT / √(W L) times gm of the pair device
                       over gm of an input device. Cascodes are left out.
 Systematic offset     Magnitude of V(o2) − V(o1) over the first-stage gain.
 Noise                 Thermal 4kT (2n/3)/gm and flicker K/(W L f) of each input
-                      device, referred through 1.25 MΩ.
+                      device, referred through 1.25 MΩ, with K from the
+                      combined library.
 Area                  Gate area times 2 and the MIM arrays as drawn by
                       ``Capacitor``, bias_rc as drawn, and 10 % for routing.
 ====================  =========================================================
@@ -67,9 +71,16 @@ pfet_01v8      W200 L0.5    6.253
 nfet_01v8      W20 L0.5     3.940
 =============  ===========  =================
 
-The flicker coefficient K of each lvt device is derived from its current
-noise at 1 µA and 10 Hz on a 10 µm × 10 µm device (2.0 pA/√Hz for
-pfet_01v8_lvt and 536 pA/√Hz for nfet_01v8_lvt), less its thermal part.
+The flicker coefficient K of each lvt device is derived from its drain
+current noise at 1 µA and 10 Hz on a 10 µm × 10 µm device at tt and 27 °C,
+less its thermal part. The figures are 2.013 pA/√Hz for pfet_01v8_lvt and
+8.309 pA/√Hz for nfet_01v8_lvt, as printed by ``sh studies/ota/flicker.sh``,
+which runs the tt section of the combined library that signoff simulates
+with. The plan (section 5.3) gives 536 pA/√Hz for nfet_01v8_lvt at the same
+point. That figure was not obtained with the combined library, and neither
+the plan nor the project's history names the model library it came from. At
+vcell = 0 only the PMOS pairs conduct, so the noise line of section 3.3 does
+not depend on the NMOS figure.
 
 2 Hand figures
 --------------
@@ -82,16 +93,18 @@ carry the whole tail at the top of the range.
 OTA   Device              Model          Size      I (nA)  gm/id  gm      GBW      σ (mV)
                                          (µm)                     (µS)    (kHz)
 ====  ==================  =============  ========  ======  =====  ======  =======  ========
-OTA1  PMOS pair           pfet_01v8_lvt  W75 L20   50.0    19.3   0.966   30.5     0.494
-OTA1  NMOS pair           nfet_01v8_lvt  W40 L10   50.0    28.3   1.413   44.6     0.458
-OTA2  PMOS pair           pfet_01v8_lvt  W75 L20   30.0    20.0   0.599   18.9     0.530
-OTA2  NMOS pair           nfet_01v8_lvt  W40 L10   30.0    29.0   0.871   27.5     0.480
+OTA1  PMOS pair           pfet_01v8_lvt  W75 L20   50.0    19.3   0.966   18.3     0.494
+OTA1  NMOS pair           nfet_01v8_lvt  W40 L10   50.0    28.3   1.413   26.7     0.458
+OTA2  PMOS pair           pfet_01v8_lvt  W75 L20   30.0    20.0   0.599   11.3     0.530
+OTA2  NMOS pair           nfet_01v8_lvt  W40 L10   30.0    29.0   0.871   16.5     0.480
 OTA1  output, rest        pfet_01v8_lvt  W8 L1     2000.0  13.8   27.532
 OTA1  output, window end  pfet_01v8_lvt  W8 L1     1360.0  14.7   20.039
 ====  ==================  =============  ========  ======  =====  ======  =======  ========
 
 The output stages and the bias are given in the following table, from the
-same command.
+same command. Cc is the Miller capacitor of 5 × cap_mim_m3_1 of 29 µm from
+the output to node z, which a res_high_po_0p35 nulling resistor joins to the
+gate of the output device (o2 in OTA1, gp in OTA2).
 
 =========================================  ========
 Figure                                     Value
@@ -102,7 +115,7 @@ Push current                               400.0 nA
 Quiescent current, fast low                6.02 nA
 Quiescent current, fast high               24.06 nA
 OTA1 class-A current                       2000.0 nA
-Cc of each OTA                             5.046 pF
+Cc of each OTA                             8.410 pF
 PMOS copy σ at the positive window end     13.51 nA
 NMOS copy σ at the negative window end     25.52 nA
 E_Iref σ at tt_27                          1.54 nA
@@ -230,18 +243,19 @@ OTA2 systematic plus 3σ          2.000   1.631
 
 The loop lines are given below, from the same command. The output pole and
 its ratio to GBW are taken at the window end where OTA1 sinks 640 nA. The
-phase margin of OTA1 counts the output pole and the RE input pole only.
+phase margin of OTA1 counts the output pole and the RE input pole only, and
+leaves out the zero and the pole of the nulling resistor.
 
 =======================================  ========  ========  =====
 Line                                     Budget    Estimate  Mark
 =======================================  ========  ========  =====
-OTA1 GBW, larger of the two pairs, kHz   80.0      44.6
-OTA2 GBW, larger of the two pairs, kHz             27.5
+OTA1 GBW, larger of the two pairs, kHz   80.0      26.7
+OTA2 GBW, larger of the two pairs, kHz             16.5
 OTA1 output pole at rest, kHz                      292.1
 OTA1 output pole at the window end, kHz  ≥ 250.0   212.6     below
-OTA1 output pole over GBW                ≥ 3.1     4.8
+OTA1 output pole over GBW                ≥ 3.1     8.0
 RE input pole, kHz                                 1591.5
-OTA1 phase margin of two poles, deg      ≥ 55.0    76.6
+OTA1 phase margin of two poles, deg      ≥ 55.0    81.9
 OTA2 phase margin, deg                   ≥ 55.0              none
 =======================================  ========  ========  =====
 
@@ -256,10 +270,10 @@ limit.
 Line                                                     Budget  Estimate  Mark
 =======================================================  ======  ========  ====
 bias_rc as drawn                                                 61914
-ota_re, 8225 µm² of gates × 2 and 2523 µm² of MIM drawn          19213
-ota_we, 8537 µm² of gates × 2 and 2523 µm² of MIM drawn          19838
-routing, 10 % of the blocks                                      10096
-Total                                                    40000   111061    over
+ota_re, 8225 µm² of gates × 2 and 4205 µm² of MIM drawn          20977
+ota_we, 8537 µm² of gates × 2 and 4205 µm² of MIM drawn          21602
+routing, 10 % of the blocks                                      10449
+Total                                                    40000   114942    over
 =======================================================  ======  ========  ====
 
 4 Other corners
@@ -281,7 +295,7 @@ OTA1 σ, PMOS pair (mV)                             0.500   0.513     over
 OTA1 σ of loads and folding (mV)                   0.300   0.323     over
 OTA2 σ, PMOS pair (mV)                             0.500   0.558     over
 OTA2 σ of loads and folding (mV)                   0.300   0.391     over
-Total area (µm²)                                   40000   111061    over
+Total area (µm²)                                   40000   114942    over
 =================================================  ======  ========  ====
 
 At ss_m40 the OTA1 output pole at the window end is 257.4 kHz and meets its
@@ -303,7 +317,7 @@ Run            Content
                and supply current at vcell −0.7, 0 and +0.8 V
 loop, one      .ac from 0.01 Hz to 10 MHz, 20 points a decade, with the OTA's
 for each OTA   inverting input fed through 1 GH from its own node and through
-               1 F from the AC source
+               1 F from the AC source, solved with KLU
 mismatch       20 runs with ``.param mc_mm_switch=1`` and ``.option seed``
                from 100 to 119, each with the three window points
 =============  ==============================================================
@@ -328,9 +342,9 @@ The σ columns are sample standard deviations over the 20 runs.
 vcell    vos_re     vos_we     err     idd     σ(vos_re)    σ(vos_we)    σ(err)
 (V)      (µV)       (µV)       (nA)    (µA)    (mV)         (mV)         (nA)
 =======  =========  =========  ======  ======  ===========  ===========  ========
-−0.70    0.0        −0.8       −2.090  7.014   0.335        0.423        20.70
-0        −28.9      −4.4       −0.036  6.181   0.517        0.423        1.24
-+0.80    −24.7      −12.9      2.251   7.228   0.518        0.469        9.08
+−0.70    0.0        −0.8       −2.090  7.014   0.499        0.402        24.91
+0        −28.9      −4.4       −0.036  6.181   0.473        0.404        1.24
++0.80    −24.7      −12.9      2.251   7.228   0.473        0.349        7.32
 =======  =========  =========  ======  ======  ===========  ===========  ========
 
 The loop figures are given below, from the same command. The peak is the
@@ -341,16 +355,19 @@ stands for the DC gain.
 Loop  UGF    Phase margin  Peak above  Peak at   Gain at   First-stage
       (kHz)  (deg)         UGF         (kHz)     0.01 Hz   gain
 ====  =====  ============  ==========  ========  ========  ===========
-OTA1  27.50  63.5          7.570       1778.3    1.169e5   5333
-OTA2  18.68  64.1          8.295       112.2     1.353e5   1.404e4
+OTA1  17.59  67.4          0.986       17.8      1.168e5   5328
+OTA2  11.76  69.6          0.930       12.6      1.348e5   1.399e4
 ====  =====  ============  ==========  ========  ========  ===========
 
-In both loops ``|T|`` falls through 1 at the UGF and rises above 1 again at a
-higher frequency, so the phase margin of the first crossing does not show
-that the loop is stable. ``--check`` therefore fails, and the stability of
-both follower loops must be settled before the loop bench rows are trusted.
-At ss_m40 the peak of OTA1 is 22.68 at 1995 kHz, as printed by
-``python -m assayfront.ota_sizing --corner ss_m40 --check``.
+In both loops ``|T|`` falls through 1 once and stays below 1 up to 10 MHz.
+The peak lies at the first frequency of the sweep past the UGF, so the
+phase margin of the crossing describes the loop. At ss_m40 the UGF is
+17.32 kHz with 65.1° in OTA1 and 11.16 kHz with 65.9° in OTA2, with peaks of
+0.967 and 0.995 at the first frequency past the UGF, as printed by
+``python -m assayfront.ota_sizing --corner ss_m40 --check``. The loop run
+uses KLU because the default Sparse 1.3 solver gave ``|T|`` of OTA2 up to
+1e8 above 1 kHz in the ss_m40 sweep. The earlier return of the capacitors into the
+folding cascode oscillated (``doc/plan_changes.rst`` section 9).
 
 The hand figures are compared with the schematic in the following table.
 Each comparison must agree within a factor of 1.5 either way, so that a
@@ -362,28 +379,32 @@ Figure                                                Hand    Schematic  Unit  R
 OTA1 PMOS pair gm                                     0.9656  1.195      µS    0.808  agrees
 OTA2 PMOS pair gm                                     0.5991  0.734      µS    0.816  agrees
 OTA1 output gm at rest                                27.53   34.86      µS    0.790  agrees
-OTA1 GBW against loop UGF                             30.46   27.5       kHz   1.108  agrees
-OTA2 GBW against loop UGF                             18.9    18.68      kHz   1.011  agrees
+OTA1 GBW against loop UGF                             18.27   17.59      kHz   1.039  agrees
+OTA2 GBW against loop UGF                             11.34   11.76      kHz   0.964  agrees
 OTA2 quiescent current, NMOS output                   6.015   6.113      nA    0.984  agrees
 OTA2 quiescent current, PMOS output                   6.015   6.132      nA    0.981  agrees
 supply current at the worst window point              6.327   7.228      µA    0.875  agrees
-OTA1 offset σ, PMOS pair (vcell 0)                    0.494   0.5169     mV    0.956  agrees
-OTA2 offset σ, PMOS pair (vcell 0)                    0.5299  0.4231     mV    1.252  agrees
-OTA1 offset σ, NMOS pair (vcell −0.7)                 0.4581  0.3351     mV    1.367  agrees
-OTA2 offset σ, NMOS pair (vcell +0.8)                 0.48    0.4695     mV    1.022  agrees
-transfer σ at vcell 0, E_Iref and quiescent copy      1.578   1.236      nA    1.277  agrees
-transfer σ at vcell +0.8, E_Iref and PMOS copy        13.6    9.083      nA    1.497  agrees
-transfer σ at vcell −0.7, E_Iref and NMOS copy        25.56   20.7       nA    1.235  agrees
+OTA1 offset σ, PMOS pair (vcell 0)                    0.494   0.4727     mV    1.045  agrees
+OTA2 offset σ, PMOS pair (vcell 0)                    0.5299  0.4035     mV    1.313  agrees
+OTA1 offset σ, NMOS pair (vcell −0.7)                 0.4581  0.499      mV    0.918  agrees
+OTA2 offset σ, NMOS pair (vcell +0.8)                 0.48    0.3494     mV    1.374  agrees
+transfer σ at vcell 0, E_Iref and quiescent copy      1.578   1.242      nA    1.270  agrees
+transfer σ at vcell +0.8, E_Iref and PMOS copy        13.6    7.319      nA    1.857  differs
+transfer σ at vcell −0.7, E_Iref and NMOS copy        25.56   24.91      nA    1.026  agrees
 ====================================================  ======  =========  ====  =====  ========
 
-The hand currents come from W/L ratios only. The schematic's input devices
-carry 61.41 nA and 36.39 nA against the hand 50 nA and 30 nA, and its class-A
-current is 2.71 µA against 2 µA, so the hand gm is about 20 % low. With
-``--corner ss_m40 --check`` every comparison agrees except the PMOS copy at
-+0.8 V, whose hand σ of 15.88 nA is 1.75 times the 9.07 nA of the schematic.
-Its gm/id comes from the lvt stand-in table, which is the one approximation
-on that path besides A_VT. The quiescent current there is 4.24 nA against the hand
-6.02 nA.
+The hand GBW of the PMOS pair over 2π Cc agrees with the loop UGF within 4 %
+in both OTAs. The hand currents come from W/L ratios only. The schematic's
+input devices carry 61.41 nA and 36.39 nA against the hand 50 nA and 30 nA,
+and its class-A current is 2.71 µA against 2 µA, so the hand gm is about
+20 % low. The transfer σ at +0.8 V differs, so ``--check`` fails. Its hand
+line adds the E_Iref and PMOS copy terms in quadrature and is 1.86 times the
+σ of the 20 runs, and the gm/id of the copy comes from the lvt stand-in
+table, which is the one approximation on that path besides A_VT. With
+``--corner ss_m40 --check`` every comparison agrees except the same line,
+whose hand σ of 15.88 nA is 2.18 times the 7.29 nA of the schematic. The
+GBW there is 1.18 times the UGF in OTA1 and 1.12 times in OTA2, and the
+quiescent current is 4.24 nA against the hand 6.02 nA.
 
 6 Tests
 -------
@@ -392,10 +413,13 @@ on that path besides A_VT. The quiescent current there is 4.24 nA against the ha
 tests each comparison, the agreement just inside and just past the factor
 in both directions, every pick of a largest value in both orders, the hand
 formulas with round numbers and the refusal of a missing or garbled table,
-bias netlist, loop file or simulator output. It ran in 55 s with four
-ngspice runs at a time, as measured by
-``.venv/bin/python -m pytest -q tests/test_ota_sizing.py``. The strict
-expected failures are listed below.
+bias netlist, loop file or simulator output. It also runs the OTA2 loop at
+ss_m40 and ``sh studies/ota/flicker.sh``, whose figures must match the hand
+drain noise at 1 µA and 10 Hz within 2.5e-4, half a unit in the fourth digit
+of the stored figures. The file ran in 53 s with four ngspice runs at a time on three
+cores, as measured by
+``taskset -c 0-2 .venv/bin/python -m pytest -q tests/test_ota_sizing.py``.
+The strict expected failures are listed below.
 
 =============================================  ====================================================
 Test                                           Reason
@@ -403,8 +427,7 @@ Test                                           Reason
 first-stage gain of OTA1 against the .ac run   hand 1.63e4 against 5.33e3, a factor of 3.05
 systematic offset of OTA1 against the .op      hand 2.8 µV against −28.9 µV
 systematic offset of OTA2 against the .op      the bound of 41 µV against −4.4 µV
-loop gain of OTA1 below 1 above the UGF        peak of 7.57 near 1.78 MHz
-loop gain of OTA2 below 1 above the UGF        peak of 8.29 near 112 kHz
+transfer σ at vcell +0.8 against the 20 runs   hand 13.6 nA against 7.32 nA, a factor of 1.86
 =============================================  ====================================================
 
 The systematic offset counts only V(o2) − V(o1) over the first-stage gain,

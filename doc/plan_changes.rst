@@ -224,8 +224,11 @@ Each Miller capacitor (5 × cap_mim_m3_1 of  A return into the source of the NMO
 the output device through a nulling         loop of the cascode and the capacitor peaked
 resistor of res_high_po_0p35, 60 µm in      at |T| = 7.6 near 1.78 MHz in OTA1 and 8.3
 OTA1 and 250 µm in OTA2.                    near 112 kHz in OTA2 above the UGF, and a
-                                            1 mV step swung the output rail to rail
-                                            (``doc/ota_sizing.rst``). A nulling
+                                            1 mV step swung the output rail to rail.
+                                            The peaks are those of
+                                            ``python -m assayfront.ota_sizing
+                                            --corner tt_27 --check`` at commit
+                                            95b6bea. A nulling
                                             resistor of res_xhigh_po leaves the node
                                             between it and the capacitor with no DC
                                             path but the 1e15 Ω shunt of the project's

@@ -4,24 +4,29 @@
 
 import cmath
 import math
+import os
 import shutil
+import subprocess
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from assayfront import gmid, ota_sizing
-from assayfront.dev import nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt
+from assayfront.dev import Mosfet, nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt
 from assayfront.gmid import GmidError
 from assayfront.ota import OtaRe, OtaWe
 from assayfront.ota_sizing import (FACTOR, ClassAB, Comparison, Line, Loop, OtaSizingError,
                                    Side, Term, agrees, read_loop, settled, worst)
 from assayfront.sizing import Corner, SizingError
+from assayfront.tech import pdk_root
 
-ROOT  = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
-TT27  = Corner("tt", 27)
-EDGE  = 1e-9                    # relative step past a limit
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = Path(__file__).parent / "cases"
+TT27    = Corner("tt", 27)
+SSM40   = Corner("ss", -40)
+EDGE    = 1e-9                  # relative step past a limit
+FLICKER = ROOT / "studies" / "ota" / "flicker.sh"
 
 
 @pytest.fixture(scope="module")
@@ -222,6 +227,31 @@ def test_class_ab_of_the_object_follows_its_fields(hand):
     assert hand.we.beta == pytest.approx(beta, rel=1e-12)
     assert hand.we.quiescent() == pytest.approx(alpha * push / (1 + alpha * beta),
                                                 rel=1e-12)
+
+
+@pytest.fixture(scope="module")
+def flicker_study():
+    run = subprocess.run(["sh", str(FLICKER)], capture_output=True, text=True,
+                         env=os.environ | {"PDK_ROOT": str(pdk_root())})
+    assert run.returncode == 0, run.stderr
+    values = {}
+    for line in run.stdout.splitlines():
+        name, _, value = line.partition("=")
+        values[name.strip().removesuffix("_pa")] = float(value) * 1e-12
+    return values
+
+
+@pytest.mark.parametrize("model, study", [("pfet_01v8_lvt", "pfet"),
+                                          ("nfet_01v8_lvt", "nfet")])
+def test_hand_noise_against_the_flicker_study(flicker_study, model, study):
+    # thermal 4kT (2n/3) gm plus flicker K gm2 / (W L f) at the study's point;
+    # the reference is kept to four digits, half a unit of which is 2.5e-4
+    w, l = ota_sizing.NOISE_SIZE
+    bias = ota_sizing.look_up(Mosfet(model, w, l), ota_sizing.NOISE_CURRENT, TT27)
+    thermal = 4 * ota_sizing.BOLTZMANN * (TT27.temp + 273.15) * 2 * bias.slope / 3 * bias.gm
+    flicker = ota_sizing.flicker_coefficient(model) * bias.gm ** 2 \
+        / (w * l * ota_sizing.NOISE_FREQUENCY)
+    assert math.sqrt(thermal + flicker) == pytest.approx(flicker_study[study], rel=2.5e-4)
 
 
 def test_pelgrom_by_hand():
@@ -478,6 +508,14 @@ def test_systematic_offset_against_the_op(hand, simulation, ota, figure):
     pytest.param(1, "OTA2")])
 def test_loop_gain_stays_below_one_above_the_ugf(simulation, index, ota):
     assert settled(simulation.loops[index]), simulation.loops[index]
+
+
+def test_loop_of_ota2_at_ss_m40_stays_below_one_above_the_ugf():
+    hand = ota_sizing.estimate(SSM40).we.stage
+    loop = ota_sizing.loop_gain(SSM40, OtaRe(), OtaWe(), "ota_we",
+                                ROOT / "schematics" / "bias_rc.spice")
+    assert settled(loop), loop
+    assert agrees(hand.gbw(hand.rest), loop.ugf), loop
 
 
 @pytest.mark.parametrize("name", ["mop", "mon"])

@@ -66,8 +66,9 @@ A_VT = {
 AVT_INSTANCES = 400
 AVT_SEED      = 1
 
-# drain current noise at 1 uA and 10 Hz of a W 10 um, L 10 um device, tt_27
-NOISE_REFERENCE = {"pfet_01v8_lvt": 2.0e-12, "nfet_01v8_lvt": 536e-12}   # A/rtHz
+# drain current noise at 1 uA and 10 Hz of a W 10 um, L 10 um device, tt_27,
+# from studies/ota/flicker.sh with the combined library
+NOISE_REFERENCE = {"pfet_01v8_lvt": 2.013e-12, "nfet_01v8_lvt": 8.309e-12}   # A/rtHz
 NOISE_SIZE      = (10.0, 10.0)   # um
 NOISE_CURRENT   = 1e-6           # A
 NOISE_FREQUENCY = 10.0           # Hz
@@ -1082,6 +1083,12 @@ def bench_lines(corner: Corner, ota_re: OtaRe, ota_we: OtaWe, netlist: Path,
         else mismatch_lines(corner.process, kit)
     lines = [f"potentiostat bench for the OTA hand sizing at {corner.name}", *models,
              f".temp {corner.temp:g}", ".option rshunt=1e15"]
+
+    # The loop sweep is solved with KLU. With Sparse 1.3 the sweep of OTA2 at
+    # ss_m40 gave |T| up to 1e8 above 1 kHz, where KLU and runs at a single
+    # frequency give |T| below 1.
+    if loop is not None:
+        lines.append(".option klu")
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines.append(f".include {netlist.resolve()}")
