@@ -53,8 +53,9 @@ set num_threads=1
 * a second DC solution with a node at a rail would give a loop gain of the
 * wrong state, so the figures are printed only from the held setpoints
 op
-let held = abs(v(we) - v(vref)) < 0.02 & abs(v(re) - v(vin)) < 0.02
-if held = 0
+let off_we = abs(v(we) - v(vref))
+let off_re = abs(v(re) - v(vin))
+if off_we gt 0.02 or off_re gt 0.02
   echo "loop: WE or RE is off its setpoint at the operating point"
   quit 1
 end
@@ -86,6 +87,11 @@ let fu_re_khz = fu_re / 1k
 echo "pm_re_deg = $&pm_re_deg"
 echo "fu_re_khz = $&fu_re_khz"
 
+* a second rise of |T| above the UGF, as the cascode return gave
+meas ac gain_re_beyond max gain_re from={2 * fu_re} to=10meg
+let peak_re = gain_re_beyond
+echo "peak_re = $&peak_re"
+
 * OTA2 loop, series injection then shunt injection
 alter @iprobe[acmag] = 0
 alter @vprobew[acmag] = 1
@@ -111,4 +117,9 @@ let pm_we_deg = 180 + phase_we_fu
 let fu_we_khz = fu_we / 1k
 echo "pm_we_deg = $&pm_we_deg"
 echo "fu_we_khz = $&fu_we_khz"
+
+* a second rise of |T| above the UGF, as the cascode return gave
+meas ac gain_we_beyond max gain_we from={2 * fu_we} to=10meg
+let peak_we = gain_we_beyond
+echo "peak_we = $&peak_we"
 .endc

@@ -407,3 +407,113 @@ nodes, the setpoint rule, supply rejection, gate leakage or a transient of
 the whole bias_rc. Its own rebuild of the cascoded mirror gave −1.21 nA at
 ss_85 with ictrl at 0.7 V where the project's schematic gives −0.64 nA,
 which it did not count as a fault.
+
+5 Review of the OTA circuits (plan change 9)
+--------------------------------------------
+
+Section 9 of doc/plan_changes.rst changes the OTA circuits of the plan, so a
+separate review read only the locked specification, the plan and
+doc/plan_changes.rst, and worked cases through them by hand calculation; it
+ran no simulation. It read the first form of the change, in which each
+Miller capacitor returned into the source of the NMOS folding cascode. Its
+findings are given below with what became of each, and E10 adds the fault
+that the sizing runs found afterwards. The figures of the State column come
+from the signoff run of the schematics named in doc/ota_schematic.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 42 9 10 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - How shown
+     - State
+   * - E1
+     - OTA2 sinks the cell current at vcell = −0.7 V through its NMOS
+       output, whose largest current is α I_push = 800 nA at tt and 27 °C
+       against 560 nA. If the push current or α falls at a corner, the sink
+       saturates and WE leaves vref.
+     - serious
+     - by calculation
+     - The transfer rows sweep I_cell to −560 nA at all twelve corners and
+       victrl 0.3, 0.5 and 0.7 V, and meet the limit everywhere (worst
+       SUMMARY_TRANSFER). The margin of the push current itself is not
+       printed by a bench.
+   * - E2
+     - Near the quiescent point the NMOS output is driven through the push
+       diode and the mirrored PMOS current, a slow path that may leave the
+       WE loop with little phase margin around vcell = 0.
+     - moderate
+     - by calculation
+     - phase_margin_we and phase_margin_we_fast at the five vcell points and
+       twelve corners (worst SUMMARY_PM_WE). Steps of 1 mV were run on the
+       schematic at tt_27, ss_m40 and ff_85 with decks outside the project,
+       which are not committed, and settled without ringing.
+   * - E3
+     - The copy's drain follows victrl while the output's drain follows WE;
+       with cascodes of finite gain the residual drain error reaches about
+       1 nA at 85 °C against the 0.5 nA line of section 8.
+     - moderate
+     - by calculation
+     - transfer_error at tt_85, ss_85 and ff_85 (SUMMARY_TRANSFER_HOT). The
+       0.5 nA line is not met by itself and is not benched apart.
+   * - E4
+     - The copy conducts up to 640 nA in weak inversion, so its σ of
+       current is σ(V_T) g_m; for 1 nA at 640 nA the copy would need about
+       100000 µm² of gate, far beyond the area row.
+     - serious
+     - by calculation
+     - The case holds. transfer_error_mismatch is unmet
+       (SUMMARY_MISMATCH). Dynamic element matching or a calibration of the
+       copy is proposed for the second OTA issue.
+   * - E5
+     - With one supply switch per OTA, the Miller capacitors lose their
+       charge through the output devices in a long sleep, and the nodes
+       start from a rail at wake-up.
+     - serious
+     - by calculation
+     - Open. No wakeup bench exists yet; the second OTA issue adds it with
+       a reset of the Miller nodes.
+   * - E6
+     - The copy's sources must be the same nets as the output devices'
+       sources, or a switch drop enters only one of them.
+     - moderate
+     - by calculation
+     - test_output_devices_and_copies_share_their_source_nets in
+       tests/test_ota.py reads the netlists of both OTAs.
+   * - E7
+     - R0 is a res_xhigh_po body like the nulling resistor that gave a
+       spurious DC solution, and its far end carries only gates and C0.
+     - moderate
+     - by calculation
+     - The loop bench stops with an error if WE or RE is more than 20 mV
+       off its setpoint at the operating point, the offset bench prints
+       that deviation, and the transfer bench would show it as error. The
+       noise bench has no such check. No run of this issue showed the
+       spurious solution on R0.
+   * - E8
+     - The hand noise takes the flicker coefficient of nfet_01v8_lvt from
+       536 pA/√Hz at 1 µA, 10 Hz and 100 µm², while plan change 9 states
+       8.3 pA/√Hz for the same device, so one of the two bases is wrong.
+     - moderate
+     - by calculation
+     - SUMMARY_E8
+   * - E9
+     - Text of the plan changes and of doc/ota.rst described the earlier
+       compensation and sizes.
+     - minor
+     - by reading
+     - doc/ota.rst and section 9 of doc/plan_changes.rst describe the
+       Miller compensation with its nulling resistor.
+   * - E10
+     - The return of each Miller capacitor into the folding cascode's
+       source formed an inner loop with |T| peaking at 7.6 near 1.78 MHz in
+       OTA1 and at 8.3 near 112 kHz in OTA2, above the unity-gain
+       frequency, and a 1 mV step swung the output from rail to rail.
+     - serious
+     - simulated (loop .ac and transient of the sizing runs)
+     - Found after the review. The capacitors run to the gates of the
+       output devices through res_high_po_0p35 nulling resistors, and the
+       loop rows are met (SUMMARY_PM); the largest |T| above the UGF is
+       checked by tests/test_ota_sizing.py.

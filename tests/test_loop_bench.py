@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------
+# test_loop_bench.py  Setpoint guard and figures of the loop bench
+# ----------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from assayfront.sizing import SPICEINIT
+
+ROOT    = Path(__file__).resolve().parents[1]
+LIBRARY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+           / "sky130A/libs.tech/combined/sky130.lib.spice")
+TIMEOUT = 600               # s, one ngspice run
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def run_loop(folder: Path, shift: float) -> subprocess.CompletedProcess:
+    """The loop bench at tt and 27 C with OTA2's setpoint input moved by shift."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    body = (ROOT / "benches/loop.sp").read_text().split("\n", 1)[1]
+    wired = "xwe   vdd vss vref wsense"
+    assert wired in body
+    body = body.replace(wired, "xwe   vdd vss vshift wsense")
+    body = body.replace(".control", f"vshift vshift vref dc {shift}\n\n.control", 1)
+    deck = "\n".join([
+        "* loop bench with OTA2's setpoint input moved",
+        f".lib {LIBRARY} tt",
+        ".option seed=1 rshunt=1e15",
+        f".include {ROOT / 'schematics/bias_rc.spice'}",
+        f".include {ROOT / 'views/ota_re.spice'}",
+        f".include {ROOT / 'views/ota_we.spice'}",
+        body,
+        ".end", ""])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / "run.sp").write_text(deck)
+    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
+                          capture_output=True, timeout=TIMEOUT)
+
+
+def figures(output: str) -> dict[str, float]:
+    return {m.group(1): float(m.group(2))
+            for m in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
+
+
+# ----------------------------------------------------------------------
+# Setpoint guard
+# ----------------------------------------------------------------------
+
+def test_guard_passes_we_just_inside_20_mv(tmp_path):
+    result = run_loop(tmp_path, 0.019)
+    assert result.returncode == 0, result.stdout[-2000:]
+    values = figures(result.stdout)
+    for name in ("pm_re_deg", "pm_we_deg", "peak_re", "peak_we"):
+        assert name in values, name
+
+
+def test_guard_stops_we_just_past_20_mv(tmp_path):
+    result = run_loop(tmp_path, 0.021)
+    assert result.returncode != 0
+    assert "WE or RE is off its setpoint" in result.stdout
+    assert "pm_re_deg" not in figures(result.stdout)
+
+
+def test_guard_stops_we_past_20_mv_below(tmp_path):
+    result = run_loop(tmp_path, -0.021)
+    assert result.returncode != 0
+    assert "WE or RE is off its setpoint" in result.stdout
+
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+
+def test_peak_lies_below_the_ugf_gain(tmp_path):
+    # the peak is taken from twice the UGF, so it must be below 1 on a
+    # loop that falls monotonically there, and above 0
+    values = figures(run_loop(tmp_path, 0.0).stdout)
+    assert 0 < values["peak_re"] < 1
+    assert 0 < values["peak_we"] < 1
+    assert 55 < values["pm_re_deg"] < 90
+    assert 55 < values["pm_we_deg"] < 90
