@@ -28,7 +28,7 @@ vctrl ictrl 0 {victrl}
 * so that its loop can carry a probe
 xbias vdd vss iref ictrl pd fast pbias ibn_re ibn_we bias_rc
 xre   vdd vss vin re ce pd pbias ibn_re ota_re
-xwe   vdd vss vref wsense we ictrl pd fast pbias ibn_we ota_we
+xwe   vdd vss vref wsense we ictrl pd pbias ibn_we ota_we
 
 * ----------------------------------------------------------------------
 * Test cell, RE wire through the probe

@@ -63,8 +63,12 @@ A row whose test or run is not built yet names the step that builds it.
      - serious
      - vcm = max(0.35 V, 0.2 V + abs(vcell)/2), hand-over from a replica of the
        PMOS pair's headroom, NMOS inputs of about 1600 µm².
-     - loop and offset rows at the five vcell points, transfer sweep at
-       ss_m40. Not built yet: OTA step.
+     - The loop, offset and transfer rows on the schematics
+       (doc/ota_schematic.rst). The hand-over voltage is one V_SG of a dense
+       pfet_01v8_lvt diode below vdda rather than a replica of the pair, and
+       the NMOS pairs are 400 µm² each (doc/plan_changes.rst 9). At vcell = 0
+       only the PMOS pairs conduct, and the noise there is 14.2 to 16.1 pA
+       over the twelve corners (signoff run of 09dbc20).
    * - R5
      - OTA1's class-A stage of 1 µA leaves 0.36 to 0.44 µA in the driven
        device at the window ends, which puts the output pole near 115 kHz
@@ -72,8 +76,10 @@ A row whose test or run is not built yet names the step that builds it.
      - serious
      - Class-A stage at 2 µA, load counted as 15 pF, unity-gain frequency
        at most 80 kHz.
-     - phase_margin_re at −0.7 and +0.8 V, ss_m40 and ff_85. Not built yet:
-       OTA step.
+     - phase_margin_re and phase_margin_re_fast at the five vcell points
+       and twelve corners on the schematic, least SUMMARY_PM_RE
+       (doc/ota_schematic.rst). OTA1's class-A current is 2 µA and its
+       loop's unity-gain frequency SUMMARY_FU_RE.
    * - R6
      - OTA2 at 10 nA of quiescent current settles a 0.5 to 0.7 V wake-up
        step in 35 to 60 µs.
@@ -81,24 +87,29 @@ A row whose test or run is not built yet names the step that builds it.
      - WE and CE held at the setpoints in power-down, Miller capacitors keep
        their charge, OTA2 boosted while fast is high and checked in both
        states.
-     - wakeup rows and phase_margin_we with fast high. Not built yet: OTA
-       step.
+     - phase_margin_we_fast on the schematic, least SUMMARY_PM_WE_FAST
+       (doc/ota_schematic.rst). The wakeup rows have no bench yet, and the
+       hold of the Miller nodes in sleep is open (review E5).
    * - R7
      - Unequal drain voltages of the E_Iref mirror and of the copy give 8 nA
        and 3 nA over an ictrl range of 0.3 to 0.9 V, 13 to 15 nA in all.
      - serious
      - Cascodes on both sides of E_Iref and of the copy, ictrl range cut to
        0.3 to 0.7 V, transfer row at three ictrl voltages.
-     - transfer_error at victrl 0.3, 0.5 and 0.7 V. Not built yet: transfer
-       bench. For E_Iref, the row eiref_error of the cascoded bias_rc after
+     - transfer_error at victrl 0.3, 0.5 and 0.7 V on the schematic, at
+       most 0.355 % (4.26 nA) at ff_85 and victrl 0.7 V (signoff run of
+       09dbc20). For E_Iref, the row eiref_error of the cascoded bias_rc after
        extraction is met at all twelve corners, −0.74 nA to +0.49 nA against
-       ±1.0 nA (signoff run of 4303b31). The copy is the OTA step's.
+       ±1.0 nA (signoff run of 4303b31).
    * - R8
      - σ = 0.64 mV gives 3σ = 1.92 mV, and the 40-sample mean ± 3s passes
        about half the time.
      - serious
      - σ budget of 0.5 mV and 0.15 mV of systematic offset.
-     - offset rows with 40 samples, make mc N=500. Not built yet: OTA step.
+     - offset_re and offset_we with 40 samples on the schematic, at most
+       1.528 mV and 1.667 mV for the mean ± 3σ, σ up to 0.534 mV for OTA2
+       (signoff run of 09dbc20), and make mc N=500 (doc/ota_schematic.rst
+       6).
    * - R9
      - An opened Miller capacitor can leave a plate with no DC path, and a
        singular matrix is no catch.
@@ -413,7 +424,7 @@ which it did not count as a fault.
 
 Section 9 of doc/plan_changes.rst changes the OTA circuits of the plan, so a
 separate review read only the locked specification, the plan and
-doc/plan_changes.rst, and worked cases through them by hand calculation; it
+doc/plan_changes.rst, and worked cases through them by calculation; it
 ran no simulation. It read the first form of the change, in which each
 Miller capacitor returned into the source of the NMOS folding cascode. Its
 findings are given below with what became of each, and E10 adds the fault
@@ -517,3 +528,106 @@ from the signoff run of the schematics named in doc/ota_schematic.rst.
        output devices through res_high_po_0p35 nulling resistors, and the
        loop rows are met (SUMMARY_PM); the largest |T| above the UGF is
        checked by tests/test_ota_sizing.py.
+
+6 Review of the OTA circuits as built
+-------------------------------------
+
+After the compensation moved to the gates of the output devices, a second
+separate review read only the locked specification, the plan,
+doc/plan_changes.rst and doc/ota.rst, and worked cases through them with
+decks of its own: single devices and pairs at the documented sizes, and a
+model of both loops rebuilt from the documents with ideal folding and
+class-AB stages. Its findings are given below with what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 42 9 10 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - How shown
+     - State
+   * - F1
+     - The PMOS copy at vcell = +0.8 V (640 nA, 0.2 V between WE and vdda)
+       errs by 39 to 98 nA over the twelve corners at the best shared
+       cascode bias of the review's deck, and by 38 to 45 nA more from
+       victrl 0.3 V to 0.7 V.
+     - serious
+     - simulated
+     - Not seen on the project's schematic. The transfer bench sweeps
+       I_cell to +640 nA at all twelve corners and victrl 0.3, 0.5 and
+       0.7 V with the schematic's own cascode bias, and transfer_error is
+       met with at most SUMMARY_TRANSFER. The difference between the two
+       decks was not traced.
+   * - F2
+     - The copy's σ is 11.6 nA for the PMOS pair at 640 nA and 19.3 nA for
+       the NMOS pair at 560 nA (40 seeds, tt and 27 °C), 12 to 19 times
+       the σ line of 1.0 nA. Area alone needs 13500 µm² and 3700 µm² a
+       device.
+     - serious
+     - simulated
+     - The case holds, as E4. transfer_error_mismatch is unmet
+       (SUMMARY_MISMATCH).
+   * - F3
+     - The fall of fast moves OTA2's quiescent current from 24 nA to 6 nA,
+       its PMOS gate by 44 to 57 mV across 8.4 pF, and I_ctrl by 24 nA,
+       which is still 10 to 13 nA off 5 µs later at five corners.
+     - serious
+     - simulated on the review's model
+     - OTA2 is no longer boosted while fast is high. The boost also made
+       the WE loop oscillate (doc/plan_changes.rst 9), and the fault
+       ota_we_boost puts it back and must fail step_ring_we_fast.
+   * - F4
+     - With one supply switch per OTA the Miller nodes are not held in
+       sleep. They slew at 7.1 mV/µs in OTA2, a shift of 20 to 50 mV keeps
+       I_ctrl out of its band until 53 to 58 µs, and a leak of 0.2 to
+       0.8 nA moves them by 0.24 to 0.95 V in 10 ms.
+     - serious
+     - by calculation and on the review's model
+     - Open, as E5. The wakeup bench and a hold or precharge of the Miller
+       nodes are the next OTA issue's.
+   * - F5
+     - Miller compensation to the gate gives a supply rejection of 29 to
+       30 dB at 1 kHz against the 60 dB of psrr_vcell, and 38 to 43 nA/V
+       against the 10 nA/V of psrr_ictrl.
+     - moderate
+     - simulated on the review's model
+     - Open. Both rows are stretch rows without a bench; the psrr bench is
+       the next OTA issue's.
+   * - F6
+     - At ss and −40 °C the PMOS tail node at vcm = 0.35 V sits at the
+       hand-over point and the pair keeps 95.5 % of its tail, against the
+       rule of architecture 4.2 that only the PMOS pair conducts at rest.
+     - moderate
+     - simulated on the pair and its tail
+     - Open. offset_re and offset_we were run at tt_27 only. The noise at
+       vcell = 0 is 14.3 pA at ss_m40 (SUMMARY_NOISE_RUN), so the share of
+       the NMOS pairs there does not threaten the noise row.
+   * - F7
+     - OTA2's PMOS gate must reach 0.27 V at ss and −40 °C and 0.85 V at ff
+       and 85 °C at the window ends, while the first stage stays saturated
+       only from 0.31 V to 0.78 V.
+     - moderate
+     - by calculation from simulated device figures
+     - Open. The offset at the window ends at those corners was not run.
+       transfer_error is met there, but it bounds an offset of WE only to
+       about 10 mV, at 0.8 nA per mV through 1.25 MΩ.
+   * - F8
+     - Section 5.3 of the plan still gives 536 pA/√Hz for nfet_01v8_lvt,
+       where the combined library gives 8 to 9 pA/√Hz.
+     - minor
+     - simulated
+     - The plan is not the project's to edit. The hand sizing takes its
+       flicker figures from studies/ota/flicker.sh (E8).
+
+The review found no fault in OTA2's sink at vcell = −0.7 V (560 nA at
+WE = 0.2 V at all twelve corners, margin 1.43 to the largest sink), in the
+noise of the class-AB devices at vcell = 0 (5.2 pA), in the quiescent
+current set by ratios (5 to 7.5 nA for ±20 % drain error in the α mirror)
+or in the pair headroom at vcm 0.2 V and 1.0 V. Its loop model gave phase
+margins of 83° and more, without a pole in OTA2's NMOS control path, and so
+did not show the oscillation with fast high. It did not check the
+internal poles of the folding stage, the res_high_po and MIM corners, the
+offset rows, the power-down current, the sleep-node trajectories, the
+crossing corners at 1.14 V, area, layout or E_Iref.

@@ -41,7 +41,8 @@ device, each with a cascode, and a copy of both with its own cascodes into
 ictrl. The NMOS output current is a push current from ``pbias`` less a
 mirrored copy of the PMOS output current, which sets a quiescent current of
 about 6 nA by device ratios and a largest sink current of about 800 nA.
-While ``fast`` is high the push current is raised fourfold. The reasons for
+The push current does not change with ``fast``, because a fourfold push
+current while ``fast`` was high made the WE loop oscillate. The reasons for
 these choices are in ``doc/plan_changes.rst`` section 9.
 
 In power-down one pfet_01v8 switch opens the OTA's supply ``vdda``, and a
@@ -66,7 +67,7 @@ we      in/out     working electrode, OTA2 output
 iref    input      750 nA drawn out of the pin by the chip reference
 ictrl   output     I_ctrl, into a load held between 0.3 V and 0.7 V
 pd      input      power-down, active high
-fast    input      bypass of R0 and boost of OTA2 while high
+fast    input      bypass of R0 while high
 ======  =========  ===========================================================
 
 The OTAs have the ports below. ``vp`` is the non-inverting input and ``vn``
@@ -83,7 +84,6 @@ vn      vn      input   sensed electrode, RE or WE
 out     out     output  CE or WE
 \       ictrl   output  copy of the output current
 pd      pd      input   power-down, active high
-\       fast    input   boost of the push current
 pbias   pbias   input   filtered PMOS bias line of ``bias_rc``
 ibn     ibn     input   250 nA from ``bias_rc``
 ======  ======  ======  ====================================================

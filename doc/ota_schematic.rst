@@ -76,13 +76,13 @@ and the noise is 14.2 pA to 16.1 pA over the twelve corners, of which the
 thermal term of the res_xhigh_po bodies (R0 and the two small resistors of
 bias_rc, computed by ``benches/body_noise.py``) is 0.64 pA at tt and 27 °C.
 At vcell = +0.8 V it is 58.4 pA to 68.4 pA. At vcell = −0.7 V it is
-306 pA to 388 pA, and the stretch row noise_ends is unmet. A .noise run of
-the same deck at tt_27 and vcell = −0.7 V with a summary of the
-contributions (run by hand from the signoff run folder, not a bench) gives
-240 pA from the flicker noise of OTA2's NMOS output device and 240 pA from
-its copy, both nfet_01v8 of W = 20 µm and L = 0.5 µm carrying 560 nA, out
-of 338 pA in all. The copy reproduces the noise of the output device
-through the shared gate, and adds its own.
+306 pA to 388 pA, and the stretch row noise_ends is unmet. One .noise run
+of the signoff deck at tt_27 and vcell = −0.7 V, with ngspice's summary of
+the contributions added and not kept as a bench, gives 338 pA in all, of
+which 240 pA come from the flicker noise of OTA2's NMOS output device and
+240 pA from its copy. Both are nfet_01v8 of W = 20 µm and L = 0.5 µm and
+carry 560 nA. The loop corrects the output device's noise at the gate, so
+the copy passes it on with its own.
 
 5 Transfer with mismatch
 ------------------------

@@ -5,7 +5,7 @@ OTA hand sizing
 --------
 
 ``src/assayfront/ota_sizing.py`` sizes OTA1 (``ota_re``) and OTA2 (``ota_we``)
-by hand and sets every figure beside its budget line. It reads the device
+from hand formulas and sets every figure beside its budget line. It reads the device
 sizes from the Mosfet fields of ``OtaRe()`` and ``OtaWe()``, the bias line from
 ``schematics/bias_rc.spice`` and gm/id, gds/id and V_GS from the packaged gm/ID
 tables. The command below prints the tables of sections 2 to 4 for one
@@ -112,8 +112,7 @@ Figure                                     Value
 α, output NMOS over push diode             2.000
 β, sense ratio times sense mirror          66.000
 Push current                               400.0 nA
-Quiescent current, fast low                6.02 nA
-Quiescent current, fast high               24.06 nA
+Quiescent current                          6.02 nA
 OTA1 class-A current                       2000.0 nA
 Cc of each OTA                             8.410 pF
 PMOS copy σ at the positive window end     13.51 nA

@@ -247,8 +247,21 @@ threshold.                                  a quiescent current of 10 nA cannot 
 OTA2's class-AB control is a push current   A floating class-AB control needs two stacked
 less a mirrored copy of the PMOS output     V_SG of pfet_01v8, 1.7 V at ss and −40 °C. The
 current, which sets the NMOS output         subtraction sets the quiescent current by device
-current.                                    ratios at every corner (6 nA at tt and 27 °C),
-                                            and fast raises the push current fourfold.
+current.                                    ratios at every corner (6 nA at tt and 27 °C).
+OTA2 is not boosted while fast is high,     With the push current raised fourfold while
+against section 4.3 and finding R6 of the   fast was high, a 1 mV step of vref grew into
+first review.                               an oscillation of WE at tt and 27 °C (178 kHz
+                                            at vcell = 0 and 363 mV peak to peak at
+                                            −0.7 V), while the loop bench gave 77° of
+                                            phase margin at tt_27 and vcell = 0. The
+                                            review of this section (design_review.rst 6,
+                                            F3) also found on its own model that the
+                                            fall of fast moves OTA2's quiescent current
+                                            and gate, and I_ctrl by 24 nA. The line "loop
+                                            settling, OTA2 boosted" of section 7 is
+                                            therefore void, and the wake-up of OTA2
+                                            rests on the held setpoints and Miller
+                                            nodes (open, review E5 and F4).
 The PMOS pairs have their bodies on vdda.   With the body on the tail node, the pair ran
                                             out of drain headroom at vcm = 0.2 V at ff and
                                             85 °C, and the offset grew to 9 to 17 mV.

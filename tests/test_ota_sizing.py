@@ -208,10 +208,9 @@ def test_bias_line_of_the_schematic_by_hand():
 
 
 def test_class_ab_by_hand():
-    ab = ClassAB(None, alpha=2.0, beta=66.0, push=400e-9, boost=1.2e-6, copy_p=1.0,
+    ab = ClassAB(None, alpha=2.0, beta=66.0, push=400e-9, copy_p=1.0,
                  copy_n=1.0, sense=0.5, extra={})
     assert ab.quiescent() == pytest.approx(800e-9 / 133, rel=1e-12)
-    assert ab.quiescent(fast=True) == pytest.approx(3.2e-6 / 133, rel=1e-12)
     assert ab.outputs(640e-9) == (640e-9, 0.0)
     p, n = ab.outputs(-560e-9)
     assert p == pytest.approx(240e-9 / 133, rel=1e-12)

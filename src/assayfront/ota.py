@@ -281,7 +281,7 @@ class OtaWe:
     """OTA2, class-AB output with a cascoded 1:1 copy into ictrl. The NMOS
     output current is a fixed push current less a mirrored copy of the PMOS
     output current, so the quiescent current follows device ratios at every
-    corner and rises with the push current while fast is high."""
+    corner."""
     stage:        InputStage = InputStage(tail=pfet_01v8_lvt(0.48, 12),
                                           fixed_top=pfet_01v8_lvt(1.26, 18, ns=7))
     bias:         StageBias = StageBias()
@@ -295,10 +295,6 @@ class OtaWe:
     sense_mirror: Mosfet = nfet_01v8_lvt(66, 1)
     push:         Mosfet = pfet_01v8_lvt(3.2, 12)
     push_diode:   Mosfet = nfet_01v8(10, 0.5)
-    boost:        Mosfet = pfet_01v8_lvt(9.6, 12)
-    boost_switch: Mosfet = pfet_01v8(4, 0.5)
-    inverter_p:   Mosfet = pfet_01v8(0.42, 0.5)
-    inverter_n:   Mosfet = nfet_01v8(0.42, 0.5)
     vcp2_bottom:  Mosfet = pfet_01v8(2, 0.5)
     vcp2_top:     Mosfet = pfet_01v8(10, 0.5)
     vcp2_sink:    Mosfet = nfet_01v8_lvt(1.6, 8)
@@ -310,7 +306,7 @@ class OtaWe:
     nulling:      float = 250.0
     name:         str = "ota_we"
 
-    PORTS = ("vdd", "vss", "vp", "vn", "out", "ictrl", "pd", "fast", "pbias", "ibn")
+    PORTS = ("vdd", "vss", "vp", "vn", "out", "ictrl", "pd", "pbias", "ibn")
 
     def circuits(self) -> list[Circuit]:
         stage = self.stage.circuit(f"{self.name}_stage")
@@ -338,12 +334,6 @@ class OtaWe:
         top.fet("my2", "gn", "y", "vss", "vss", self.sense_mirror)
         top.fet("mk", "gn", "pbias", "vdda", "vdda", self.push)
         top.fet("mnd", "gn", "gn", "vss", "vss", self.push_diode)
-
-        # boost of the push current while fast is high
-        top.fet("mfp", "fastb", "fast", "vdd", "vdd", self.inverter_p)
-        top.fet("mfn", "fastb", "fast", "vss", "vss", self.inverter_n)
-        top.fet("mkb", "kb", "pbias", "vdda", "vdda", self.boost)
-        top.fet("mkbs", "gn", "fastb", "kb", "vdda", self.boost_switch)
 
         # output cascode voltages
         top.fet("mq2", "r", "vcp2", "vdda", "vdda", self.vcp2_bottom)
@@ -383,7 +373,7 @@ class Potentiostat:
         top.calls.append(Call("re", ("vdd", "vss", "vin", "re", "ce", "pd", "pbias",
                                       "ibn_re"), self.ota_re.name))
         top.calls.append(Call("we", ("vdd", "vss", "vref", "we", "we", "ictrl", "pd",
-                                      "fast", "pbias", "ibn_we"), self.ota_we.name))
+                                      "pbias", "ibn_we"), self.ota_we.name))
         return [top]
 
     def netlist(self) -> str:

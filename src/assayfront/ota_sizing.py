@@ -559,19 +559,17 @@ class ClassAB:
     alpha:   float              # output NMOS over the push diode
     beta:    float              # sensed and mirrored copy of the PMOS output
     push:    float              # A
-    boost:   float              # A, added while fast is high
     copy_p:  float              # copy over output, PMOS
     copy_n:  float              # copy over output, NMOS
     sense:   float              # sense over output, PMOS
     extra:   dict[str, float]   # A, output cascode bias branches
 
-    def quiescent(self, fast: bool = False) -> float:
-        push = self.push + (self.boost if fast else 0.0)
-        return self.alpha * push / (1 + self.alpha * self.beta)
+    def quiescent(self) -> float:
+        return self.alpha * self.push / (1 + self.alpha * self.beta)
 
-    def outputs(self, current: float, fast: bool = False) -> tuple[float, float]:
+    def outputs(self, current: float) -> tuple[float, float]:
         """PMOS and NMOS output currents for a current out of the output."""
-        push = self.push + (self.boost if fast else 0.0)
+        push = self.push
         p = (current + self.alpha * push) / (1 + self.alpha * self.beta)
         n = self.alpha * (push - self.beta * p)
         if n < 0:
@@ -601,7 +599,7 @@ def class_ab(ota: OtaWe, line: BiasLine, corner: Corner,
              tables: Path | None = None) -> ClassAB:
     ibn = line.ibn["ibn_we"]
     top = ota.circuits()[-1]
-    for device in (ota.push, ota.boost, ota.vcn2_source):
+    for device in (ota.push, ota.vcn2_source):
         if device.model != LINE_MODEL:
             raise OtaSizingError(f"{ota.name}: {device.model} on {LINE} does not follow "
                                  f"the {LINE_MODEL} diode")
@@ -612,7 +610,6 @@ def class_ab(ota: OtaWe, line: BiasLine, corner: Corner,
              "vcn2 source": line.unit * ratio(ota.vcn2_source)}
     stage = stage_estimate(ota, line, "ibn_we", -1.0, corner, tables)
     return ClassAB(stage, alpha, beta, line.unit * ratio(ota.push),
-                   line.unit * ratio(ota.boost),
                    ratio(named(top, "mcp")) / ratio(named(top, "mop")),
                    ratio(named(top, "mcn")) / ratio(named(top, "mon")),
                    ratio(ota.sense_p) / ratio(ota.out_p), extra)
@@ -1009,8 +1006,7 @@ def class_ab_table(e: Estimate) -> str:
     rows = [["alpha, output NMOS over push diode", f"{ab.alpha:.3f}"],
             ["beta, sense ratio times sense mirror", f"{ab.beta:.3f}"],
             ["push current, nA", f"{ab.push * 1e9:.1f}"],
-            ["quiescent current, fast low, nA", f"{ab.quiescent() * 1e9:.2f}"],
-            ["quiescent current, fast high, nA", f"{ab.quiescent(True) * 1e9:.2f}"],
+            ["quiescent current, nA", f"{ab.quiescent() * 1e9:.2f}"],
             ["OTA1 class-A current, nA", f"{e.re.current * 1e9:.1f}"],
             ["OTA1 Cc, pF", f"{e.re.stage.cc * 1e12:.3f}"],
             ["OTA2 Cc, pF", f"{ab.stage.cc * 1e12:.3f}"],

@@ -1,0 +1,55 @@
+potentiostat small steps of both setpoints
+* ----------------------------------------------------------------------
+* step.sp  Ringing of both followers after a 1 mV setpoint step
+* ----------------------------------------------------------------------
+
+* defaults for runs without --at; signoff writes a row's values after the
+* deck, and the last .param wins
+.param vdd    = 1.2
+.param vcell  = 0
+.param victrl = 0.5
+.param fast   = 0
+.param vsup   = {vdd}
+.param vcm    = {max(0.35, 0.2 + abs(vcell) / 2)}
+.param vstep  = 1m
+
+* ----------------------------------------------------------------------
+* Supply, setpoints and controls
+* ----------------------------------------------------------------------
+vdd   vdd   0 {vsup}
+vss   vss   0 0
+iref  iref  0 750n
+vpd   pd    0 0
+vfast fast  0 {fast * vsup}
+vctrl ictrl 0 {victrl}
+
+* vref steps at 10 us and vin at 80 us
+vvref vref  0 pulse({vcm + vcell / 2} {vcm + vcell / 2 + vstep} 10u 100n 100n 1 2)
+vvin  vin   0 pulse({vcm - vcell / 2} {vcm - vcell / 2 + vstep} 80u 100n 100n 1 2)
+
+xdut vdd vss vin vref re ce we iref ictrl pd fast potentiostat
+
+* ----------------------------------------------------------------------
+* Test cell
+* ----------------------------------------------------------------------
+rwe we sol 1.25meg
+rce ce sol 10k
+rre re sol 10k
+cce ce 0   10p
+
+* ----------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------
+.control
+set num_threads=1
+tran 20n 150u
+
+* peak-to-peak of each electrode 50 us after its own step; a settled loop
+* leaves microvolts, and an oscillation grows from the step to the rails
+meas tran pp_we pp v(we) from=60u to=80u
+meas tran pp_re pp v(re) from=130u to=150u
+let ring_we_mv = 1000 * pp_we
+let ring_re_mv = 1000 * pp_re
+echo "ring_we_mv = $&ring_we_mv"
+echo "ring_re_mv = $&ring_re_mv"
+.endc
