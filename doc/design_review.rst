@@ -77,9 +77,10 @@ A row whose test or run is not built yet names the step that builds it.
      - Class-A stage at 2 µA, load counted as 15 pF, unity-gain frequency
        at most 80 kHz.
      - phase_margin_re and phase_margin_re_fast at the five vcell points
-       and twelve corners on the schematic, least SUMMARY_PM_RE
-       (doc/ota_schematic.rst). OTA1's class-A current is 2 µA and its
-       loop's unity-gain frequency SUMMARY_FU_RE.
+       and twelve corners on the schematic, least 56.29° at ss_27 and
+       vcell = −0.35 V (signoff run of af8ec12, doc/ota_schematic.rst).
+       OTA1's class-A current is 2 µA and its loop's unity-gain frequency
+       14.1 to 22.1 kHz.
    * - R6
      - OTA2 at 10 nA of quiescent current settles a 0.5 to 0.7 V wake-up
        step in 35 to 60 µs.
@@ -87,9 +88,11 @@ A row whose test or run is not built yet names the step that builds it.
      - WE and CE held at the setpoints in power-down, Miller capacitors keep
        their charge, OTA2 boosted while fast is high and checked in both
        states.
-     - phase_margin_we_fast on the schematic, least SUMMARY_PM_WE_FAST
-       (doc/ota_schematic.rst). The wakeup rows have no bench yet, and the
-       hold of the Miller nodes in sleep is open (review E5).
+     - phase_margin_we_fast on the schematic, least 61.65° at ss_85 and
+       vcell = 0 V (signoff run of af8ec12, doc/ota_schematic.rst). OTA2 is
+       not boosted any more, because the boost made the WE loop oscillate
+       (doc/plan_changes.rst 9, review E11). The wakeup rows have no bench
+       yet, and the hold of the Miller nodes in sleep is open (review E5).
    * - R7
      - Unequal drain voltages of the E_Iref mirror and of the copy give 8 nA
        and 3 nA over an ictrl range of 0.3 to 0.9 V, 13 to 15 nA in all.
@@ -363,8 +366,9 @@ netlists). Its findings are given below with what became of each.
        of the boost, and the boost is bounded nowhere.
      - moderate
      - by calculation
-     - Open for the OTA step: bound the boost or keep it out of the copied
-       stage, and run wakeup_fast_window with mismatch.
+     - OTA2 has no boost (doc/plan_changes.rst 9), so the fall of fast
+       leaves the copied stage's current alone. wakeup_fast_window with
+       mismatch has no bench yet.
    * - D5
      - eiref_mismatch ran at tt_27 against a limit built from the ss_m40 σ
        of 1.8 nA, so it passed σ up to about 2.1 nA at tt, which is 2.7 nA
@@ -380,8 +384,8 @@ netlists). Its findings are given below with what became of each.
        the input pairs fills the 40000 µm² area row.
      - moderate
      - by calculation
-     - Open for the OTA step (pending row
-       assayfront:study:review_c1_eiref_corners).
+     - The case holds on the OTA schematics, where transfer_error_mismatch
+       is unmet (doc/ota_schematic.rst 5, review E4 and F2).
    * - D7
      - The switch current-loss rule holds at 1.2 V but the same switch loses
        13.8 % at ss_m40 and 1.14 V, and the rule must not apply to the E_Iref
@@ -427,8 +431,8 @@ separate review read only the locked specification, the plan and
 doc/plan_changes.rst, and worked cases through them by calculation; it
 ran no simulation. It read the first form of the change, in which each
 Miller capacitor returned into the source of the NMOS folding cascode. Its
-findings are given below with what became of each, and E10 adds the fault
-that the sizing runs found afterwards. The figures of the State column come
+findings are given below with what became of each, and E10 and E11 add the
+faults that later runs found. The figures of the State column come
 from the signoff run of the schematics named in doc/ota_schematic.rst.
 
 .. list-table::
@@ -441,93 +445,111 @@ from the signoff run of the schematics named in doc/ota_schematic.rst.
      - How shown
      - State
    * - E1
-     - OTA2 sinks the cell current at vcell = −0.7 V through its NMOS
-       output, whose largest current is α I_push = 800 nA at tt and 27 °C
-       against 560 nA. If the push current or α falls at a corner, the sink
-       saturates and WE leaves vref.
+     - OTA2 sinks the cell current at vcell = −0.7 V through its NMOS output,
+       whose largest current is α I_push = 800 nA at tt and 27 °C against 560
+       nA. If the push current or α falls at a corner, the sink saturates and
+       WE leaves vref.
      - serious
      - by calculation
      - The transfer rows sweep I_cell to −560 nA at all twelve corners and
-       victrl 0.3, 0.5 and 0.7 V, and meet the limit everywhere (worst
-       SUMMARY_TRANSFER). The margin of the push current itself is not
-       printed by a bench.
+       victrl 0.3, 0.5 and 0.7 V, and meet the limit everywhere (worst 0.355 %,
+       4.26 nA, at ff_85 and victrl 0.7 V, signoff run of af8ec12). The margin
+       of the push current itself is not printed by a bench.
    * - E2
      - Near the quiescent point the NMOS output is driven through the push
-       diode and the mirrored PMOS current, a slow path that may leave the
-       WE loop with little phase margin around vcell = 0.
+       diode and the mirrored PMOS current, a slow path that may leave the WE
+       loop with little phase margin around vcell = 0.
      - moderate
      - by calculation
      - phase_margin_we and phase_margin_we_fast at the five vcell points and
-       twelve corners (worst SUMMARY_PM_WE). Steps of 1 mV were run on the
-       schematic at tt_27, ss_m40 and ff_85 with decks outside the project,
-       which are not committed, and settled without ringing.
+       twelve corners, least 61.65° at ss_85 and vcell = 0 V, and step_ring_we
+       and step_ring_we_fast at −0.7, 0 and +0.8 V, at most 0.097 mV 50 µs
+       after a 1 mV step (signoff run of af8ec12). The step bench was added
+       after the boost of the push current made this path oscillate with fast
+       high (E11).
    * - E3
      - The copy's drain follows victrl while the output's drain follows WE;
-       with cascodes of finite gain the residual drain error reaches about
-       1 nA at 85 °C against the 0.5 nA line of section 8.
+       with cascodes of finite gain the residual drain error reaches about 1 nA
+       at 85 °C against the 0.5 nA line of section 8.
      - moderate
      - by calculation
-     - transfer_error at tt_85, ss_85 and ff_85 (SUMMARY_TRANSFER_HOT). The
-       0.5 nA line is not met by itself and is not benched apart.
+     - transfer_error at tt_85, ss_85 and ff_85 (at most 0.355 % at ff_85 and
+       victrl 0.7 V, signoff run of af8ec12). The copy's drain error is not
+       benched on its own, so the 0.5 nA line is not checked.
    * - E4
-     - The copy conducts up to 640 nA in weak inversion, so its σ of
-       current is σ(V_T) g_m; for 1 nA at 640 nA the copy would need about
-       100000 µm² of gate, far beyond the area row.
+     - The copy conducts up to 640 nA in weak inversion, so its σ of current is
+       σ(V_T) g_m; for 1 nA at 640 nA the copy would need about 100000 µm² of
+       gate, far beyond the area row.
      - serious
      - by calculation
-     - The case holds. transfer_error_mismatch is unmet
-       (SUMMARY_MISMATCH). Dynamic element matching or a calibration of the
-       copy is proposed for the second OTA issue.
+     - The case holds. transfer_error_mismatch is unmet (4.747 % for the mean
+       and 3σ of 40 samples at tt_27 and victrl 0.3 V, signoff run of af8ec12).
+       Dynamic element matching or a calibration of the copy is proposed for
+       the second OTA issue.
    * - E5
-     - With one supply switch per OTA, the Miller capacitors lose their
-       charge through the output devices in a long sleep, and the nodes
-       start from a rail at wake-up.
+     - With one supply switch per OTA, the Miller capacitors lose their charge
+       through the output devices in a long sleep, and the nodes start from a
+       rail at wake-up.
      - serious
      - by calculation
-     - Open. No wakeup bench exists yet; the second OTA issue adds it with
-       a reset of the Miller nodes.
+     - Open. No wakeup bench exists yet; the second OTA issue adds it with a
+       reset of the Miller nodes.
    * - E6
-     - The copy's sources must be the same nets as the output devices'
-       sources, or a switch drop enters only one of them.
+     - The copy's sources must be the same nets as the output devices' sources,
+       or a switch drop enters only one of them.
      - moderate
      - by calculation
      - test_output_devices_and_copies_share_their_source_nets in
        tests/test_ota.py reads the netlists of both OTAs.
    * - E7
-     - R0 is a res_xhigh_po body like the nulling resistor that gave a
-       spurious DC solution, and its far end carries only gates and C0.
+     - R0 is a res_xhigh_po body like the nulling resistor that gave a spurious
+       DC solution, and its far end carries only gates and C0.
      - moderate
      - by calculation
-     - The loop bench stops with an error if WE or RE is more than 20 mV
-       off its setpoint at the operating point, the offset bench prints
-       that deviation, and the transfer bench would show it as error. The
-       noise bench has no such check. No run of this issue showed the
-       spurious solution on R0.
+     - The loop bench stops with an error if WE or RE is more than 20 mV off
+       its setpoint at the operating point, the offset bench prints that
+       deviation, and the transfer bench would show it as error. The noise
+       bench has no such check. No run of this issue showed the spurious
+       solution on R0.
    * - E8
-     - The hand noise takes the flicker coefficient of nfet_01v8_lvt from
-       536 pA/√Hz at 1 µA, 10 Hz and 100 µm², while plan change 9 states
-       8.3 pA/√Hz for the same device, so one of the two bases is wrong.
+     - The hand noise takes the flicker coefficient of nfet_01v8_lvt from 536
+       pA/√Hz at 1 µA, 10 Hz and 100 µm², while plan change 9 states 8.3 pA/√Hz
+       for the same device, so one of the two bases is wrong.
      - moderate
      - by calculation
-     - SUMMARY_E8
+     - The hand sizing takes the flicker figures of the combined library from
+       studies/ota/flicker.sh (2.01 and 8.31 pA/√Hz), and a test compares them
+       with the study. No record names the library that gave 536 pA/√Hz; the
+       combined library and libs.tech/ngspice both give 8.31 pA/√Hz.
    * - E9
      - Text of the plan changes and of doc/ota.rst described the earlier
        compensation and sizes.
      - minor
      - by reading
-     - doc/ota.rst and section 9 of doc/plan_changes.rst describe the
-       Miller compensation with its nulling resistor.
+     - doc/ota.rst and section 9 of doc/plan_changes.rst describe the Miller
+       compensation with its nulling resistor.
    * - E10
-     - The return of each Miller capacitor into the folding cascode's
-       source formed an inner loop with |T| peaking at 7.6 near 1.78 MHz in
-       OTA1 and at 8.3 near 112 kHz in OTA2, above the unity-gain
-       frequency, and a 1 mV step swung the output from rail to rail.
+     - The return of each Miller capacitor into the folding cascode's source
+       formed an inner loop with |T| peaking at 7.6 near 1.78 MHz in OTA1 and
+       at 8.3 near 112 kHz in OTA2, above the unity-gain frequency, and a 1 mV
+       step swung the output from rail to rail.
      - serious
      - simulated (loop .ac and transient of the sizing runs)
-     - Found after the review. The capacitors run to the gates of the
-       output devices through res_high_po_0p35 nulling resistors, and the
-       loop rows are met (SUMMARY_PM); the largest |T| above the UGF is
-       checked by tests/test_ota_sizing.py.
+     - Found after the review. The capacitors run to the gates of the output
+       devices through res_high_po_0p35 nulling resistors, and the loop rows
+       are met (signoff run of af8ec12, doc/ota_schematic.rst); the largest |T|
+       above the UGF is checked by tests/test_ota_sizing.py.
+   * - E11
+     - With the push current of OTA2 raised fourfold while fast was high, a 1
+       mV step of vref grew into an oscillation of WE at tt and 27 °C, 178 kHz
+       at vcell = 0 and 363 mV peak to peak at −0.7 V, while the loop bench
+       gave 77° at the first crossing. The probe does not cut the loop through
+       the sensed-current path into the NMOS gate.
+     - serious
+     - simulated (transients of the signoff decks with a step added)
+     - Found after the review. OTA2 is not boosted (doc/plan_changes.rst 9),
+       the step bench and rows step_ring run at every corner, and the fault
+       ota_we_boost puts the boost back and must fail step_ring_we_fast.
 
 6 Review of the OTA circuits as built
 -------------------------------------
@@ -549,77 +571,77 @@ class-AB stages. Its findings are given below with what became of each.
      - How shown
      - State
    * - F1
-     - The PMOS copy at vcell = +0.8 V (640 nA, 0.2 V between WE and vdda)
-       errs by 39 to 98 nA over the twelve corners at the best shared
-       cascode bias of the review's deck, and by 38 to 45 nA more from
-       victrl 0.3 V to 0.7 V.
+     - The PMOS copy at vcell = +0.8 V (640 nA, 0.2 V between WE and vdda) errs
+       by 39 to 98 nA over the twelve corners at the best shared cascode bias
+       of the review's deck, and by 38 to 45 nA more from victrl 0.3 V to 0.7
+       V.
      - serious
      - simulated
-     - Not seen on the project's schematic. The transfer bench sweeps
-       I_cell to +640 nA at all twelve corners and victrl 0.3, 0.5 and
-       0.7 V with the schematic's own cascode bias, and transfer_error is
-       met with at most SUMMARY_TRANSFER. The difference between the two
-       decks was not traced.
+     - Not seen on the project's schematic. The transfer bench sweeps I_cell to
+       +640 nA at all twelve corners and victrl 0.3, 0.5 and 0.7 V with the
+       schematic's own cascode bias, and transfer_error is met with at most
+       0.355 %, 4.26 nA, at ff_85 and victrl 0.7 V, signoff run of af8ec12. The
+       difference between the two decks was not traced.
    * - F2
-     - The copy's σ is 11.6 nA for the PMOS pair at 640 nA and 19.3 nA for
-       the NMOS pair at 560 nA (40 seeds, tt and 27 °C), 12 to 19 times
-       the σ line of 1.0 nA. Area alone needs 13500 µm² and 3700 µm² a
-       device.
+     - The copy's σ is 11.6 nA for the PMOS pair at 640 nA and 19.3 nA for the
+       NMOS pair at 560 nA (40 seeds, tt and 27 °C), 12 to 19 times the σ line
+       of 1.0 nA. Area alone needs 13500 µm² and 3700 µm² a device.
      - serious
      - simulated
-     - The case holds, as E4. transfer_error_mismatch is unmet
-       (SUMMARY_MISMATCH).
+     - The case holds, as E4. transfer_error_mismatch is unmet (4.747 % for the
+       mean and 3σ of 40 samples at tt_27 and victrl 0.3 V, signoff run of
+       af8ec12).
    * - F3
-     - The fall of fast moves OTA2's quiescent current from 24 nA to 6 nA,
-       its PMOS gate by 44 to 57 mV across 8.4 pF, and I_ctrl by 24 nA,
-       which is still 10 to 13 nA off 5 µs later at five corners.
+     - The fall of fast moves OTA2's quiescent current from 24 nA to 6 nA, its
+       PMOS gate by 44 to 57 mV across 8.4 pF, and I_ctrl by 24 nA, which is
+       still 10 to 13 nA off 5 µs later at five corners.
      - serious
      - simulated on the review's model
-     - OTA2 is no longer boosted while fast is high. The boost also made
-       the WE loop oscillate (doc/plan_changes.rst 9), and the fault
-       ota_we_boost puts it back and must fail step_ring_we_fast.
+     - OTA2 is no longer boosted while fast is high. The boost also made the WE
+       loop oscillate (doc/plan_changes.rst 9), and the fault ota_we_boost puts
+       it back and must fail step_ring_we_fast.
    * - F4
-     - With one supply switch per OTA the Miller nodes are not held in
-       sleep. They slew at 7.1 mV/µs in OTA2, a shift of 20 to 50 mV keeps
-       I_ctrl out of its band until 53 to 58 µs, and a leak of 0.2 to
-       0.8 nA moves them by 0.24 to 0.95 V in 10 ms.
+     - With one supply switch per OTA the Miller nodes are not held in sleep.
+       They slew at 7.1 mV/µs in OTA2, a shift of 20 to 50 mV keeps I_ctrl out
+       of its band until 53 to 58 µs, and a leak of 0.2 to 0.8 nA moves them by
+       0.24 to 0.95 V in 10 ms.
      - serious
      - by calculation and on the review's model
      - Open, as E5. The wakeup bench and a hold or precharge of the Miller
        nodes are the next OTA issue's.
    * - F5
-     - Miller compensation to the gate gives a supply rejection of 29 to
-       30 dB at 1 kHz against the 60 dB of psrr_vcell, and 38 to 43 nA/V
-       against the 10 nA/V of psrr_ictrl.
+     - Miller compensation to the gate gives a supply rejection of 29 to 30 dB
+       at 1 kHz against the 60 dB of psrr_vcell, and 38 to 43 nA/V against the
+       10 nA/V of psrr_ictrl.
      - moderate
      - simulated on the review's model
-     - Open. Both rows are stretch rows without a bench; the psrr bench is
-       the next OTA issue's.
+     - Open. Both rows are stretch rows without a bench; the psrr bench is the
+       next OTA issue's.
    * - F6
      - At ss and −40 °C the PMOS tail node at vcm = 0.35 V sits at the
-       hand-over point and the pair keeps 95.5 % of its tail, against the
-       rule of architecture 4.2 that only the PMOS pair conducts at rest.
+       hand-over point and the pair keeps 95.5 % of its tail, against the rule
+       of architecture 4.2 that only the PMOS pair conducts at rest.
      - moderate
      - simulated on the pair and its tail
-     - Open. offset_re and offset_we were run at tt_27 only. The noise at
-       vcell = 0 is 14.3 pA at ss_m40 (SUMMARY_NOISE_RUN), so the share of
-       the NMOS pairs there does not threaten the noise row.
+     - Open. offset_re and offset_we were run at tt_27 only. The noise at vcell
+       = 0 is 14.3 pA at ss_m40 (signoff run of af8ec12), so the share of the
+       NMOS pairs there does not threaten the noise row.
    * - F7
-     - OTA2's PMOS gate must reach 0.27 V at ss and −40 °C and 0.85 V at ff
-       and 85 °C at the window ends, while the first stage stays saturated
-       only from 0.31 V to 0.78 V.
+     - OTA2's PMOS gate must reach 0.27 V at ss and −40 °C and 0.85 V at ff and
+       85 °C at the window ends, while the first stage stays saturated only
+       from 0.31 V to 0.78 V.
      - moderate
      - by calculation from simulated device figures
      - Open. The offset at the window ends at those corners was not run.
-       transfer_error is met there, but it bounds an offset of WE only to
-       about 10 mV, at 0.8 nA per mV through 1.25 MΩ.
+       transfer_error is met there, but it bounds an offset of WE only to about
+       10 mV, at 0.8 nA per mV through 1.25 MΩ.
    * - F8
-     - Section 5.3 of the plan still gives 536 pA/√Hz for nfet_01v8_lvt,
-       where the combined library gives 8 to 9 pA/√Hz.
+     - Section 5.3 of the plan still gives 536 pA/√Hz for nfet_01v8_lvt, where
+       the combined library gives 8 to 9 pA/√Hz.
      - minor
      - simulated
-     - The plan is not the project's to edit. The hand sizing takes its
-       flicker figures from studies/ota/flicker.sh (E8).
+     - The plan is not the project's to edit. The hand sizing takes its flicker
+       figures from studies/ota/flicker.sh (E8).
 
 The review found no fault in OTA2's sink at vcell = −0.7 V (560 nA at
 WE = 0.2 V at all twelve corners, margin 1.43 to the largest sink), in the

@@ -6,25 +6,28 @@ OTA schematics against the rows
 
 The rows of the potentiostat were run on the schematics ``ota_re``,
 ``ota_we`` and ``potentiostat`` (``doc/ota.rst``) with ``bias_rc`` as
-drawn, before any OTA layout exists. Every figure below comes from one
-signoff run of commit 09dbc20,
-``signoff run signoff/potentiostat.toml --only spec``, which ran the four
-benches with ``--schematic`` at the twelve corners of the specification and
-the mismatch rows with 40 samples at tt and 27 °C. The worst point of each
-row is given in the table below, with its corner and its margin to the
-limit.
+extracted, before any OTA layout exists. Unless a figure names another
+run, it comes from the signoff run of commit af8ec12
+(``signoff run signoff/potentiostat.toml``), which ran the benches with
+``--schematic`` at the twelve corners of the specification and the
+mismatch rows with 40 samples at tt and 27 °C. The worst point of each row
+is given in the table below, with its corner and its margin to the limit.
 
 =========================  ==========  ==========  =========================  ========  ======
 Row                        Limit       Worst       Worst point                Margin    State
 =========================  ==========  ==========  =========================  ========  ======
 phase_margin_re            ≥ 55°       56.29°      ss_27, vcell −0.35 V       1.29°     met
-phase_margin_re_fast       ≥ 55°       56.21°      ss_27, vcell −0.35 V       1.21°     met
+phase_margin_re_fast       ≥ 55°       56.29°      ss_27, vcell −0.35 V       1.29°     met
 phase_margin_we            ≥ 55°       61.65°      ss_85, vcell 0 V           6.65°     met
-phase_margin_we_fast       ≥ 55°       61.82°      tt_m40, vcell +0.35 V      6.82°     met
+phase_margin_we_fast       ≥ 55°       61.65°      ss_85, vcell 0 V           6.65°     met
+loop_peak_re (and _fast)   ≤ 1         0.389       tt_m40, vcell +0.35 V      0.611     met
+loop_peak_we (and _fast)   ≤ 1         0.809       ss_m40, vcell −0.35 V      0.191     met
+step_ring_we (and _fast)   ≤ 0.5 mV    0.097 mV    ff_m40, vcell 0 V          0.403 mV  met
+step_ring_re (and _fast)   ≤ 0.5 mV    0.046 mV    ss_85, vcell −0.7 V        0.454 mV  met
 transfer_error             ≤ 1.0 %     0.355 %     ff_85, victrl 0.7 V        0.645 %   met
 supply_current             ≤ 10 µA     7.513 µA    ff_85, victrl 0.3 V        2.49 µA   met
 offset_re (mean ± 3σ)      ±2.0 mV     +1.528 mV   tt_27, vcell −0.7 V        0.47 mV   met
-offset_we (mean ± 3σ)      ±2.0 mV     +1.667 mV   tt_27, vcell −0.7 V        0.33 mV   met
+offset_we (mean ± 3σ)      ±2.0 mV     OFFSET_WE   tt_27, vcell −0.7 V        OWM       met
 noise                      ≤ 100 pA    16.10 pA    ss_85, vcell 0 V           83.9 pA   met
 transfer_error_mismatch    ≤ 1.0 %     4.747 %     tt_27, victrl 0.3 V        −3.75 %   unmet
 noise_ends (stretch)       ≤ 100 pA    387.6 pA    ss_m40, vcell −0.7 V       −288 pA   unmet
@@ -33,20 +36,36 @@ noise_ends (stretch)       ≤ 100 pA    387.6 pA    ss_m40, vcell −0.7 V     
 The transfer error of 0.355 % is 4.26 nA of 1.2 µA. The rows stay open in
 ``signoff/pending`` until the layouts exist, because signoff holds a row
 on a cell without layout open and reports its item on the schematic.
+The rows loop_peak and step_ring are the project's own (section 2).
 
 The rows wakeup, wakeup_long_sleep, wakeup_from_rail, wakeup_fast_window,
 cv_model, psrr_vcell, psrr_ictrl, powerdown_current and
 setpoint_sleep_current have no bench yet and were not run.
 
-2 Phase margin
---------------
+2 Stability
+-----------
 
-The loop bench breaks each follower loop with a probe (``benches/loop.sp``),
-one in the wire from RE to OTA1's inverting input and one between WE and
-OTA2's inverting input, and runs both at every point. The three
-least margins of OTA1 are at vcell = −0.35 V, at ss_27, ss_37 and tt_m40
-(56.2° to 57.3°), and its least margin at ff_85 is 58.5° at −0.7 V. Raising fast
-changes the least margin of either loop by less than 1°.
+The loop bench (``benches/loop.sp``) breaks each follower loop with a
+probe, one in the wire from RE to OTA1's inverting input and one between
+WE and OTA2's inverting input, and gives the phase margin at the first
+crossing of |T| = 1 and the largest |T| from twice that frequency up to
+10 MHz. The unity-gain frequency is 14.1 to 22.1 kHz for the RE loop and
+8.9 to 15.1 kHz for the WE loop. The three least margins of OTA1 are at
+vcell = −0.35 V, at ss_27, ss_37 and tt_m40 (56.3° to 57.3°). With fast
+high only bias_rc changes, and the margins move by less than 0.01° and
+the peaks by less than 0.001.
+
+A probe breaks only the loop through the OTA's input, so a loop inside the
+output stage that it does not cut can be unstable while the margin looks
+sound. The first form of OTA2 raised its push current fourfold while fast
+was high. Its loop bench gave 77° at tt_27 and vcell = 0, but a 1 mV step
+of vref grew into an oscillation of WE at 178 kHz there, and into one of
+363 mV peak to peak at vcell = −0.7 V (transient runs of the signoff decks
+of commit 2eeca3f with a step added, not kept). The boost was taken out
+(``doc/plan_changes.rst`` 9), and the step bench (``benches/step.sp``) now
+steps vref by 1 mV at 10 µs and vin by 1 mV at 80 µs and gives the
+peak-to-peak of WE and RE 50 µs to 70 µs after each step. The fault
+``ota_we_boost`` puts the boost back and must fail step_ring_we_fast.
 
 3 Offset
 --------
@@ -56,17 +75,16 @@ The mean and σ of the 40 samples at each vcell point are given below in mV.
 ========  =================  =================
 vcell     OTA1 mean, σ       OTA2 mean, σ
 ========  =================  =================
-−0.7 V    +0.020, 0.502      +0.065, 0.534
-−0.35 V   −0.009, 0.388      +0.063, 0.534
-0 V       −0.013, 0.464      +0.062, 0.534
-+0.35 V   −0.011, 0.465      +0.050, 0.469
-+0.8 V    −0.009, 0.465      +0.059, 0.434
+−0.7 V    +0.020, 0.502      +0.030, 0.448
+−0.35 V   −0.009, 0.388      +0.028, 0.448
+0 V       −0.013, 0.464      +0.027, 0.448
++0.35 V   −0.011, 0.465      +0.012, 0.392
++0.8 V    −0.009, 0.465      +0.012, 0.348
 ========  =================  =================
 
-The systematic part is at most 0.065 mV, within the 0.15 mV line of the
-plan. The σ of OTA2 from 40 samples is 0.534 mV at three points, above the
-0.5 mV line of the plan, while the rows hold with 0.33 mV to spare. The run
-with 500 samples is given in section 6.
+The systematic part is at most 0.030 mV, within the 0.15 mV line of the
+plan, and σ is at most 0.502 mV against the 0.5 mV line. The run with 500
+samples is given in section 6.
 
 4 Noise
 -------
@@ -99,4 +117,23 @@ matching is left for the next OTA issue.
 6 Offset with 500 samples
 -------------------------
 
-MC500
+``make mc N=500`` ran the offset bench with 500 mismatch samples at the five
+vcell points at tt and 27 °C on the netlists of commit 2eeca3f. Those
+differ from af8ec12 only by OTA2's boost devices, which were off (fast
+low). The 40 samples of OTA2 at vcell = −0.7 V gave σ = 0.534 mV on
+2eeca3f (signoff run of 09dbc20, the same netlists) and 0.448 mV on
+af8ec12, so the random draws of the two commits differ. The mean and σ are given below in mV.
+
+========  =================  =================
+vcell     OTA1 mean, σ       OTA2 mean, σ
+========  =================  =================
+−0.7 V    +0.013, 0.438      +0.019, 0.485
+−0.35 V   −0.017, 0.385      +0.016, 0.485
+0 V       −0.025, 0.440      +0.016, 0.486
++0.35 V   −0.023, 0.441      +0.008, 0.432
++0.8 V    −0.021, 0.441      +0.002, 0.452
+========  =================  =================
+
+The mean ± 3σ is at most 1.346 mV for OTA1 (at vcell = 0 V) and 1.474 mV
+for OTA2 (at −0.7 V), against ±2.0 mV, and σ stays below the 0.5 mV line
+of the plan at every point.

@@ -322,7 +322,8 @@ mismatch       20 runs with ``.param mc_mm_switch=1`` and ``.option seed``
 =============  ==============================================================
 
 The devices of the .op at vcell = 0 are given below, as printed by
-``python -m assayfront.ota_sizing --corner tt_27 --check``.
+``python -m assayfront.ota_sizing --corner tt_27 --check`` at the netlists of
+commit af8ec12, whose OTA2 has no boost.
 
 ==================================  ========  =======
 Device                              I (nA)    gm (µS)
@@ -341,9 +342,9 @@ The σ columns are sample standard deviations over the 20 runs.
 vcell    vos_re     vos_we     err     idd     σ(vos_re)    σ(vos_we)    σ(err)
 (V)      (µV)       (µV)       (nA)    (µA)    (mV)         (mV)         (nA)
 =======  =========  =========  ======  ======  ===========  ===========  ========
-−0.70    0.0        −0.8       −2.090  7.014   0.499        0.402        24.91
-0        −28.9      −4.4       −0.036  6.181   0.473        0.404        1.24
-+0.80    −24.7      −12.9      2.251   7.228   0.473        0.349        7.32
+−0.70    0.0        −0.8       −2.090  7.014   0.499        0.487        24.98
+0        −28.9      −4.4       −0.036  6.181   0.473        0.487        1.24
++0.80    −24.7      −12.9      2.251   7.228   0.473        0.306        7.25
 =======  =========  =========  ======  ======  ===========  ===========  ========
 
 The loop figures are given below, from the same command. The peak is the
@@ -384,25 +385,26 @@ OTA2 quiescent current, NMOS output                   6.015   6.113      nA    0
 OTA2 quiescent current, PMOS output                   6.015   6.132      nA    0.981  agrees
 supply current at the worst window point              6.327   7.228      µA    0.875  agrees
 OTA1 offset σ, PMOS pair (vcell 0)                    0.494   0.4727     mV    1.045  agrees
-OTA2 offset σ, PMOS pair (vcell 0)                    0.5299  0.4035     mV    1.313  agrees
+OTA2 offset σ, PMOS pair (vcell 0)                    0.5299  0.4867     mV    1.089  agrees
 OTA1 offset σ, NMOS pair (vcell −0.7)                 0.4581  0.499      mV    0.918  agrees
-OTA2 offset σ, NMOS pair (vcell +0.8)                 0.48    0.3494     mV    1.374  agrees
-transfer σ at vcell 0, E_Iref and quiescent copy      1.578   1.242      nA    1.270  agrees
-transfer σ at vcell +0.8, E_Iref and PMOS copy        13.6    7.319      nA    1.857  differs
-transfer σ at vcell −0.7, E_Iref and NMOS copy        25.56   24.91      nA    1.026  agrees
+OTA2 offset σ, NMOS pair (vcell +0.8)                 0.48    0.3057     mV    1.570  differs
+transfer σ at vcell 0, E_Iref and quiescent copy      1.578   1.238      nA    1.274  agrees
+transfer σ at vcell +0.8, E_Iref and PMOS copy        13.6    7.254      nA    1.874  differs
+transfer σ at vcell −0.7, E_Iref and NMOS copy        25.56   24.98      nA    1.023  agrees
 ====================================================  ======  =========  ====  =====  ========
 
 The hand GBW of the PMOS pair over 2π Cc agrees with the loop UGF within 4 %
 in both OTAs. The hand currents come from W/L ratios only. The schematic's
 input devices carry 61.41 nA and 36.39 nA against the hand 50 nA and 30 nA,
 and its class-A current is 2.71 µA against 2 µA, so the hand gm is about
-20 % low. The transfer σ at +0.8 V differs, so ``--check`` fails. Its hand
-line adds the E_Iref and PMOS copy terms in quadrature and is 1.86 times the
-σ of the 20 runs, and the gm/id of the copy comes from the lvt stand-in
-table, which is the one approximation on that path besides A_VT. With
-``--corner ss_m40 --check`` every comparison agrees except the same line,
-whose hand σ of 15.88 nA is 2.18 times the 7.29 nA of the schematic. The
-GBW there is 1.18 times the UGF in OTA1 and 1.12 times in OTA2, and the
+20 % low. The transfer σ at +0.8 V and the σ of OTA2's NMOS pair at +0.8 V
+differ, so ``--check`` fails. The transfer line adds the E_Iref and PMOS
+copy terms in quadrature and is 1.87 times the σ of the 20 runs, and the
+gm/id of the copy comes from the lvt stand-in table, which is the one
+approximation on that path besides A_VT. With ``--corner ss_m40 --check``
+every comparison agrees except the same two lines, with a hand σ of 15.88 nA
+against 7.17 nA (a factor of 2.22) and of 0.487 mV against 0.316 mV (1.54).
+The GBW there is 1.18 times the UGF in OTA1 and 1.12 times in OTA2, and the
 quiescent current is 4.24 nA against the hand 6.02 nA.
 
 6 Tests
@@ -415,8 +417,8 @@ formulas with round numbers and the refusal of a missing or garbled table,
 bias netlist, loop file or simulator output. It also runs the OTA2 loop at
 ss_m40 and ``sh studies/ota/flicker.sh``, whose figures must match the hand
 drain noise at 1 µA and 10 Hz within 2.5e-4, half a unit in the fourth digit
-of the stored figures. The file ran in 53 s with four ngspice runs at a time on three
-cores, as measured by
+of the stored figures. The file ran in 53 s with four ngspice runs at a time
+on three cores, as measured by
 ``taskset -c 0-2 .venv/bin/python -m pytest -q tests/test_ota_sizing.py``.
 The strict expected failures are listed below.
 
@@ -426,7 +428,8 @@ Test                                           Reason
 first-stage gain of OTA1 against the .ac run   hand 1.63e4 against 5.33e3, a factor of 3.05
 systematic offset of OTA1 against the .op      hand 2.8 µV against −28.9 µV
 systematic offset of OTA2 against the .op      the bound of 41 µV against −4.4 µV
-transfer σ at vcell +0.8 against the 20 runs   hand 13.6 nA against 7.32 nA, a factor of 1.86
+transfer σ at vcell +0.8 against the 20 runs   hand 13.6 nA against 7.25 nA, a factor of 1.87
+OTA2 NMOS pair σ at vcell +0.8 (20 runs)       hand 0.480 mV against 0.306 mV, a factor of 1.57
 =============================================  ====================================================
 
 The systematic offset counts only V(o2) − V(o1) over the first-stage gain,

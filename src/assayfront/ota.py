@@ -236,8 +236,36 @@ def miller(c: Circuit, gate: str, units: int, side: float, nulling: float) -> No
 # OTA1
 # ----------------------------------------------------------------------
 
+class Schematic:
+    """netlist() and write() of a cell made of Circuits."""
+    name: str
+
+    def circuits(self) -> list[Circuit]:
+        raise NotImplementedError
+
+    def netlist(self) -> str:
+        return netlist(self.name, self.circuits())
+
+    def write(self, spice: str | Path, **views: object) -> Path:
+        return write_netlist(spice, self.name, self.netlist())
+
+
+def frame(ota: "OtaRe | OtaWe", gate: str) -> tuple[Circuit, Circuit, Circuit]:
+    """Input stage, its bias and the top circuit with control and both calls;
+    gate is the stage output that drives the PMOS output device."""
+    stage = ota.stage.circuit(f"{ota.name}_stage")
+    bias = ota.bias.circuit(f"{ota.name}_bias")
+    top = Circuit(ota.name, ota.PORTS)
+    ota.control.add(top)
+    top.calls.append(Call("b", ("vdda", "vss", "ibn", "pbias", "vcp", "vcn", "vsw"),
+                          bias.name))
+    top.calls.append(Call("s", ("vdda", "vss", "vp", "vn", "o1", gate,
+                                 "pbias", "vcp", "vcn", "vsw"), stage.name))
+    return stage, bias, top
+
+
 @dataclass(frozen=True)
-class OtaRe:
+class OtaRe(Schematic):
     """OTA1, class-A output of 2 uA, drives CE so that RE follows vin."""
     stage:        InputStage = InputStage()
     bias:         StageBias = StageBias()
@@ -252,24 +280,11 @@ class OtaRe:
     PORTS = ("vdd", "vss", "vp", "vn", "out", "pd", "pbias", "ibn")
 
     def circuits(self) -> list[Circuit]:
-        stage = self.stage.circuit(f"{self.name}_stage")
-        bias = self.bias.circuit(f"{self.name}_bias")
-        top = Circuit(self.name, self.PORTS)
-        self.control.add(top)
-        top.calls.append(Call("b", ("vdda", "vss", "ibn", "pbias", "vcp", "vcn", "vsw"),
-                              bias.name))
-        top.calls.append(Call("s", ("vdda", "vss", "vp", "vn", "o1", "o2",
-                                     "pbias", "vcp", "vcn", "vsw"), stage.name))
+        stage, bias, top = frame(self, "o2")
         top.fet("mo", "out", "o2", "vdda", "vdda", self.output)
         top.fet("msk", "out", "ibn", "vss", "vss", self.sink)
         miller(top, "o2", self.miller_units, self.miller_side, self.nulling)
         return [stage, bias, top]
-
-    def netlist(self) -> str:
-        return netlist(self.name, self.circuits())
-
-    def write(self, spice: str | Path, **views: object) -> Path:
-        return write_netlist(spice, self.name, self.netlist())
 
 
 # ----------------------------------------------------------------------
@@ -277,7 +292,7 @@ class OtaRe:
 # ----------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class OtaWe:
+class OtaWe(Schematic):
     """OTA2, class-AB output with a cascoded 1:1 copy into ictrl. The NMOS
     output current is a fixed push current less a mirrored copy of the PMOS
     output current, so the quiescent current follows device ratios at every
@@ -309,14 +324,7 @@ class OtaWe:
     PORTS = ("vdd", "vss", "vp", "vn", "out", "ictrl", "pd", "pbias", "ibn")
 
     def circuits(self) -> list[Circuit]:
-        stage = self.stage.circuit(f"{self.name}_stage")
-        bias = self.bias.circuit(f"{self.name}_bias")
-        top = Circuit(self.name, self.PORTS)
-        self.control.add(top)
-        top.calls.append(Call("b", ("vdda", "vss", "ibn", "pbias", "vcp", "vcn", "vsw"),
-                              bias.name))
-        top.calls.append(Call("s", ("vdda", "vss", "vp", "vn", "o1", "gp",
-                                     "pbias", "vcp", "vcn", "vsw"), stage.name))
+        stage, bias, top = frame(self, "gp")
 
         # output pair and its copy, cascoded alike
         top.fet("mop", "xp", "gp", "vdda", "vdda", self.out_p)
@@ -346,19 +354,13 @@ class OtaWe:
         miller(top, "gp", self.miller_units, self.miller_side, self.nulling)
         return [stage, bias, top]
 
-    def netlist(self) -> str:
-        return netlist(self.name, self.circuits())
-
-    def write(self, spice: str | Path, **views: object) -> Path:
-        return write_netlist(spice, self.name, self.netlist())
-
 
 # ----------------------------------------------------------------------
 # Potentiostat
 # ----------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Potentiostat:
+class Potentiostat(Schematic):
     """bias_rc, OTA1 and OTA2 joined; I_ctrl = E_Iref + I_P,copy - I_N,copy."""
     ota_re: OtaRe = OtaRe()
     ota_we: OtaWe = OtaWe()
@@ -375,12 +377,6 @@ class Potentiostat:
         top.calls.append(Call("we", ("vdd", "vss", "vref", "we", "we", "ictrl", "pd",
                                       "pbias", "ibn_we"), self.ota_we.name))
         return [top]
-
-    def netlist(self) -> str:
-        return netlist(self.name, self.circuits())
-
-    def write(self, spice: str | Path, **views: object) -> Path:
-        return write_netlist(spice, self.name, self.netlist())
 
 
 # ----------------------------------------------------------------------
