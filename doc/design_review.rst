@@ -68,7 +68,7 @@ A row whose test or run is not built yet names the step that builds it.
        pfet_01v8_lvt diode below vdda rather than a replica of the pair, and
        the NMOS pairs are 400 µm² each (doc/plan_changes.rst 9). At vcell = 0
        only the PMOS pairs conduct, and the noise there is 14.2 to 16.1 pA
-       over the twelve corners (signoff run of 09dbc20).
+       over the twelve corners (signoff run of af8ec12).
    * - R5
      - OTA1's class-A stage of 1 µA leaves 0.36 to 0.44 µA in the driven
        device at the window ends, which puts the output pole near 115 kHz
@@ -101,7 +101,7 @@ A row whose test or run is not built yet names the step that builds it.
        0.3 to 0.7 V, transfer row at three ictrl voltages.
      - transfer_error at victrl 0.3, 0.5 and 0.7 V on the schematic, at
        most 0.355 % (4.26 nA) at ff_85 and victrl 0.7 V (signoff run of
-       09dbc20). For E_Iref, the row eiref_error of the cascoded bias_rc after
+       af8ec12). For E_Iref, the row eiref_error of the cascoded bias_rc after
        extraction is met at all twelve corners, −0.74 nA to +0.49 nA against
        ±1.0 nA (signoff run of 4303b31).
    * - R8
@@ -110,8 +110,8 @@ A row whose test or run is not built yet names the step that builds it.
      - serious
      - σ budget of 0.5 mV and 0.15 mV of systematic offset.
      - offset_re and offset_we with 40 samples on the schematic, at most
-       1.528 mV and 1.667 mV for the mean ± 3σ, σ up to 0.534 mV for OTA2
-       (signoff run of 09dbc20), and make mc N=500 (doc/ota_schematic.rst
+       1.528 mV and 1.374 mV for the mean ± 3σ, σ up to 0.502 mV for OTA1
+       (signoff run of af8ec12), and make mc N=500 (doc/ota_schematic.rst
        6).
    * - R9
      - An opened Miller capacitor can leave a plate with no DC path, and a
@@ -482,7 +482,7 @@ from the signoff run of the schematics named in doc/ota_schematic.rst.
        gate, far beyond the area row.
      - serious
      - by calculation
-     - The case holds. transfer_error_mismatch is unmet (4.747 % for the mean
+     - The case holds. transfer_error_mismatch is unmet (4.705 % for the mean
        and 3σ of 40 samples at tt_27 and victrl 0.3 V, signoff run of af8ec12).
        Dynamic element matching or a calibration of the copy is proposed for
        the second OTA issue.
@@ -588,7 +588,7 @@ class-AB stages. Its findings are given below with what became of each.
        of 1.0 nA. Area alone needs 13500 µm² and 3700 µm² a device.
      - serious
      - simulated
-     - The case holds, as E4. transfer_error_mismatch is unmet (4.747 % for the
+     - The case holds, as E4. transfer_error_mismatch is unmet (4.705 % for the
        mean and 3σ of 40 samples at tt_27 and victrl 0.3 V, signoff run of
        af8ec12).
    * - F3

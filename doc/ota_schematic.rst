@@ -27,9 +27,9 @@ step_ring_re (and _fast)   ≤ 0.5 mV    0.046 mV    ss_85, vcell −0.7 V      
 transfer_error             ≤ 1.0 %     0.355 %     ff_85, victrl 0.7 V        0.645 %   met
 supply_current             ≤ 10 µA     7.513 µA    ff_85, victrl 0.3 V        2.49 µA   met
 offset_re (mean ± 3σ)      ±2.0 mV     +1.528 mV   tt_27, vcell −0.7 V        0.47 mV   met
-offset_we (mean ± 3σ)      ±2.0 mV     OFFSET_WE   tt_27, vcell −0.7 V        OWM       met
+offset_we (mean ± 3σ)      ±2.0 mV     +1.374 mV   tt_27, vcell −0.7 V        0.63 mV   met
 noise                      ≤ 100 pA    16.10 pA    ss_85, vcell 0 V           83.9 pA   met
-transfer_error_mismatch    ≤ 1.0 %     4.747 %     tt_27, victrl 0.3 V        −3.75 %   unmet
+transfer_error_mismatch    ≤ 1.0 %     4.705 %     tt_27, victrl 0.3 V        −3.71 %   unmet
 noise_ends (stretch)       ≤ 100 pA    387.6 pA    ss_m40, vcell −0.7 V       −288 pA   unmet
 =========================  ==========  ==========  =========================  ========  ======
 
@@ -37,6 +37,12 @@ The transfer error of 0.355 % is 4.26 nA of 1.2 µA. The rows stay open in
 ``signoff/pending`` until the layouts exist, because signoff holds a row
 on a cell without layout open and reports its item on the schematic.
 The rows loop_peak and step_ring are the project's own (section 2).
+
+The same run applied the two faults of the OTA schematics to a copy of the
+project. ``copy_double_width`` (the PMOS copy at twice the output device's
+width) failed transfer_error with 50.3 % at ff_37 and victrl 0.3 V, and
+``ota_we_boost`` (section 2) failed step_ring_we_fast with 340 mV at ss_27
+and vcell −0.7 V, at 20 of its 36 points.
 
 The rows wakeup, wakeup_long_sleep, wakeup_from_rail, wakeup_fast_window,
 cv_model, psrr_vcell, psrr_ictrl, powerdown_current and
@@ -58,8 +64,8 @@ the peaks by less than 0.001.
 A probe breaks only the loop through the OTA's input, so a loop inside the
 output stage that it does not cut can be unstable while the margin looks
 sound. The first form of OTA2 raised its push current fourfold while fast
-was high. Its loop bench gave 77° at tt_27 and vcell = 0, but a 1 mV step
-of vref grew into an oscillation of WE at 178 kHz there, and into one of
+was high. Its loop bench gave 77° at tt_27, vcell = 0 and fast high, but a
+1 mV step of vref grew into an oscillation of WE at 178 kHz there, and into one of
 363 mV peak to peak at vcell = −0.7 V (transient runs of the signoff decks
 of commit 2eeca3f with a step added, not kept). The boost was taken out
 (``doc/plan_changes.rst`` 9), and the step bench (``benches/step.sp``) now
@@ -94,35 +100,37 @@ and the noise is 14.2 pA to 16.1 pA over the twelve corners, of which the
 thermal term of the res_xhigh_po bodies (R0 and the two small resistors of
 bias_rc, computed by ``benches/body_noise.py``) is 0.64 pA at tt and 27 °C.
 At vcell = +0.8 V it is 58.4 pA to 68.4 pA. At vcell = −0.7 V it is
-306 pA to 388 pA, and the stretch row noise_ends is unmet. One .noise run
-of the signoff deck at tt_27 and vcell = −0.7 V, with ngspice's summary of
-the contributions added and not kept as a bench, gives 338 pA in all, of
-which 240 pA come from the flicker noise of OTA2's NMOS output device and
-240 pA from its copy. Both are nfet_01v8 of W = 20 µm and L = 0.5 µm and
-carry 560 nA. The loop corrects the output device's noise at the gate, so
-the copy passes it on with its own.
+306 pA to 388 pA, and the stretch row noise_ends is unmet.
+
+One .noise run of the signoff deck of commit 09dbc20 at tt_27 and
+vcell = −0.7 V, with ngspice's summary of the contributions added and not
+kept as a bench, gives 338 pA in all. Of that, 240 pA come from the flicker
+noise of OTA2's NMOS output device and 240 pA from its copy. Both are
+nfet_01v8 of W = 20 µm and L = 0.5 µm and carry 560 nA. The loop corrects
+the output device's noise at the gate, so the copy passes it on with its
+own.
 
 5 Transfer with mismatch
 ------------------------
 
-With mismatch the transfer error is 1.70 % ± 1.02 % (mean and σ of 40
-samples) at victrl = 0.3 V, and 1.67 % ± 1.00 % and 1.65 % ± 0.99 % at
+With mismatch the transfer error is 1.69 % ± 1.01 % (mean and σ of 40
+samples) at victrl = 0.3 V, and 1.66 % ± 0.99 % and 1.64 % ± 0.97 % at
 0.5 V and 0.7 V, against 1.0 % for the mean plus 3σ. The copy of OTA2 is in
 weak inversion at the window ends, so its current error is its threshold
-mismatch times g_m. The split of the error between the copy, E_Iref and
-the input offsets was not run. The row
-transfer_error_mismatch is unmet by a factor of 4.7, and the copy's
-matching is left for the next OTA issue.
+mismatch times g_m. The split of the error between the copy, E_Iref and the
+input offsets was not run. The row transfer_error_mismatch is unmet by a
+factor of 4.7, and the copy's matching is left for the next OTA issue.
 
 6 Offset with 500 samples
 -------------------------
 
-``make mc N=500`` ran the offset bench with 500 mismatch samples at the five
-vcell points at tt and 27 °C on the netlists of commit 2eeca3f. Those
+``make mc N=500`` ran the offset bench with 500 mismatch samples at the
+five vcell points at tt and 27 °C on the netlists of commit 2eeca3f. Those
 differ from af8ec12 only by OTA2's boost devices, which were off (fast
-low). The 40 samples of OTA2 at vcell = −0.7 V gave σ = 0.534 mV on
-2eeca3f (signoff run of 09dbc20, the same netlists) and 0.448 mV on
-af8ec12, so the random draws of the two commits differ. The mean and σ are given below in mV.
+low). The 40 samples of OTA2 at vcell = −0.7 V gave σ = 0.534 mV on 2eeca3f
+(signoff run of 09dbc20, the same netlists) and 0.448 mV on af8ec12, so the
+random draws of the two commits differ. The mean and σ are given below in
+mV.
 
 ========  =================  =================
 vcell     OTA1 mean, σ       OTA2 mean, σ
