@@ -134,8 +134,10 @@ A row whose test or run is not built yet names the step that builds it.
        cores.
      - moderate
      - Short bench forms, and the signoff run time recorded at each landing.
-     - .ci/run prints the signoff run time. No bench exists yet, so the
-       bound is not measured (pending row assayfront:study:ci_time).
+     - .ci/run prints the signoff run time. The signoff run of af8ec12
+       took about 50 minutes on eight cores shared with other runs (spec
+       1925 s, faults 1021 s), so the bound is not met; two cores were not
+       run (pending row assayfront:study:ci_time).
 
 2 Second review
 ---------------
