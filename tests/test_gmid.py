@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_gmid.py  gm/ID tables against ngspice and by hand
+# test_gmid.py  gm/ID tables against ngspice and hand formulas
 # ----------------------------------------------------------------------
 
 import math
@@ -91,7 +91,7 @@ def test_table_matches_operating_point(device, tmp_path):
 
 
 # ----------------------------------------------------------------------
-# Weak inversion by hand
+# Weak inversion from hand formulas
 # ----------------------------------------------------------------------
 
 def weak_inversion_cases() -> list:
@@ -259,7 +259,7 @@ def test_garbled_table(tmp_path):
 def test_malformed_table(tmp_path, change):
     lines = packaged_text("pfet_01v8_lvt", "tt_27").splitlines()
     if change == "first line":
-        lines[0] = "# written by hand"
+        lines[0] = "# not the generator's header"
     elif change == "columns":
         lines[1] = lines[1].replace("gm_id_per_v", "gm_id")
     elif change == "cells":
