@@ -34,7 +34,9 @@ update-views: views
 	mkdir -p views
 	cp build/views/*.spice build/views/*.lef views/
 
-signoff: views
+# signoff checks neither antennas nor matching geometry, so both own
+# checks run first and a failure of either stops the sign-off
+signoff: views antenna geometry
 	signoff run signoff/potentiostat.toml
 
 # signoff runs no antenna rules

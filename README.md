@@ -7,11 +7,11 @@ assayfront is a typed Python library of SKY130 layout primitives and the blocks 
 The two commands below build every view from source, run the library's tests and sign the cells off.
 
     make test
-    make antenna
-    make geometry
     make signoff
 
-`make test` is the test command of the project and runs the pytest suite in `tests/` against a fresh `pip install .` in `.venv`. `make antenna` runs Magic's antenna check with the kit's rules on every built GDS (`tools/antenna.py`), because `signoff` checks no antennas. `make geometry` checks every built mirror row for its declared common-centroid pattern, dummies and unit orientation, and every guard ring for a closed, contacted tap (`tools/geometry.py`, `doc/geometry.rst`), because `signoff` checks no matching geometry. `make signoff` writes every view under `build/` and runs `signoff run signoff/potentiostat.toml`.
+`make test` is the test command of the project and runs the pytest suite in `tests/` against a fresh `pip install .` in `.venv`. `make signoff` writes every view under `build/`, runs the antenna and geometry checks first and then runs `signoff run signoff/potentiostat.toml`. A failure of either check stops it before the sign-off. The antenna check (`make antenna`, `tools/antenna.py`) runs Magic's antenna check with the kit's rules on every built GDS, because `signoff` checks no antennas. The geometry check (`make geometry`, `tools/geometry.py`, `doc/geometry.rst`) checks every built mirror row for its declared common-centroid pattern, dummies and unit orientation, and every guard ring for a closed, contacted tap, because `signoff` checks no matching geometry. Both checks can also be run on their own.
+
+`.ci/run` removes `build/` and runs the same two commands. It prints the CPU seconds of the signoff run and of the whole run, each beside its wall time and its target, through `tools/cputime.py`.
 
 ## 2 Tools
 
