@@ -1,0 +1,2 @@
+* potentiostat cells written by the views
+.end
