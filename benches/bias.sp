@@ -9,11 +9,19 @@ bias_rc wake-up, accuracy and power-down bench
 * asleep until 5 us, running until 305 us, asleep for sleep_us until the
 * edge; a rail start stays asleep until the edge with its held nodes at the
 * rail
-* a step of at most 200 ns moved t_line_us by 0.16 us and t_eiref_us by
-* nothing against 50 ns on the extracted cell at tt, at a quarter of the time
 * trapezoidal integration rings on the current of a source after a switch
 * event, so the bench integrates with gear
 .option method=gear
+
+* the 0.1 % band of the line and the 1 nA band of E_Iref lie within
+* ngspice's default tolerances (reltol 1e-3, and vntol 1 uV is 3e-5 of a
+* current in weak inversion), so t_line_us moved between 45 and 127 us with
+* the step limit on the schematic at tt_27; with these tolerances 50 ns and
+* 200 ns agree within 0.2 us
+.option reltol=1e-5 vntol=1e-8 abstol=1e-15
+
+* dense form for reference runs, selected with dense=1
+.param dense  = 0
 
 .param har    = {held_at_rail}
 .param early  = {fast_early}
@@ -31,6 +39,11 @@ bias_rc wake-up, accuracy and power-down bench
 .csparam tfinal = {tedge + 1m}
 .csparam tnap0  = {tedge - 10u}
 .csparam tnap1  = {tedge - 1u}
+
+* largest step 500 ns, 200 ns in the dense form; the breakpoints of the
+* sources and the truncation error shorten it at the edges; 1 us moved
+* t_line_us by 6 % on the schematic at tt_27
+.csparam tmax   = {dense == 1 ? 200n : 500n}
 
 * R0 of 1750 um at 0.35 um as ngspice evaluates it, without temperature
 * coefficients (doc/bias_sizing.rst)
@@ -67,7 +80,8 @@ xdut vdd vss iref ictrl pd fast pbias ibn_re ibn_we bias_rc
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n $&tstop 0 200n
+tran 10n $&tstop 0 $&tmax
+rusage time
 let eiref = i(vctrl)
 let iline = i(vre)
 let vr0 = v(xdut.g) - v(pbias)
@@ -81,4 +95,5 @@ let ileak_pa = vr0_avg / $&r0ohm * 1e12
 echo "eiref_err_na = $&eiref_err_na"
 echo "ipd_na = $&ipd_na"
 echo "ileak_pa = $&ileak_pa"
+rusage all
 .endc

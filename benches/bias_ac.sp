@@ -32,6 +32,7 @@ set num_threads=1
 * filtered line, R0 in circuit; the ratio to the diode gate line leaves
 * out the pole of the diode node near 30 kHz
 ac dec 100 1 10meg
+rusage time
 let hline = db(v(pbias) / v(xdut.g))
 let hrel = hline - hline[0]
 meas ac fc_hz when hrel=-3.0103 fall=1
@@ -41,9 +42,11 @@ echo "fc_khz = $&fc_khz"
 * bypass closed, iref to the line, 1/(2 pi f) at -3 dB
 alter vfast dc = $&vfast_on
 ac dec 100 1 100meg
+rusage time
 let hfast = db(v(pbias))
 let hfrel = hfast - hfast[0]
 meas ac f_fast_hz when hfrel=-3.0103 fall=1
 let tau_fast_us = 1e6 / (2 * pi * f_fast_hz)
 echo "tau_fast_us = $&tau_fast_us"
+rusage all
 .endc

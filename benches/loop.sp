@@ -11,6 +11,12 @@ potentiostat loop gain and phase margin of both followers
 .param fast   = 0
 .param vsup   = {vdd}
 .param vcm    = {max(0.35, 0.2 + abs(vcell) / 2)}
+.param dense  = 0
+
+* AC points a decade, 200 in the dense form; 10 a decade read the peak of
+* the WE loop at ss_27 and vcell -0.35 V as 0.56 where 200 read 0.74, and
+* 50 read the peak of the RE loop 3 % low at tt_27 and vcell 0
+.csparam points = {dense == 1 ? 200 : 100}
 
 * ----------------------------------------------------------------------
 * Supply, setpoints and controls
@@ -53,6 +59,7 @@ set num_threads=1
 * a second DC solution with a node at a rail would give a loop gain of the
 * wrong state, so the figures are printed only from the held setpoints
 op
+rusage time
 let off_we = abs(v(we) - v(vref))
 let off_re = abs(v(re) - v(vin))
 if off_we gt 0.02 or off_re gt 0.02
@@ -62,14 +69,16 @@ end
 
 * OTA1 loop, series injection then shunt injection
 alter @vprobe[acmag] = 1
-ac dec 10 10 10meg
+ac dec $&points 10 10meg
+rusage time
 let v_series = v(re)
 let i_series = i(vprobe)
 set plot_series = $curplot
 
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 10 10 10meg
+ac dec $&points 10 10meg
+rusage time
 let v_series = {$plot_series}.v_series
 let i_series = {$plot_series}.i_series
 let v_shunt  = v(re)
@@ -95,14 +104,16 @@ echo "peak_re = $&peak_re"
 * OTA2 loop, series injection then shunt injection
 alter @iprobe[acmag] = 0
 alter @vprobew[acmag] = 1
-ac dec 10 10 10meg
+ac dec $&points 10 10meg
+rusage time
 let v_series = v(wsense)
 let i_series = i(vprobew)
 set plot_series = $curplot
 
 alter @vprobew[acmag] = 0
 alter @iprobew[acmag] = 1
-ac dec 10 10 10meg
+ac dec $&points 10 10meg
+rusage time
 let v_series = {$plot_series}.v_series
 let i_series = {$plot_series}.i_series
 let v_shunt  = v(wsense)
@@ -122,4 +133,5 @@ echo "fu_we_khz = $&fu_we_khz"
 meas ac gain_we_beyond max gain_we from={2 * fu_we} to=10meg
 let peak_we = gain_we_beyond
 echo "peak_we = $&peak_we"
+rusage all
 .endc

@@ -11,6 +11,10 @@ potentiostat input-referred current noise with res_xhigh_po bodies
 .param fast   = 0
 .param vsup   = {vdd}
 .param vcm    = {max(0.35, 0.2 + abs(vcell) / 2)}
+.param dense  = 0
+
+* points a decade, 50 in the dense form
+.csparam points = {dense == 1 ? 50 : 10}
 
 * ----------------------------------------------------------------------
 * Supply, setpoints and controls
@@ -69,6 +73,7 @@ set wr_vecnames
 
 * replicas and temperature
 op
+rusage time
 let ohms_r0           = -1 / i(vreplica_r0)
 let ohms_bias_drop    = -1 / i(vreplica_bias_drop)
 let ohms_sample_delay = -1 / i(vreplica_sample_delay)
@@ -76,35 +81,40 @@ let kelvin_op         = v(kelvin)
 set plot_op = $curplot
 
 * transistor and ordinary resistor noise
-noise v(noise_out) itest dec 10 1 1k
+noise v(noise_out) itest dec $&points 1 1k
+rusage time
 let noise_mos = inoise_total
 let in_mos_pa = inoise_total * 1e12
 echo "in_mos_pa = $&in_mos_pa"
 set plot_noise = $curplot
 
 * test current to I_ctrl
-ac dec 10 1 1k
+ac dec $&points 1 1k
+rusage time
 let gain_test = mag(v(noise_out))
 set plot_test = $curplot
 
 * each body alone, 1 A
 alter @itest[acmag] = 0
 alter @ibody_r0[acmag] = 1
-ac dec 10 1 1k
+ac dec $&points 1 1k
+rusage time
 let gain_r0      = mag(v(noise_out))
 let impedance_r0 = mag(v(xdut.xbias.g) - v(xdut.pbias))
 set plot_r0 = $curplot
 
 alter @ibody_r0[acmag] = 0
 alter @ibody_bias_drop[acmag] = 1
-ac dec 10 1 1k
+ac dec $&points 1 1k
+rusage time
 let gain_bias_drop      = mag(v(noise_out))
 let impedance_bias_drop = mag(v(xdut.xbias.xeiref.a) - v(iref))
 set plot_bias_drop = $curplot
 
 alter @ibody_bias_drop[acmag] = 0
 alter @ibody_sample_delay[acmag] = 1
-ac dec 10 1 1k
+ac dec $&points 1 1k
+rusage time
 let gain_sample_delay      = mag(v(noise_out))
 let impedance_sample_delay = mag(v(xdut.xbias.xeiref.p) - v(xdut.xbias.xeiref.r))
 
@@ -124,4 +134,5 @@ wrdata noise_body.txt gain_test kelvin noise_mos
 + gain_r0 impedance_r0 ohms_r0
 + gain_bias_drop impedance_bias_drop ohms_bias_drop
 + gain_sample_delay impedance_sample_delay ohms_sample_delay
+rusage all
 .endc

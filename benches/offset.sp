@@ -11,6 +11,8 @@ potentiostat input offset of both followers
 .param fast   = 0
 .param vsup   = {vdd}
 .param vcm    = {max(0.35, 0.2 + abs(vcell) / 2)}
+.param dense  = 0
+.csparam tight = {dense}
 
 * ----------------------------------------------------------------------
 * Supply, setpoints and controls
@@ -39,9 +41,17 @@ cce ce 0   10p
 * ----------------------------------------------------------------------
 .control
 set num_threads=1
+
+* an operating point has no points to thin out; the dense form solves it
+* to a hundredth of the default relative tolerance
+if tight
+  option reltol=1e-5
+end
 op
+rusage time
 let vos_re_mv = 1000 * (v(re) - v(vin))
 let vos_we_mv = 1000 * (v(we) - v(vref))
 echo "vos_re_mv = $&vos_re_mv"
 echo "vos_we_mv = $&vos_we_mv"
+rusage all
 .endc

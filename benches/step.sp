@@ -12,6 +12,13 @@ potentiostat small steps of both setpoints
 .param vsup   = {vdd}
 .param vcm    = {max(0.35, 0.2 + abs(vcell) / 2)}
 .param vstep  = 1m
+.param dense  = 0
+
+* largest step 200 ns, 20 ns in the dense form, with trapezoidal
+* integration, as gear damps an oscillation numerically; longer steps damp
+* it too: fault ota_we_boost read 2.72 mV at 200 ns, 2.22 mV at 500 ns and
+* 1.35 mV at 1 us, against 2.79 mV dense
+.csparam tmax = {dense == 1 ? 20n : 200n}
 
 * ----------------------------------------------------------------------
 * Supply, setpoints and controls
@@ -42,7 +49,8 @@ cce ce 0   10p
 * ----------------------------------------------------------------------
 .control
 set num_threads=1
-tran 20n 150u
+tran 20n 150u 0 $&tmax
+rusage time
 
 * peak-to-peak of each electrode 50 us after its own step; a settled loop
 * leaves microvolts, and an oscillation grows from the step to the rails
@@ -52,4 +60,5 @@ let ring_we_mv = 1000 * pp_we
 let ring_re_mv = 1000 * pp_re
 echo "ring_we_mv = $&ring_we_mv"
 echo "ring_re_mv = $&ring_re_mv"
+rusage all
 .endc

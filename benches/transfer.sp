@@ -20,8 +20,9 @@ vpd   pd    0 0
 vfast fast  0 {fast * vsup}
 vctrl ictrl 0 {victrl}
 
-* swept cell voltage, setpoints
-vcell cell 0 0
+* cell voltage ramped at 1 mV/s, so that 15 pF on a node carries 15 fA
+* against the 120 pA of 0.01 % of full scale
+vcell cell 0 pwl(0 -0.7 1500 0.8)
 bvin  vin  0 v = max(0.35, 0.2 + abs(v(cell)) / 2) - v(cell) / 2
 bvref vref 0 v = max(0.35, 0.2 + abs(v(cell)) / 2) + v(cell) / 2
 
@@ -41,10 +42,18 @@ cce ce  0   10p
 * ----------------------------------------------------------------------
 .control
 set num_threads=1
-dc vcell -0.7 0.8 0.05
+
+* under ngbehavior=hsa every point of a dc sweep starts from a cold
+* operating point, which this cell reaches only by true gmin stepping,
+* while the ramp solves each point from the one before; the dc sweep of
+* transfer_dense.sp is its reference
+tran 1 1500 0 10
+rusage time
+
 let error = abs(i(vctrl) - (750n + i(vwe)))
 let err_pct_fs = 100 * vecmax(error) / 1.2u
 let idd_ua = vecmax(-i(vdd)) * 1e6
 echo "err_pct_fs = $&err_pct_fs"
 echo "idd_ua = $&idd_ua"
+rusage all
 .endc
