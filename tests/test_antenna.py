@@ -2,7 +2,6 @@
 # test_antenna.py  Magic antenna check passes, fails and refuses
 # ----------------------------------------------------------------------
 
-import importlib.util
 import os
 import subprocess
 import sys
@@ -14,12 +13,11 @@ import pytest
 from assayfront.blocks import CELLS
 from assayfront.tech import LAYERS
 
+from loader import load
+
 TOOL = Path(__file__).parents[1] / "tools" / "antenna.py"
 
-_spec = importlib.util.spec_from_file_location("antenna", TOOL)
-antenna = importlib.util.module_from_spec(_spec)
-sys.modules["antenna"] = antenna
-_spec.loader.exec_module(antenna)
+antenna = load(TOOL)
 
 # met1 length in um around the 400 gate ratio of the wire cell
 BELOW_LIMIT = 34.35

@@ -2,7 +2,6 @@
 # test_body_noise.py  res_xhigh_po body noise against hand values
 # ----------------------------------------------------------------------
 
-import importlib.util
 import math
 import re
 import subprocess
@@ -13,13 +12,12 @@ import pytest
 
 from assayfront import sizing
 
+from loader import load
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "body_noise.py"
 
-spec = importlib.util.spec_from_file_location("body_noise", SCRIPT)
-body_noise = importlib.util.module_from_spec(spec)
-sys.modules["body_noise"] = body_noise
-spec.loader.exec_module(body_noise)
+body_noise = load(SCRIPT)
 
 BOLTZMANN = 1.380649e-23     # J/K
 BANDWIDTH = 999.0            # Hz, 1 Hz to 1 kHz

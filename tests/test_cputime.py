@@ -2,7 +2,6 @@
 # test_cputime.py  CPU timer reports, passes exit codes and refuses
 # ----------------------------------------------------------------------
 
-import importlib.util
 import re
 import signal
 import subprocess
@@ -11,12 +10,11 @@ from pathlib import Path
 
 import pytest
 
+from loader import load
+
 TOOL = Path(__file__).parents[1] / "tools" / "cputime.py"
 
-_spec = importlib.util.spec_from_file_location("cputime", TOOL)
-cputime = importlib.util.module_from_spec(_spec)
-sys.modules["cputime"] = cputime
-_spec.loader.exec_module(cputime)
+cputime = load(TOOL)
 
 BURN_S = 0.3
 LOOSE  = 3.0

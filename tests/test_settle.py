@@ -2,7 +2,6 @@
 # test_settle.py  Settling-time measurement of the wake-up benches
 # ----------------------------------------------------------------------
 
-import importlib.util
 import math
 import subprocess
 import sys
@@ -10,13 +9,12 @@ from pathlib import Path
 
 import pytest
 
+from loader import load
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "settle.py"
 
-spec = importlib.util.spec_from_file_location("settle", SCRIPT)
-settle = importlib.util.module_from_spec(spec)
-sys.modules["settle"] = settle
-spec.loader.exec_module(settle)
+settle = load(SCRIPT)
 
 EDGE  = 20e-6
 FINAL = 750e-9
