@@ -42,8 +42,8 @@ the debug lines are missing.
 
 ``make antenna`` writes the views and runs the check on every
 ``build/gds/*.gds``, taking the file stem as the top cell name. It fails when
-any cell fails or when no GDS file exists. ``.ci/run`` calls it after
-``make test`` and before the sign-off.
+any cell fails or when no GDS file exists. ``make signoff`` runs it before
+the sign-off, and a failure stops the sign-off.
 
 2 Rules
 -------

@@ -134,10 +134,12 @@ A row whose test or run is not built yet names the step that builds it.
        cores.
      - moderate
      - Short bench forms, and the signoff run time recorded at each landing.
-     - .ci/run prints the signoff run time. The signoff run of af8ec12
-       took about 50 minutes on eight cores shared with other runs (spec
-       1925 s, faults 1021 s), so the bound is not met; two cores were not
-       run (pending row assayfront:study:ci_time).
+     - .ci/run prints the CPU seconds of the signoff run and of the
+       whole run through tools/cputime.py. The run of .ci/run on a clean
+       clone of 4c2165c took 13651 CPU s for the signoff run against 4800
+       and 14260 CPU s in all against 7200 (2488 s of wall time on eight
+       cores), so the bound is not met (doc/ci_time.rst, pending row
+       assayfront:study:ci_time).
 
 2 Second review
 ---------------

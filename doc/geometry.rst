@@ -149,8 +149,8 @@ GDS returns code 1.
 
 ``make geometry`` writes the views and runs the check on every
 ``build/gds/*.gds`` with its ``build/views/*.spice``. It fails when any cell
-fails or when no GDS file exists. ``.ci/run`` calls it right after
-``make antenna``. The tests in ``tests/test_geometry.py`` plant each fault in
+fails or when no GDS file exists. ``make signoff`` runs it after
+``make antenna`` and before the sign-off. The tests in ``tests/test_geometry.py`` plant each fault in
 a copy of a built GDS or netlist.
 
 4 Results

@@ -92,9 +92,9 @@ The folders are listed below.
 | `src/assayfront` | the library (`dev`, `prims`, `logic`, `route`, `bias`, `blocks`, `ota`, `sizing`, `gmid`, `ota_sizing`, `geometry`, `views`, `readback`, `build`), its gm/ID tables (`doc/gmid.rst`) and the OTA hand sizing (`doc/ota_sizing.rst`) |
 | `signoff` | sign-off configuration, the locked specification and the pending list |
 | `schematics` | SPICE schematics drawn apart from the layouts, against which `signoff` checks them |
-| `benches` | ngspice benches run by `signoff`, and their measurement scripts |
+| `benches` | ngspice benches run by `signoff`, and their measurement scripts; each bench has a short form and a dense form (`doc/ci_time.rst`) |
 | `studies` | design studies with their generators and results |
 | `views` | committed SPICE and LEF views, compared with fresh ones by `signoff` |
 | `tests` | pytest suite, own inputs in `tests/cases`, planted faults in `tests/faults` |
-| `tools` | generators of committed data files, and the project's own antenna and geometry checks |
+| `tools` | generators of committed data files, the project's own antenna and geometry checks, and the CPU-time wrapper and profile of CI (`doc/ci_time.rst`) |
 | `doc` | design notes and the design review table |
