@@ -11,7 +11,7 @@ import pytest
 
 TOOL = Path(__file__).parents[1] / "tools" / "profile.py"
 
-# profile_two_benches, every figure worked out by hand from its logs
+# profile_two_benches, every figure summed from its logs apart from the tool
 TWO_BENCHES = """\
 =====  ====  =========  ====  ====  ====  ======  =======  =======  =============
 bench  runs  netlist s  op s  dc s  ac s  tran s  noise s  total s  largest run s
