@@ -190,6 +190,9 @@ ring_we_mv 2.72 mV at 200 ns, 2.22 mV at 500 ns and 1.35 mV at 1 µs,
 against 2.79 mV in the dense form, and it fails step_ring_we_fast with the
 short form (scratch clone, ``short_dense.py --fault``).
 
+The bench bias_ac is run by no row, so signoff does not run it. It keeps
+its single form of 100 AC points a decade and was not compared.
+
 The faults run the same decks as their rows, so each fault run costs what
 a run of its row's short form costs.
 
