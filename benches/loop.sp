@@ -52,6 +52,12 @@ iprobe  0       re    dc 0 ac 0
 vprobew wsense  we    dc 0 ac 0
 iprobew 0       wsense dc 0 ac 0
 
+* every AC run solves its own operating point from a cold start
+* (doc/ci_time.rst 2); it is reached only by gmin stepping, as direct
+* iteration never converges on this cell, so direct iteration is skipped
+* (noopiter), and KLU factors the matrix
+.option noopiter klu keepopinfo
+
 * ----------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------
@@ -64,21 +70,25 @@ if load_set < 0 or load_set > 4 or load_set ne floor(load_set)
   quit 1
 end
 
+* keepopinfo keeps each AC run's operating point as the plot opN before
+* acN, so no separate op is solved
 * a second DC solution with a node at a rail would give a loop gain of the
-* wrong state, so the figures are printed only from the held setpoints
-op
-rusage time
-let off_we = abs(v(we) - v(vref))
-let off_re = abs(v(re) - v(vin))
-if off_we gt 0.02 or off_re gt 0.02
-  echo "loop: WE or RE is off its setpoint at the operating point"
-  quit 1
-end
+* wrong state, so the figures are printed only if the operating point of
+* each of the four AC runs holds both setpoints; a missing op plot leaves
+* the offsets at 1 V and stops the run
 
 * OTA1 loop, series injection then shunt injection
 alter @vprobe[acmag] = 1
 ac dec $&points 10 10meg
 rusage time
+let off_we = 1
+let off_re = 1
+let off_we = abs(op1.v(we) - op1.v(vref))
+let off_re = abs(op1.v(re) - op1.v(vin))
+if off_we gt 0.02 or off_re gt 0.02
+  echo "loop: WE or RE is off its setpoint at the operating point of AC run 1"
+  quit 1
+end
 let v_series = v(re)
 let i_series = i(vprobe)
 set plot_series = $curplot
@@ -87,6 +97,14 @@ alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec $&points 10 10meg
 rusage time
+let off_we = 1
+let off_re = 1
+let off_we = abs(op2.v(we) - op2.v(vref))
+let off_re = abs(op2.v(re) - op2.v(vin))
+if off_we gt 0.02 or off_re gt 0.02
+  echo "loop: WE or RE is off its setpoint at the operating point of AC run 2"
+  quit 1
+end
 let v_series = {$plot_series}.v_series
 let i_series = {$plot_series}.i_series
 let v_shunt  = v(re)
@@ -114,6 +132,14 @@ alter @iprobe[acmag] = 0
 alter @vprobew[acmag] = 1
 ac dec $&points 10 10meg
 rusage time
+let off_we = 1
+let off_re = 1
+let off_we = abs(op3.v(we) - op3.v(vref))
+let off_re = abs(op3.v(re) - op3.v(vin))
+if off_we gt 0.02 or off_re gt 0.02
+  echo "loop: WE or RE is off its setpoint at the operating point of AC run 3"
+  quit 1
+end
 let v_series = v(wsense)
 let i_series = i(vprobew)
 set plot_series = $curplot
@@ -122,6 +148,14 @@ alter @vprobew[acmag] = 0
 alter @iprobew[acmag] = 1
 ac dec $&points 10 10meg
 rusage time
+let off_we = 1
+let off_re = 1
+let off_we = abs(op4.v(we) - op4.v(vref))
+let off_re = abs(op4.v(re) - op4.v(vin))
+if off_we gt 0.02 or off_re gt 0.02
+  echo "loop: WE or RE is off its setpoint at the operating point of AC run 4"
+  quit 1
+end
 let v_series = {$plot_series}.v_series
 let i_series = {$plot_series}.i_series
 let v_shunt  = v(wsense)

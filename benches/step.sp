@@ -46,6 +46,11 @@ xdut vdd vss vin vref re ce we iref ictrl pd fast potentiostat
 .include benches/electrodes.inc
 xcell we ce re sol electrodes load={load}
 
+* the operating point of this cell is reached only by gmin stepping, as
+* direct iteration never converges on it (doc/ci_time.rst 2), so direct
+* iteration is skipped (noopiter), and KLU factors the matrix
+.option noopiter klu
+
 * ----------------------------------------------------------------------
 * Control
 * ----------------------------------------------------------------------

@@ -120,6 +120,9 @@ transfer with the bench ``transfer_dense``. The forms are listed below.
    * - bias
      - step limit 500 ns, gear, reltol 1e-5, vntol 1e-8 V, abstol 1e-15 A
      - step limit 200 ns, same tolerances
+   * - psrr
+     - one AC point at 1 kHz at the default tolerance
+     - the same point with the operating point at reltol 1e-5
 
 The tolerances between the forms are 0.5° of phase margin, 2 % of
 unity-gain frequency and of loop peak, 2 % or 0.2 µs of a settling time,
@@ -261,3 +264,68 @@ step or transfer run one. Loop alone takes 5746 CPU s. The bias bench
 costs 2511 CPU s on the extracted bias_rc with its tighter tolerances. The
 row ``assayfront:study:ci_time`` keeps both figures until the targets are
 met.
+
+6 Loop bench with four operating points, and the load-set rows
+---------------------------------------------------------------
+
+The electrode load set adds 144 loop runs and 144 step runs (four loads,
+three vcell points, twelve corners) and the psrr rows 60 runs. They were
+budgeted on a signoff run of the working tree of this step with the old
+loop bench, taken in a scratch copy with ``tools/cputime.py`` on eight
+cores: the signoff run took 8198 CPU s, 4344 s of them in 264 loop runs,
+against 6081 CPU s for the whole signoff run of c95a46e. That would have
+taken the whole ``.ci/run`` past 7200 CPU s.
+
+The loop bench was therefore changed, without changing its figures'
+definitions:
+
+- ``.option keepopinfo`` keeps the operating point of each AC run as the
+  plot ``opN`` before ``acN``. The separate ``op`` of the setpoint guard is
+  gone, and the guard now reads the operating point of each of the four AC
+  runs (a run without its op plot stops, tests/test_loop_bench.py).
+- ``noopiter`` skips direct iteration, which never converges on this cell
+  (section 2), and ``klu`` factors the matrix. Step and psrr take the same
+  two options.
+
+On one loop run (tt_27, vcell 0, load 0, ngspice alone on the machine)
+the old bench took 13.2 CPU s, KLU alone 11.1 s and KLU with noopiter
+10.5 s, with the same four figures to the printed digits; the changed bench
+took 12.2 CPU s for the two runs at fast 0 and 1. It read pm_re_deg 66.329
+and pm_we_deg 65.452 against 66.334 and 65.463 of the old bench: every AC
+run now starts its own cold operating point without the guard's op before
+it, and the two solutions differ within the solver's tolerances. The step
+bench read the same ring figures to four digits at tt_27, vcell 0.8 V and
+load 1, and the psrr bench the same figures at tt_27 and vcell 0.
+
+At the least margin of the WE loop on the test cell (ss_m40, vcell 0,
+load 0) the short form read pm_we_deg 55.639 and peak_we 0.5484, the dense
+form of 200 AC points a decade 55.642 and 0.5533: 0.003° and 0.9 %, inside
+the 0.5° and 2 % of section 3 (``signoff sim ... loop --at dense=0`` and
+``--at dense=1`` on the working tree of this step).
+
+The signoff run of the same working tree with the changed benches took
+5852 CPU s (``cputime: signoff run: 5852.31 s CPU, 932.64 s wall, 8 cores,
+target 4800 s CPU, over``). Its profile (``tools/profile.py``) is:
+
+.. code-block:: text
+
+   ========  ====  =========  ====  ====  ====  ======  =======  =======  =============
+   bench     runs  netlist s  op s  dc s  ac s  tran s  noise s  total s  largest run s
+   ========  ====  =========  ====  ====  ====  ======  =======  =======  =============
+   bias       124         42                      1123              1165           40.4
+   loop       264        189              2081                      2270           25.3
+   noise       36         29    63         247               61      400           20.1
+   offset     200        130   286                                   416            3.2
+   psrr        60         38                69                       107            2.7
+   step       252        156                       523               679            4.2
+   transfer   204        125                       489               614            4.8
+   all       1140        709   349        2397    2135       61     5650           40.4
+   ========  ====  =========  ====  ====  ====  ======  =======  =======  =============
+
+The psrr bench's two forms read the same figures at its least point
+(ss_m40, vcell 0.8 V): vcell_db 26.795 and ictrl_na_per_v 62.498 in both
+(``signoff sim ... psrr --at dense=0`` and ``--at dense=1``).
+
+The signoff target of 4800 CPU s stays unmet (row
+``assayfront:study:ci_time``). The noise, transfer and offset benches were
+not changed, and their ops still start with direct iteration.

@@ -657,3 +657,131 @@ did not show the oscillation with fast high. It did not check the
 internal poles of the folding stage, the res_high_po and MIM corners, the
 offset rows, the power-down current, the sleep-node trajectories, the
 crossing corners at 1.14 V, area, layout or E_Iref.
+
+7 Review of OTA2's output stage (plan change 10)
+------------------------------------------------
+
+Section 10 of doc/plan_changes.rst changes the architecture of OTA2, so a
+separate review read only the locked specification, the plan and
+doc/plan_changes.rst, with section 10 as the change under review, and
+worked cases through them with short decks of its own, rebuilt from the
+documents with the combined library (kept in a scratch folder of the
+review, not in the project). Its findings are given below with what became
+of each. Figures marked as estimates are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 20 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - How shown
+     - State
+   * - G1
+     - The copy's σ(ΔI) with pfet_01v8 W 400 L 1 µm and nfet_01v8 W 20 L
+       4 µm is 5.59 nA at +640 nA and 6.89 nA at −560 nA at tt and 27 °C
+       (7.56 nA at ss and −40 °C) against the 1.0 nA line of section 8, and
+       σ = 1.0 nA would need about 34000 µm² for the four devices, as the
+       0.2 V of headroom keeps them in weak inversion. Section 10 did not
+       list transfer_error_mismatch among its misses.
+     - serious
+     - simulated, 200 pairs a corner on the review's decks
+     - Open. transfer_error_mismatch is unmet at 1.669 % (doc/ota_schematic.rst
+       7) and listed in signoff/pending; section 10 now lists it. A scheme
+       that exchanges or trims the copy is not tried.
+   * - G2
+     - At −40 °C V_SG(op) + V_GS(on) at the quiescent current is 1.14 to
+       1.19 V, which leaves the floating pair 6 to 60 mV, so the quiescent
+       current is set by vdda and not by the ratios, and the PMOS
+       translinear stack has no headroom at any −40 °C corner. At 1.14 V
+       (the crossing study of section 7.4) the quiescent current falls to
+       about 1.5 nA (estimate), where the WE margin is likely below 55°.
+     - moderate
+     - simulated on the review's decks
+     - Open, listed as assayfront:study:review_g1_to_g6. The op of the psrr
+       deck at ss_m40 agrees: vfp 13 mV above vss and 0.5 nA in the floating
+       PMOS (doc/ota2_stage.rst 5). Section 10 now states the supply-limited
+       mode. The 1.14 V case was not run.
+   * - G3
+     - The NMOS output and copy at 560 nA give 127 pA at tt and 27 °C and
+       144 pA at ss and −40 °C at vcell −0.7 V against 100 pA.
+     - moderate (stretch row)
+     - simulated, .noise on the review's decks
+     - Open. noise_ends reads 131.2 pA at ff_m40 (doc/ota_schematic.rst 7),
+       listed. The review's W 40 L 8 µm (about 64 pA by estimate) was not
+       tried, as it lowers the output pole that the WE margin of 0.62° rests
+       on.
+   * - G4
+     - The compensation units sit on a2 and b2, folding nodes that float in
+       sleep behind the single supply switch. Their restore current flows
+       through the output devices and the copy into I_ctrl, and a drift of
+       59 mV at b2 or 120 mV at a2 uses the wake-up line (estimate).
+     - moderate
+     - by calculation
+     - Open, for the wake-up step (the hold of first-stage nodes in sleep).
+   * - G5
+     - The area items of the plan sum to 39245 µm² of the 40000 µm² stretch
+       row before the output stage, switches and routing.
+     - minor (stretch row)
+     - by calculation
+     - Open with the area row.
+   * - G6
+     - Section 10 cited the noise line as section 5.5 (it is 5.3), said the
+       quiescent current follows the ratios at every corner, and left the
+       10 nA premise of sections 4.2 and 5.3 standing.
+     - minor
+     - by reading
+     - Corrected in section 10.
+
+The review found no fault in the noise of the class-AB devices at vcell 0
+(9.5 pA at tt and 27 °C, 14.9 pA at ff and 85 °C against the 40 pA line),
+in the headroom at the sinking end, in the quiescent current of 4.2 nA at
+ss and −40 °C, or in the arithmetic of section 8. It did not check the
+phase margins or the supply rejection (the summing-branch currents are not
+in the documents), the supply and power-down currents, the wake-up
+transient, the reversal error, the offsets, OTA1 or extracted parasitics.
+
+7.1 Earlier findings with the new stage
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Finding
+     - Case
+     - Run and state
+   * - Second review, case 5
+     - Plain Miller compensation of OTA2 holds the supply rejection of WE
+       near 38 to 44 dB at 1 kHz.
+     - benches/psrr.sp now runs at every corner and the five vcell points.
+       With indirect compensation the cell voltage is rejected by 42.2 dB
+       to 57.8 dB at vcell 0 and by 26.8 dB at its least (ss_m40, +0.8 V),
+       against 60 dB (signoff run of this step, doc/ota_schematic.rst 7).
+       The case holds; psrr_vcell and psrr_vcell_window are listed.
+   * - C2
+     - A margin of 0.9 nA on a random 3σ of 6.1 nA fails a point in about
+       9 % of 40-sample runs.
+     - The copy line of the budget is not met at all: mean and 3σ of the
+       transfer error is 1.669 % (20.0 nA) at tt_27 and victrl 0.3 V
+       (signoff run of this step). The margin question stays open behind
+       transfer_error_mismatch.
+   * - C9
+     - OTA1 with the same Miller supply path gives about 38 dB at RE and
+       10 nA/V at I_ctrl.
+     - The psrr bench measures the cell voltage, RE against WE, and I_ctrl.
+       Supply to I_ctrl is 46.1 to 51.9 nA/V at vcell 0 and up to 68.7 nA/V
+       at +0.8 V (signoff run of this step). A probe of the split ictrl pin
+       at tt_27 and vcell 0 on stage c (a scratch deck of this step, not
+       kept) gave 1.0 nA/V from bias_rc and 49.0 nA/V from OTA2's copy, so
+       OTA1 does not reach I_ctrl directly; its share of the cell voltage
+       was not separated. Listed under psrr_ictrl.
+   * - E4 and F2
+     - The copy of OTA2 in weak inversion misses the mismatch line.
+     - Four times the gate area of the study's stage b: 1.669 % against
+       4.705 %, still unmet (G1).
+   * - F5
+     - Miller compensation to the gate gives 29 to 30 dB and 38 to 43 nA/V.
+     - As case 5 and C9: 42.2 dB at vcell 0 at its least and 26.8 dB at
+       +0.8 V; 46 to 69 nA/V.

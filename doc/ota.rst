@@ -28,22 +28,26 @@ small fixed current while the NMOS pair is off. The bottom sources are a
 long nfet_01v8_lvt mirror. Each OTA derives its cascode and steering
 voltages from the 250 nA that ``bias_rc`` sources into its ``ibn`` input.
 
-Each OTA is compensated by a Miller capacitor from the output to the gate of
+OTA1 is compensated by a Miller capacitor from the output to the gate of
 its output device, in series with a res_high_po_0p35 nulling resistor:
 5 × cap_mim_m3_1 of 29 µm (8.4 pF) with 60 µm of resistor (61 kΩ at tt and
-27 °C) in OTA1, and the same capacitor with 250 µm (250 kΩ) on the gate of
-OTA2's PMOS output device. A return into the source of the NMOS folding
-cascode (``b2``) was tried first and oscillated (``doc/plan_changes.rst``
-section 9).
+27 °C). OTA1 ends in a pfet_01v8_lvt output device with an nfet_01v8_lvt
+sink of 2 µA (``doc/plan_changes.rst`` section 9).
 
-OTA1 ends in a pfet_01v8_lvt output device with an nfet_01v8_lvt sink of 2 µA. OTA2 ends in a pfet_01v8 and an nfet_01v8 output
-device, each with a cascode, and a copy of both with its own cascodes into
-ictrl. The NMOS output current is a push current from ``pbias`` less a
-mirrored copy of the PMOS output current, which sets a quiescent current of
-about 6 nA by device ratios and a largest sink current of about 800 nA.
-The push current does not change with ``fast``, because a fourfold push
-current while ``fast`` was high made the WE loop oscillate. The reasons for
-these choices are in ``doc/plan_changes.rst`` section 9.
+OTA2 holds stage c of ``doc/ota2_stage.rst`` (``doc/plan_changes.rst``
+section 10). Its summing branch ends in the two output gates, gp below
+the PMOS cascode and gn above the NMOS cascode, joined by a floating
+pfet_01v8_lvt (in a well tied to its source) and a floating
+nfet_01v8_lvt. Two translinear stacks set their gates, so that the
+quiescent current follows device ratios where the supply leaves the
+floating pair its headroom: 26.3 nA in each output device at tt and 27 °C
+and vcell 0, 4.2 nA at ss and −40 °C, where it is set by vdda, and 49.5 nA
+at ff and 85 °C. OTA2 ends in a pfet_01v8 and an nfet_01v8 output device,
+each with a cascode, and a copy of both with its own cascodes into ictrl.
+Its compensation is indirect: 3 units of 29 µm from the output to a2, the
+source of the PMOS summing cascode, 6 units to b2, the source of the NMOS
+summing cascode, and one 5 µm unit from each gate to the output. Nothing in
+OTA2 changes with ``fast``.
 
 In power-down one pfet_01v8 switch opens the OTA's supply ``vdda``, and a
 transmission gate ties the output to the setpoint input (CE to vin and WE
@@ -101,11 +105,15 @@ NMOS pair              nfet_01v8_lvt 40/10                 the same
 tail from pbias        pfet_01v8_lvt 0.8/12, 100 nA        pfet_01v8_lvt 0.48/12, 60 nA
 fixed top sources      pfet_01v8_lvt 2.1/120, 25 nA        pfet_01v8_lvt 1.26/126, 15 nA
 bottom mirror          nfet_01v8_lvt 1.6/220               the same
-output                 pfet_01v8_lvt 8/1                   pfet_01v8 200/0.5, nfet_01v8 20/0.5
+output                 pfet_01v8_lvt 8/1                   pfet_01v8 400/1, nfet_01v8 20/4
 output cascodes        none                                pfet_01v8 200/0.5, nfet_01v8 20/1
 copy                   none                                equal to the output and cascodes
-compensation           5 × cap_mim_m3_1 29 µm, 8.4 pF      the same
-nulling resistor       res_high_po_0p35 l = 60 µm          l = 250 µm
+floating pair          none                                pfet_01v8_lvt 40/4, nfet_01v8_lvt 4/4
+translinear diodes     none                                pfet_01v8 45/1, pfet_01v8_lvt 80/4;
+                                                           nfet_01v8 1/4, nfet_01v8_lvt 40/4
+compensation           5 × cap_mim_m3_1 29 µm, 8.4 pF      3 units 29 µm at a2, 6 at b2,
+                                                           5 µm from each gate
+nulling resistor       res_high_po_0p35 l = 60 µm          none
 supply switch          pfet_01v8 80/0.5                    the same
 =====================  ==================================  ================================
 

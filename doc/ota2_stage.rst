@@ -45,13 +45,13 @@ in nA, from operating points of the loop deck at load 0 (``show m`` in a
 copy of the run folder, not kept). Stage b exceeds the 10 nA of the plan at the hot
 corners.
 
-=====  ======  =====  ======
-Stage  ss_m40  tt_27  ff_85
-=====  ======  =====  ======
-a      not run 6.1    not run
-b      3.8     11.6   23
-d      4.7     26.5   56
-=====  ======  =====  ======
+=====  =======  =====  =======
+Stage  ss_m40   tt_27  ff_85
+=====  =======  =====  =======
+a      not run  6.1    not run
+b      3.8      11.6   23
+d      4.7      26.5   56
+=====  =======  =====  =======
 
 2 Results
 ---------
@@ -199,3 +199,55 @@ value and reason:
 - psrr_vcell and psrr_ictrl: best 64.5 dB at ff_85 but 42.4 dB at ss_m40
   (c), and 46 nA/V to 51 nA/V in every candidate against 10 nA/V.
 - step ring on the open WE: best 0.76 mV (d) against 0.5 mV.
+
+5 Stage c on the test cell at twelve corners
+--------------------------------------------
+
+The study of sections 1 to 4 ran three corners. With stage c in
+``ota.OtaWe`` the loop bench was run on the test cell (load 0) at all
+twelve corners and the five vcell points
+(``results/loop_c__load0_12.txt``). The least PM_we was 50.8° at ff_m40
+and +0.8 V, and 51.6° at tt_m40 and 53.0° at ss_m40, both at +0.8 V, so
+the binding row phase_margin_we would have failed at the cold corners.
+Attempts g to o change only the compensation units, the direct capacitors
+and the quiescent current of c (``candidates.py``), and were run at the
+cold corners first (``results/loop_*__cold.txt``) and on the supply-rejection
+deck at tt_27 and vcell 0 (``results/psrr_*__tt27.txt``).
+
+=====  ===========================================  ============  ===========
+Name   Change to c                                  least PM_we   vcell_db
+                                                    load 0 (4)    tt_27, dB
+=====  ===========================================  ============  ===========
+c      none                                         50.8°         52.3
+g      4 units at a2 and 3 at b2                    54.8°         38.7
+h      direct capacitors of 12 µm                   52.7° (1)     59.8
+i      5 units at a2                                56.4° (2)     32.0
+j      4 units at b2                                53.2°         53.0
+k      6 units at b2                                54.0°         52.4
+l      k, twice the quiescent current (3)           55.2°         52.5
+m      c, twice the quiescent current (3)           50.7°         49.7
+n      k, direct capacitors of 5 µm                 54.6°         50.9
+o      l, direct capacitors of 5 µm                 55.6° (2)     50.4
+=====  ===========================================  ============  ===========
+
+(1) at ss_m40, tt_27 and ff_85 only, on loads 0 and 2. (2) over all twelve
+corners and five vcell points (``results/loop_i__load0_12.txt`` and
+``results/loop_o__load0_12.txt``). (3) the outer translinear diodes at half
+their width: the PMOS diode W 45 µm and the NMOS diode W 1 µm. (4) c over
+all twelve corners; g at tt_m40, ss_m40, ff_m40 and ff_27 with vcell 0,
++0.35 and +0.8 V; j and k at tt_m40, ss_m40 and ff_m40, l, m, n and o
+also at ff_85, with vcell 0 and +0.8 V.
+
+Units at a2 raise the margin at +0.8 V, where the PMOS output device
+carries the cell current, but a2 is referred to vdda, and five units there
+lower the supply rejection of the cell voltage by 20 dB. Units at b2 are
+referred to vss and leave it near 52 dB; they raise the margin at +0.8 V
+and lower it at vcell 0, where a higher quiescent current moves the output
+pole back up. Attempt o meets 55° at every corner and vcell point on the
+test cell, least 55.64° at ss_m40 and vcell 0, and is the stage that
+``ota.OtaWe`` holds (doc/plan_changes.rst 10). Its quiescent current per
+output device at vcell 0 is 4.2 nA at ss_m40, 26.3 nA at tt_27 and 49.5 nA
+at ff_85 (op of the signoff sim psrr decks of this step). At ss_m40 the
+sink of the PMOS translinear stack sits 13 mV above vss and the floating
+PMOS carries 0.5 nA, so the PMOS loop has no headroom there; this is open
+(doc/ota_sizing.rst names it too).

@@ -4,6 +4,10 @@ OTA schematics against the rows
 1 Results
 ---------
 
+Sections 1 to 6 hold the figures of OTA2's earlier output stage (a push
+current less a mirrored copy, with a Miller capacitor to the gate). The
+figures of the stage that ``ota.OtaWe`` now holds are in section 7.
+
 The rows of the potentiostat were run on the schematics ``ota_re``,
 ``ota_we`` and ``potentiostat`` (``doc/ota.rst``) with ``bias_rc`` as
 extracted, before any OTA layout exists. Unless a figure names another
@@ -145,3 +149,69 @@ vcell     OTA1 mean, σ       OTA2 mean, σ
 The mean ± 3σ is at most 1.346 mV for OTA1 (at vcell = 0 V) and 1.474 mV
 for OTA2 (at −0.7 V), against ±2.0 mV, and σ stays below the 0.5 mV line
 of the plan at every point.
+
+7 OTA2 with stage c
+-------------------
+
+``ota.OtaWe`` now holds stage c of doc/ota2_stage.rst as tuned in its
+attempt o (doc/ota2_stage.rst 5, doc/plan_changes.rst 10). The figures
+below come from one signoff run (``make signoff`` under
+``tools/cputime.py``) of the working tree that this step commits, taken in
+a scratch copy next to a copy of the shared folder on eight cores. Its tree
+differed from the commit only in doc/ files and in signoff/pending, which
+change no figure. The benches ran with ``--schematic`` at the twelve
+corners, and the mismatch rows with 40 samples at tt and 27 °C.
+
+===========================  ==========  ==========  ===============================  ======
+Row                          Limit       Worst       Worst point                      State
+===========================  ==========  ==========  ===============================  ======
+phase_margin_re (and _fast)  ≥ 55°       56.30°      ss_27, vcell −0.35 V             met
+phase_margin_we (and _fast)  ≥ 55°       55.62°      ss_m40, vcell 0 V                met
+loop_peak_re (and _fast)     ≤ 1         0.392       ss_m40, vcell +0.35 V            met
+loop_peak_we (and _fast)     ≤ 1         0.565       tt_m40, vcell 0 V                met
+step_ring_we (and _fast)     ≤ 0.5 mV    0.168 mV    ss_85, vcell 0 V                 met
+step_ring_re (and _fast)     ≤ 0.5 mV    0.046 mV    ss_85, vcell −0.7 V              met
+transfer_error               ≤ 1.0 %     0.464 %     ff_85, victrl 0.7 V              met
+supply_current               ≤ 10 µA     6.854 µA    ff_85                            met
+offset_re (mean ± 3σ)        ±2.0 mV     +1.528 mV   tt_27, vcell −0.7 V              met
+offset_we (mean ± 3σ)        ±2.0 mV     −1.600 mV   tt_27, vcell 0 V                 met
+noise                        ≤ 100 pA    21.05 pA    ff_85, vcell 0 V                 met
+transfer_error_mismatch      ≤ 1.0 %     1.669 %     tt_27, victrl 0.3 V              unmet
+phase_margin_re_loads        ≥ 55°       29.53°      ff_37, load 3, vcell −0.7 V      unmet
+phase_margin_we_loads        ≥ 55°       6.70°       tt_m40, load 4, vcell 0 V        unmet
+loop_peak_re_loads           ≤ 1         2.175       ff_m40, load 4, vcell +0.8 V     unmet
+loop_peak_we_loads           ≤ 1         0.676       ff_m40, load 1, vcell −0.7 V     met
+step_ring_we_loads           ≤ 0.5 mV    0.621 mV    tt_m40, load 1, vcell +0.8 V     unmet
+step_ring_re_loads           ≤ 0.5 mV    0.334 mV    ff_37, load 4, vcell −0.7 V      met
+noise_ends (stretch)         ≤ 100 pA    131.2 pA    ff_m40, vcell −0.7 V             unmet
+psrr_vcell (stretch)         ≥ 60 dB     42.19 dB    ff_m40, vcell 0 V                unmet
+psrr_ictrl (stretch)         ≤ 10 nA/V   51.86 nA/V  ss_m40, vcell 0 V                unmet
+psrr_vcell_window (stretch)  ≥ 60 dB     26.79 dB    ss_m40, vcell +0.8 V             unmet
+psrr_ictrl_window (stretch)  ≤ 10 nA/V   68.66 nA/V  ff_m40, vcell +0.8 V             unmet
+===========================  ==========  ==========  ===============================  ======
+
+Every binding row that has a bench is met on the schematic, with 0.62° of
+margin on the WE loop. The load-set rows (loads 1 to 4 of
+doc/electrode_loads.rst at vcell −0.7, 0 and +0.8 V) miss as the study
+found: on the open WE the WE loop reads 18.5° at its least, on cfm_disk
+43.2°, and on the capacitive loads both loops fail (PM_we 6.7° to 55.7°,
+PM_re down to 29.5°, peak_re up to 2.18). The step ring stays within
+0.5 mV at every load but the open WE (0.621 mV and one more point of 144).
+The psrr rows miss at every point, and most at the window ends. Supply to
+I_ctrl follows the current of the compensation units at a2 and of the
+PMOS input device's well capacitance on WE (hand estimate 50.1 nA/V
+against 48.8 nA/V at tt_27 and vcell 0, tests/test_psrr_estimate.py).
+From the earlier stage, transfer_error_mismatch fell from 4.705 % to
+1.669 % and noise_ends from 387.6 pA to 131.2 pA; the noise row at vcell 0
+rose from 16.10 pA to 21.05 pA with the higher quiescent current.
+
+The same run applied the four faults to copies of the project. The
+refreshed ``copy_double_width`` failed transfer_error with 52.5 % at ff_85
+and victrl 0.3 V, at all 36 points. The refreshed ``ota_we_boost`` raises
+the first stage's tail fourfold while fast is high, as there is no push
+current left to raise, and failed step_ring_we_fast with 32.1 mV at
+ff_m40 and vcell 0, at 11 of 36 points.
+
+The figures of sections 3 to 6 (offsets with 500 samples, the noise
+contributions and the split of the mismatch error) were not rerun for the
+new stage.

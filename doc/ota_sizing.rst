@@ -6,10 +6,13 @@ OTA hand sizing
 
 ``src/assayfront/ota_sizing.py`` sizes OTA1 (``ota_re``) and OTA2 (``ota_we``)
 from hand formulas and sets every figure beside its budget line. It reads the device
-sizes from the Mosfet fields of ``OtaRe()`` and ``OtaWe()``, the bias line from
-``schematics/bias_rc.spice`` and gm/id, gds/id and V_GS from the packaged gm/ID
-tables. The command below prints the tables of sections 2 to 4 for one
-corner, and ``--check`` adds the runs of section 5.
+sizes from the Mosfet fields of ``OtaRe()`` and from the devices of ``OtaWe()``'s
+netlist by instance name, the bias line from ``schematics/bias_rc.spice`` and
+gm/id, gds/id and V_GS from the packaged gm/ID tables. OTA2 is the stage of
+``doc/ota2_stage.rst``, whose summing branch is split into the output gates gp
+and gn and joined by the floating pair mfp and mfn, with indirect compensation
+into the cascode sources a2 and b2. The command below prints the tables of
+sections 2 to 4 for one corner, and ``--check`` adds the runs of section 5.
 
 ::
 
@@ -32,13 +35,34 @@ gm, gds, V_GS         Table look-up at the device's id/W. A device longer than
                       is used and V_GS is unknown.
 pfet_01v8, nfet_01v8  No table exists, so the lvt table of the same polarity
                       is read at the device's own size and current.
-GBW                   gm of one input device over 2π Cc, with Cc the Miller
-                      capacitor from the MIM units between z and out at
-                      2 fF/µm². The nulling resistor does not enter.
+GBW                   gm of one input device over 2π Cc. In OTA1, Cc is the
+                      Miller capacitor from the MIM units between z and out
+                      at 2 fF/µm², and the nulling resistor does not enter.
+Cc of OTA2            The units from a2 and from b2 to out and the unit from
+                      each gate to out, added as one Miller capacitor. Each
+                      summing cascode is taken to pass its capacitor current
+                      whole to its gate, the floating pair only moves current
+                      between the gates, and the gates are taken to swing far
+                      less than the output.
 Output pole           gm of the OTA1 output device over 15 pF, the
                       non-dominant pole of Miller compensation when Cc is far
                       above the gate capacitance of the output device.
-Class-AB current      α I_push / (1 + α β) with the ratios of the device fields.
+Translinear loops     K = I_b² S_out S_float / (S_outer S_inner) for each loop,
+                      with S the W/L of a device and I_b the loop's bias from
+                      its mirror ratio to pbias or to the ibn diode. The
+                      product I_out I_float equals K.
+Class-AB law          The floating devices share the summing current I_s, and
+                      I_P = K_P / I_fp, I_N = K_N / I_fn and
+                      I_P − I_N = I_cell. The quiescent current is
+                      (K_P + K_N) / I_s and the device turned off keeps
+                      K / I_s.
+Summing current       The fixed top current, or at full steering the fixed
+                      and steered top currents less half the NMOS tail.
+First-stage gain      g_m1 times the resistance of the summing node, with both
+                      cascodes in saturation. In OTA2 it is taken at gn, as
+                      g_m1 / (1/R_dn + (n g_m,fn + g_ds,f) / (1 + R_up (g_m,fp
+                      + g_ds,f))), where g_ds,f is the g_ds of both floating
+                      devices.
 Offset σ              Root sum of squares over the matched pairs of the input
                       stage, each √2 A_VT / √(W L) times gm of the pair device
                       over gm of an input device. Cascodes are left out.
@@ -55,20 +79,30 @@ of the common-mode range with the whole tail steered to the NMOS pair. The
 tail is steered when the input common mode is above 0.6 V, which happens at
 the window ends for one OTA each.
 
+The translinear loops assume that every device of a loop works in weak
+inversion with one slope factor n, that each outer diode (mbp1, mbn1) has
+the V_T of its output device (mop, mon) and each inner diode (mbp2, mbn2)
+that of its floating device (mfp, mfn). The law refuses a loop whose paired
+devices are of other models. The PMOS inner devices sit in wells tied to
+their sources, so the PMOS loop has no body effect. The NMOS inner devices
+have their bodies on vss, and their source-body voltages V(m1) and V(gn)
+are taken as equal, which section 5 shows they are not.
+
 The A_VT values are given in the following table. The lvt values were
 measured earlier in the project. The other two are measured by
 ``python -m assayfront.ota_sizing --measure-avt``, which places 400 copies of
 the OTA2 output device in parallel at V_GS = V_DS = 0.6 V with
 ``.param mc_mm_switch=1`` and ``.option seed=1``, runs one .op and takes
-σ(vth) √(W L).
+σ(vth) √(W L). The figures are those printed at the output devices of
+stage c.
 
 =============  ===========  =================
 Device         Size (µm)    A_VT (mV·µm)
 =============  ===========  =================
 pfet_01v8_lvt               10.9
 nfet_01v8_lvt               5.5
-pfet_01v8      W200 L0.5    6.253
-nfet_01v8      W20 L0.5     3.940
+pfet_01v8      W400 L1      6.253
+nfet_01v8      W20 L4       3.529
 =============  ===========  =================
 
 The flicker coefficient K of each lvt device is derived from its drain
@@ -85,9 +119,14 @@ not depend on the NMOS figure.
 2 Hand figures
 --------------
 
-The input pairs and the OTA1 output device at tt_27 are given below, as
-printed by ``python -m assayfront.ota_sizing --corner tt_27``. The NMOS pairs
-carry the whole tail at the top of the range.
+The figures of sections 2 to 5 were printed at commit c95a46e with the
+working-tree changes to ``src/assayfront/ota.py`` (git blob 1e2a82f, stage c
+with the compensation and quiescent current of attempt o of
+``doc/ota2_stage.rst``) and to ``src/assayfront/ota_sizing.py``, installed
+by ``make .venv/installed``. The input pairs and the OTA1 output device at
+tt_27 are given below, as printed by
+``python -m assayfront.ota_sizing --corner tt_27``. The NMOS pairs carry the
+whole tail at the top of the range.
 
 ====  ==================  =============  ========  ======  =====  ======  =======  ========
 OTA   Device              Model          Size      I (nA)  gm/id  gm      GBW      σ (mV)
@@ -95,37 +134,48 @@ OTA   Device              Model          Size      I (nA)  gm/id  gm      GBW   
 ====  ==================  =============  ========  ======  =====  ======  =======  ========
 OTA1  PMOS pair           pfet_01v8_lvt  W75 L20   50.0    19.3   0.966   18.3     0.494
 OTA1  NMOS pair           nfet_01v8_lvt  W40 L10   50.0    28.3   1.413   26.7     0.458
-OTA2  PMOS pair           pfet_01v8_lvt  W75 L20   30.0    20.0   0.599   11.3     0.530
-OTA2  NMOS pair           nfet_01v8_lvt  W40 L10   30.0    29.0   0.871   16.5     0.480
+OTA2  PMOS pair           pfet_01v8_lvt  W75 L20   30.0    20.0   0.599   6.3      0.530
+OTA2  NMOS pair           nfet_01v8_lvt  W40 L10   30.0    29.0   0.871   9.1      0.480
 OTA1  output, rest        pfet_01v8_lvt  W8 L1     2000.0  13.8   27.532
 OTA1  output, window end  pfet_01v8_lvt  W8 L1     1360.0  14.7   20.039
 ====  ==================  =============  ========  ======  =====  ======  =======  ========
 
 The output stages and the bias are given in the following table, from the
-same command. Cc is the Miller capacitor of 5 × cap_mim_m3_1 of 29 µm from
-the output to node z, which a res_high_po_0p35 nulling resistor joins to the
-gate of the output device (o2 in OTA1, gp in OTA2).
+same command. OTA1's Cc is 5 × cap_mim_m3_1 of 29 µm from the output to
+node z. OTA2's Cc counts three units of 29 µm on a2, six on b2 and one of
+5 µm on each gate. The PMOS loop is biased by mbps from ibn and the NMOS
+loop by mbns from pbias.
 
-=========================================  ========
-Figure                                     Value
-=========================================  ========
-α, output NMOS over push diode             2.000
-β, sense ratio times sense mirror          66.000
-Push current                               400.0 nA
-Quiescent current                          6.02 nA
-OTA1 class-A current                       2000.0 nA
-Cc of each OTA                             8.410 pF
-PMOS copy σ at the positive window end     13.51 nA
-NMOS copy σ at the negative window end     25.52 nA
-E_Iref σ at tt_27                          1.54 nA
-OTA1 first-stage gain                      1.63e4
-OTA2 first-stage gain                      1.56e4
-Bias line current per W/L                  1500.0 nA
-=========================================  ========
+==============================================  ========
+Figure                                          Value
+==============================================  ========
+PMOS loop bias                                  8.08 nA
+NMOS loop bias                                  6.56 nA
+PMOS loop product K_P                           289.9 nA²
+NMOS loop product K_N                           86.1 nA²
+Summing current at rest                         15.00 nA
+Floating PMOS at rest                           11.56 nA
+Floating NMOS at rest                           3.44 nA
+Quiescent current                               25.07 nA
+PMOS floor, K_P / I_s                           19.33 nA
+NMOS floor, K_N / I_s                           5.74 nA
+OTA1 class-A current                            2000.0 nA
+OTA1 Cc                                         8.410 pF
+OTA2 Cc, indirect and gate units                15.238 pF
+PMOS copy σ at the positive window end          6.44 nA
+NMOS copy σ at the negative window end          7.81 nA
+E_Iref σ at tt_27                               1.54 nA
+OTA1 first-stage gain                           1.63e4
+OTA2 first-stage gain at gn                     1.62e4
+Bias line current per W/L                       1500.0 nA
+==============================================  ========
 
 The supply current by branch at the window ends and at the rest point is
 given below in µA, from the same command. OTA1 sinks the cell current at CE,
-so its output device carries 2 µA less I_cell.
+so its output device carries 2 µA less I_cell. The OTA2 line holds its stage,
+its output cascode bias, both loop bias branches and the PMOS output. The
+floating pair carries the summing current, which the stage line already
+counts.
 
 =====================  =============  =============  =============
 Branch                 vcell −0.7 V   vcell 0 V      vcell +0.8 V
@@ -134,18 +184,15 @@ iref diode branch      0.750          0.750          0.750
 E_Iref                 0.750          0.750          0.750
 bias distribution      0.500          0.500          0.500
 OTA1                   3.115          2.355          1.715
-OTA2                   0.895          0.902          1.973
-PMOS copy              0.002          0.006          0.640
+OTA2                   0.527          0.532          1.273
+PMOS copy              0.020          0.025          0.646
 OTA1 stage and bias    0.555          0.355          0.355
 OTA2 stage and bias    0.292          0.292          0.413
 OTA1 output device     2.560          2.000          1.360
-OTA2 PMOS output       0.002          0.006          0.640
-OTA2 NMOS output       0.562          0.006          0.000
-Total                  6.012          5.263          6.327
+OTA2 PMOS output       0.020          0.025          0.646
+OTA2 NMOS output       0.580          0.025          0.006
+Total                  5.661          4.912          5.634
 =====================  =============  =============  =============
-
-At +0.8 V the sense device of OTA2 carries half of its 640 nA output, and the
-400 nA push current flows at every point, so the OTA2 line exceeds its budget.
 
 3 Budgets at tt_27
 ------------------
@@ -164,10 +211,10 @@ iref diode branch                                        0.75    0.75
 E_Iref                                                   0.75    0.75
 bias distribution                                        0.50    0.50
 OTA1, input, folding and class-A output, worst sourcing  3.30    3.11
-OTA2, input, folding, class-AB control and output        1.50    1.97      over
-PMOS copy at the positive window end                     0.65    0.64
-Total at the worst point of the window (vcell +0.8 V)    7.45    6.33
-Limit of supply_current                                  10.00   6.33
+OTA2, input, folding, class-AB control and output        1.50    1.27
+PMOS copy at the positive window end                     0.65    0.65
+Total at the worst point of the window (vcell −0.70 V)   7.45    5.66
+Limit of supply_current                                  10.00   5.66
 =======================================================  ======  ========  ====
 
 3.2 Transfer error
@@ -175,8 +222,9 @@ Limit of supply_current                                  10.00   6.33
 
 The transfer lines are given below in nA, from the same command. A line
 without an estimate is marked none and enters the sum at its budget. The
-copies are taken at the cell currents of the window ends, +640 nA for the
-PMOS copy and −560 nA for the NMOS copy.
+copies are taken at the output currents of the class-AB law at the window
+ends, 646 nA in the PMOS copy at +0.8 V and 580 nA in the NMOS copy at
+−0.7 V.
 
 =====================================================  ==========  ======  ========  ====
 Line                                                   Kind        Budget  Estimate  Mark
@@ -186,16 +234,15 @@ Copy gain error at the window ends                     systematic  1.90    0.00
 Residual drain-voltage error of the copy               systematic  0.50              none
 Leakage at 85 °C, at ictrl and on the filtered line    systematic  0.90              none
 E_Iref mirror mismatch, ss_m40                         σ           1.80    1.93      over
-Copy mismatch at the window ends (NMOS)                σ           1.00    25.52     over
-Quiescent mismatch of the class-AB copy                σ           0.50    0.33
-Systematic sum plus 1.2 × 3σ of the random terms                   11.90   94.53     over
-Limit of transfer_error                                            12.00   94.53     over
+Copy mismatch at the window ends (NMOS)                σ           1.00    7.81      over
+Quiescent mismatch of the class-AB copy                σ           0.50    0.51      over
+Systematic sum plus 1.2 × 3σ of the random terms                   11.90   31.42     over
+Limit of transfer_error                                            12.00   31.42     over
 =====================================================  ==========  ======  ========  ====
 
-The copies are far over their σ line. The NMOS copy (W20 L0.5) gives
-25.52 nA at −560 nA and the PMOS copy (W200 L0.5) 13.51 nA at +640 nA, as
-listed in section 2. Both work in weak inversion, where σ(ΔI)/I is gm/id
-times σ(ΔV_T), so only a much larger gate area lowers them.
+The copies are far over their σ line. Both work in weak inversion, where
+σ(ΔI)/I is gm/id times σ(ΔV_T), so only a much larger gate area lowers them.
+The quiescent line rises with the quiescent current of 25 nA.
 
 3.3 Noise
 ~~~~~~~~~
@@ -219,8 +266,9 @@ Limit of noise                                        100.0   54.4
 
 The offset lines are given below in mV, from the same command. Each OTA is
 taken at the input pair with the larger σ, which is the PMOS pair in both.
-The gate of the OTA2 output device is a pfet_01v8 without a table, so its
-systematic line assumes the worse rail and is a bound.
+The output gates of OTA2 drive pfet_01v8 and nfet_01v8 devices without a
+table, so its systematic line assumes the worse rail and is a bound over the
+gain at gn.
 
 ===============================  ======  ========  ====
 Line                             Budget  Estimate  Mark
@@ -233,8 +281,8 @@ OTA1 systematic plus 3σ          2.000   1.485
 OTA2 σ, PMOS pair                0.500   0.530     over
 OTA2 σ of the input pair         0.400   0.398
 OTA2 σ of loads and folding      0.300   0.350     over
-OTA2 systematic, bound           0.150   0.041
-OTA2 systematic plus 3σ          2.000   1.631
+OTA2 systematic, bound           0.150   0.040
+OTA2 systematic plus 3σ          2.000   1.630
 ===============================  ======  ========  ====
 
 3.5 Phase margin, GBW and output pole
@@ -243,13 +291,14 @@ OTA2 systematic plus 3σ          2.000   1.631
 The loop lines are given below, from the same command. The output pole and
 its ratio to GBW are taken at the window end where OTA1 sinks 640 nA. The
 phase margin of OTA1 counts the output pole and the RE input pole only, and
-leaves out the zero and the pole of the nulling resistor.
+leaves out the zero and the pole of the nulling resistor. OTA2 has no hand
+phase margin.
 
 =======================================  ========  ========  =====
 Line                                     Budget    Estimate  Mark
 =======================================  ========  ========  =====
 OTA1 GBW, larger of the two pairs, kHz   80.0      26.7
-OTA2 GBW, larger of the two pairs, kHz             16.5
+OTA2 GBW, larger of the two pairs, kHz             9.1
 OTA1 output pole at rest, kHz                      292.1
 OTA1 output pole at the window end, kHz  ≥ 250.0   212.6     below
 OTA1 output pole over GBW                ≥ 3.1     8.0
@@ -270,9 +319,9 @@ Line                                                     Budget  Estimate  Mark
 =======================================================  ======  ========  ====
 bias_rc as drawn                                                 61914
 ota_re, 8225 µm² of gates × 2 and 4205 µm² of MIM drawn          20977
-ota_we, 8537 µm² of gates × 2 and 4205 µm² of MIM drawn          21602
-routing, 10 % of the blocks                                      10449
-Total                                                    40000   114942    over
+ota_we, 9764 µm² of gates × 2 and 7619 µm² of MIM drawn          27670
+routing, 10 % of the blocks                                      11056
+Total                                                    40000   121616    over
 =======================================================  ======  ========  ====
 
 4 Other corners
@@ -280,21 +329,22 @@ Total                                                    40000   114942    over
 
 The hand sizing runs at all twelve tabled corners. The worst corner for the
 offset and transfer lines is ss_m40, whose marked lines are given below, as
-printed by ``python -m assayfront.ota_sizing --corner ss_m40``. The supply and
-area lines do not change with the corner.
+printed by ``python -m assayfront.ota_sizing --corner ss_m40 --check``. The
+supply and area lines and the class-AB currents do not change with the
+corner, because they follow from W/L ratios only.
 
 =================================================  ======  ========  ====
 Line                                               Budget  Estimate  Mark
 =================================================  ======  ========  ====
-OTA2, input, folding, class-AB control and output  1.50    1.97      over
 E_Iref mirror mismatch, ss_m40 (nA)                1.80    1.93      over
-Copy mismatch at the window ends, NMOS (nA)        1.00    31.46     over
-Systematic sum plus 1.2 × 3σ (nA)                  11.90   115.88    over
+Copy mismatch at the window ends, NMOS (nA)        1.00    8.86      over
+Quiescent mismatch of the class-AB copy (nA)       0.50    0.62      over
+Systematic sum plus 1.2 × 3σ (nA)                  11.90   35.12     over
 OTA1 σ, PMOS pair (mV)                             0.500   0.513     over
 OTA1 σ of loads and folding (mV)                   0.300   0.323     over
 OTA2 σ, PMOS pair (mV)                             0.500   0.558     over
 OTA2 σ of loads and folding (mV)                   0.300   0.391     over
-Total area (µm²)                                   40000   114942    over
+Total area (µm²)                                   40000   121616    over
 =================================================  ======  ========  ====
 
 At ss_m40 the OTA1 output pole at the window end is 257.4 kHz and meets its
@@ -307,13 +357,15 @@ line. At ff_85 it falls to 189.7 kHz, as printed by
 ``--check`` runs the potentiostat schematic with bias_rc, both OTAs and the
 lumped cell at vcell = 0 (vin = vref = 0.35 V), each run with one ngspice
 thread and the section of the combined library spelt out by
-``sizing.section_lines``. The runs are listed below.
+``sizing.section_lines``, two runs at a time by default. The runs are listed
+below.
 
 =============  ==============================================================
 Run            Content
 =============  ==============================================================
-.op            device gm and id at vcell = 0, then offset, transfer error
-               and supply current at vcell −0.7, 0 and +0.8 V
+.op            device gm, id and some vds and vbs at vcell = 0, then offset,
+               transfer error, supply current and both OTA2 output currents
+               at vcell −0.7, 0 and +0.8 V
 loop, one      .ac from 0.01 Hz to 10 MHz, 20 points a decade, with the OTA's
 for each OTA   inverting input fed through 1 GH from its own node and through
                1 F from the AC source, solved with KLU
@@ -322,90 +374,118 @@ mismatch       20 runs with ``.param mc_mm_switch=1`` and ``.option seed``
 =============  ==============================================================
 
 The devices of the .op at vcell = 0 are given below, as printed by
-``python -m assayfront.ota_sizing --corner tt_27 --check`` at the netlists of
-commit af8ec12, whose OTA2 has no boost.
+``python -m assayfront.ota_sizing --corner tt_27 --check`` at the state named
+in section 2. The vds and vbs are signed as ngspice gives them.
 
-==================================  ========  =======
-Device                              I (nA)    gm (µS)
-==================================  ========  =======
-OTA1 output device                  2710.48   34.86
-OTA1 PMOS input device              61.41     1.195
-OTA2 NMOS output device             6.11      0.1616
-OTA2 PMOS output device             6.13      0.1769
-OTA2 PMOS input device              36.39     0.734
-==================================  ========  =======
+============================================  ========  =======  =======  =======
+Device                                        I (nA)    gm (µS)  vds (V)  vbs (V)
+============================================  ========  =======  =======  =======
+OTA1 output device                            2710.50   34.86
+OTA1 PMOS input device                        61.41     1.195
+OTA2 PMOS input device                        36.44     0.7349
+OTA2 NMOS summing cascode (mnc2)              17.09     0.4883   0.058
+OTA2 PMOS output device (mop)                 26.26     0.7251
+OTA2 NMOS output device (mon)                 26.26     0.6681
+OTA2 floating PMOS (mfp)                      5.63      0.1348
+OTA2 floating NMOS (mfn)                      11.46     0.33              −0.387
+OTA2 PMOS outer diode (mbp1)                  6.21      0.165
+OTA2 NMOS outer diode (mbn1)                  7.23      0.1704
+OTA2 NMOS inner diode (mbn2)                  7.23      0.2343            −0.469
+============================================  ========  =======  =======  =======
 
 The window figures of the schematic are given below, from the same command.
 The σ columns are sample standard deviations over the 20 runs.
 
-=======  =========  =========  ======  ======  ===========  ===========  ========
-vcell    vos_re     vos_we     err     idd     σ(vos_re)    σ(vos_we)    σ(err)
-(V)      (µV)       (µV)       (nA)    (µA)    (mV)         (mV)         (nA)
-=======  =========  =========  ======  ======  ===========  ===========  ========
-−0.70    0.0        −0.8       −2.090  7.014   0.499        0.487        24.98
-0        −28.9      −4.4       −0.036  6.181   0.473        0.487        1.24
-+0.80    −24.7      −12.9      2.251   7.228   0.473        0.306        7.25
-=======  =========  =========  ======  ======  ===========  ===========  ========
+=======  ========  ========  ======  =====  ======  ======  =========  =========  ======
+vcell    vos_re    vos_we    err     idd    mop     mon     σ(vos_re)  σ(vos_we)  σ(err)
+(V)      (µV)      (µV)      (nA)    (µA)   (nA)    (nA)    (mV)       (mV)       (nA)
+=======  ========  ========  ======  =====  ======  ======  =========  =========  ======
+−0.70    0.0       −10.7     −3.259  6.584  6.20    566.21  0.499      0.354      7.76
+0        −28.9     −30.0     −0.040  5.777  26.26   26.26   0.473      0.355      1.20
++0.80    −24.7     −17.2     1.909   6.455  656.40  16.40   0.473      0.508      3.56
+=======  ========  ========  ======  =====  ======  ======  =========  =========  ======
 
 The loop figures are given below, from the same command. The peak is the
 largest loop-gain magnitude ``|T|`` above the UGF, and the gain at 0.01 Hz
-stands for the DC gain.
+stands for the DC gain. The first-stage gain of OTA2 is read at gn.
 
 ====  =====  ============  ==========  ========  ========  ===========
 Loop  UGF    Phase margin  Peak above  Peak at   Gain at   First-stage
       (kHz)  (deg)         UGF         (kHz)     0.01 Hz   gain
 ====  =====  ============  ==========  ========  ========  ===========
-OTA1  17.59  67.4          0.986       17.8      1.168e5   5328
-OTA2  11.76  69.6          0.930       12.6      1.348e5   1.399e4
+OTA1  17.68  67.3          0.993       17.8      1.168e5   5328
+OTA2  6.44   66.9          0.907       7.1       5697      1704
 ====  =====  ============  ==========  ========  ========  ===========
 
 In both loops ``|T|`` falls through 1 once and stays below 1 up to 10 MHz.
-The peak lies at the first frequency of the sweep past the UGF, so the
-phase margin of the crossing describes the loop. At ss_m40 the UGF is
-17.32 kHz with 65.1° in OTA1 and 11.16 kHz with 65.9° in OTA2, with peaks of
-0.967 and 0.995 at the first frequency past the UGF, as printed by
+The phase of ``T`` at 0.01 Hz is taken between 0° and 360°, because the loop
+break leads it a little past 180°, where the unwrapped phase of OTA2 would
+otherwise start near −180° and give a margin 360° low. At ss_m40 the UGF is
+17.55 kHz with 64.3° in OTA1 and 4.82 kHz with 58.6° in OTA2, with peaks of
+0.983 and 0.964, as printed by
 ``python -m assayfront.ota_sizing --corner ss_m40 --check``. The loop run
 uses KLU because the default Sparse 1.3 solver gave ``|T|`` of OTA2 up to
-1e8 above 1 kHz in the ss_m40 sweep. The earlier return of the capacitors into the
-folding cascode oscillated (``doc/plan_changes.rst`` section 9).
+1e8 above 1 kHz in an earlier ss_m40 sweep. The earlier return of the
+capacitors into the folding cascode oscillated (``doc/plan_changes.rst``
+section 9).
 
-The hand figures are compared with the schematic in the following table.
-Each comparison must agree within a factor of 1.5 either way, so that a
-factor of 2 fails.
+The hand figures are compared with the schematic in the following table,
+from the same command. Each comparison must agree within a factor of 1.5
+either way, so that a factor of 2 fails.
 
 ====================================================  ======  =========  ====  =====  ========
 Figure                                                Hand    Schematic  Unit  Ratio  Result
 ====================================================  ======  =========  ====  =====  ========
 OTA1 PMOS pair gm                                     0.9656  1.195      µS    0.808  agrees
-OTA2 PMOS pair gm                                     0.5991  0.734      µS    0.816  agrees
+OTA2 PMOS pair gm                                     0.5991  0.7349     µS    0.815  agrees
 OTA1 output gm at rest                                27.53   34.86      µS    0.790  agrees
-OTA1 GBW against loop UGF                             18.27   17.59      kHz   1.039  agrees
-OTA2 GBW against loop UGF                             11.34   11.76      kHz   0.964  agrees
-OTA2 quiescent current, NMOS output                   6.015   6.113      nA    0.984  agrees
-OTA2 quiescent current, PMOS output                   6.015   6.132      nA    0.981  agrees
-supply current at the worst window point              6.327   7.228      µA    0.875  agrees
+OTA1 GBW against loop UGF                             18.27   17.68      kHz   1.034  agrees
+OTA2 GBW against loop UGF                             6.257   6.436      kHz   0.972  agrees
+OTA2 quiescent current, NMOS output                   25.07   26.26      nA    0.955  agrees
+OTA2 quiescent current, PMOS output                   25.07   26.26      nA    0.955  agrees
+OTA2 PMOS loop bias                                   8.077   6.211      nA    1.300  agrees
+OTA2 NMOS loop bias                                   6.562   7.234      nA    0.907  agrees
+OTA2 floating PMOS current at rest                    11.56   5.632      nA    2.053  differs
+OTA2 floating NMOS current at rest                    3.435   11.46      nA    0.300  differs
+OTA2 NMOS output at vcell +0.8, off side              5.919   16.4       nA    0.361  differs
+OTA2 PMOS output at vcell −0.7, off side              19.52   6.204      nA    3.147  differs
+supply current at the worst window point              5.661   6.584      µA    0.860  agrees
 OTA1 offset σ, PMOS pair (vcell 0)                    0.494   0.4727     mV    1.045  agrees
-OTA2 offset σ, PMOS pair (vcell 0)                    0.5299  0.4867     mV    1.089  agrees
+OTA2 offset σ, PMOS pair (vcell 0)                    0.5299  0.3547     mV    1.494  agrees
 OTA1 offset σ, NMOS pair (vcell −0.7)                 0.4581  0.499      mV    0.918  agrees
-OTA2 offset σ, NMOS pair (vcell +0.8)                 0.48    0.3057     mV    1.570  differs
-transfer σ at vcell 0, E_Iref and quiescent copy      1.578   1.238      nA    1.274  agrees
-transfer σ at vcell +0.8, E_Iref and PMOS copy        13.6    7.254      nA    1.874  differs
-transfer σ at vcell −0.7, E_Iref and NMOS copy        25.56   24.98      nA    1.023  agrees
+OTA2 offset σ, NMOS pair (vcell +0.8)                 0.48    0.5076     mV    0.946  agrees
+transfer σ at vcell 0, E_Iref and quiescent copy      1.624   1.201      nA    1.353  agrees
+transfer σ at vcell +0.8, E_Iref and PMOS copy        6.624   3.558      nA    1.862  differs
+transfer σ at vcell −0.7, E_Iref and NMOS copy        7.961   7.762      nA    1.026  agrees
 ====================================================  ======  =========  ====  =====  ========
 
-The hand GBW of the PMOS pair over 2π Cc agrees with the loop UGF within 4 %
-in both OTAs. The hand currents come from W/L ratios only. The schematic's
-input devices carry 61.41 nA and 36.39 nA against the hand 50 nA and 30 nA,
-and its class-A current is 2.71 µA against 2 µA, so the hand gm is about
-20 % low. The transfer σ at +0.8 V and the σ of OTA2's NMOS pair at +0.8 V
-differ, so ``--check`` fails. The transfer line adds the E_Iref and PMOS
-copy terms in quadrature and is 1.87 times the σ of the 20 runs, and the
-gm/id of the copy comes from the lvt stand-in table, which is the one
-approximation on that path besides A_VT. With ``--corner ss_m40 --check``
-every comparison agrees except the same two lines, with a hand σ of 15.88 nA
-against 7.17 nA (a factor of 2.22) and of 0.487 mV against 0.316 mV (1.54).
-The GBW there is 1.18 times the UGF in OTA1 and 1.12 times in OTA2, and the
-quiescent current is 4.24 nA against the hand 6.02 nA.
+The quiescent current of OTA2 agrees within 5 %, but only because two errors
+of the loop products cancel in their sum. The schematic's products are
+I_P I_fp = 148 nA² and I_N I_fn = 301 nA² against the hand 290 nA² and
+86 nA². The PMOS loop carries 6.21 nA against the hand 8.08 nA, which alone
+lowers K_P to 0.59 of the hand figure. In the NMOS loop mbn2 has its source at V(m1) = 0.469 V and mfn at
+V(gn) = 0.387 V, so the body effect that the products leave out favours mfn
+and raises K_N 3.5 times. The split of the summing current and the currents
+of the device turned off at the window ends therefore differ by factors of
+2 to 3.
+
+The hand GBW over the indirect Cc agrees with the loop UGF within 3 % in
+OTA2 at tt_27 and is 1.43 times the UGF at ss_m40, where the output devices
+carry 4.1 nA at vcell = 0. The σ of OTA2's PMOS pair agrees with 0.4 % to
+spare, and the 20 runs give σ with a spread of about 16 %. The transfer σ at
++0.8 V is 1.86 times the σ of the 20 runs, as it was in the stage before
+stage c (1.87). The gm/id of the PMOS copy comes from the lvt stand-in
+table, which is the one approximation on that path besides A_VT. Because
+the listed comparisons differ, ``--check`` fails.
+
+With ``--corner ss_m40 --check`` the hand quiescent current of 25.07 nA is
+6.0 times the 4.1 nA of the schematic. The PMOS loop carries 1.51 nA against
+the hand 8.08 nA, because its two diodes leave mbps no headroom (V(vfp) of
+13 mV in a separate .op of the same bench, not kept), and the floating PMOS
+carries 0.52 nA of the 16.9 nA summing current. The transfer σ at +0.8 V is
+2.08 times the runs there. The hand law follows W/L ratios only and does not
+see the lost headroom. These figures are printed by that command and are not
+held by a test, and no ``--check`` was run at the other corners.
 
 6 Tests
 -------
@@ -414,25 +494,42 @@ quiescent current is 4.24 nA against the hand 6.02 nA.
 tests each comparison, the agreement just inside and just past the factor
 in both directions, every pick of a largest value in both orders, the hand
 formulas with round numbers and the refusal of a missing or garbled table,
-bias netlist, loop file or simulator output. It also runs the OTA2 loop at
-ss_m40 and ``sh studies/ota/flicker.sh``, whose figures must match the hand
-drain noise at 1 µA and 10 Hz within 2.5e-4, half a unit in the fourth digit
-of the stored figures. The file ran in 53 s with four ngspice runs at a time
-on three cores, as measured by
-``taskset -c 0-2 .venv/bin/python -m pytest -q tests/test_ota_sizing.py``.
-The strict expected failures are listed below.
+bias netlist, loop file or simulator output. The class-AB law is tested with
+loop products of 300 and 100 nA² in both orders, on either side of the
+change of form of its root, at a summing current just above zero and just
+past the steering threshold, at 1 mA where the device turned off must stay
+within 0.1 % above its floor, and with a garbled current or loop. The split
+gain is tested against the node equations of gp and gn solved by Cramer's
+rule. The file also runs the OTA2 loop at ss_m40, ``--measure-avt`` at both
+copy sizes and ``sh studies/ota/flicker.sh``, whose figures must match the
+hand drain noise at 1 µA and 10 Hz within 2.5e-4, half a unit in the fourth
+digit of the stored figures.
+
+The file used 140.2 s of CPU (136.6 s user, 3.6 s system) in 81.3 s with two
+ngspice runs at a time, as measured by
+``/usr/bin/time .venv/bin/python -m pytest -q tests/test_ota_sizing.py`` at
+the state of section 2. The same file at commit c95a46e, with the stage
+before stage c and two runs at a time, used 150.3 s. The strict expected
+failures are listed below.
 
 =============================================  ====================================================
 Test                                           Reason
 =============================================  ====================================================
 first-stage gain of OTA1 against the .ac run   hand 1.63e4 against 5.33e3, a factor of 3.05
+first-stage gain of OTA2 against the .ac run   hand 1.62e4 at gn against 1704, a factor of 9.5
 systematic offset of OTA1 against the .op      hand 2.8 µV against −28.9 µV
-systematic offset of OTA2 against the .op      the bound of 41 µV against −4.4 µV
-transfer σ at vcell +0.8 against the 20 runs   hand 13.6 nA against 7.25 nA, a factor of 1.87
-OTA2 NMOS pair σ at vcell +0.8 (20 runs)       hand 0.480 mV against 0.306 mV, a factor of 1.57
+transfer σ at vcell +0.8 against the 20 runs   hand 6.62 nA against 3.56 nA, a factor of 1.86
+OTA2 floating PMOS current at rest             hand 11.56 nA against 5.63 nA, a factor of 2.05
+OTA2 floating NMOS current at rest             hand 3.44 nA against 11.46 nA, a factor of 0.30
+OTA2 NMOS output at vcell +0.8                 hand 5.92 nA against 16.40 nA, a factor of 0.36
+OTA2 PMOS output at vcell −0.7                 hand 19.52 nA against 6.20 nA, a factor of 3.15
 =============================================  ====================================================
 
-The systematic offset counts only V(o2) − V(o1) over the first-stage gain,
-and that gain counts the tabled gds of L = 8 µm for the much longer bottom
-mirror and top sources. Both lines stay far below the 0.15 mV budget in the
-schematic as well.
+The first-stage gain of OTA1 counts the tabled gds of L = 8 µm for the much
+longer bottom mirror and top sources. In OTA2 the NMOS summing cascode mnc2
+has 58 mV across it at vcell = 0, because gn sits at the V_GS of mon, so it
+works in its linear region, which the hand gain of saturated cascodes leaves
+out. OTA2's systematic line is a bound of 40 µV over that hand gain and
+agrees with the −30.0 µV of the .op (a factor of 1.33) although the gain it
+divides by is 9.5 times the .ac gain. Both systematic lines stay far below
+the 0.15 mV budget in the schematic as well.

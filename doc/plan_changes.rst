@@ -290,3 +290,77 @@ The copy of OTA2 is in weak inversion at ±640 nA, because the cascodes and
 the output devices share the 0.2 V between WE and the rail at the window
 ends. Its random error is therefore far above the σ line of 1.0 nA of
 section 8, and the copy's matching remains open for the next step.
+
+10 OTA2's output stage (sections 4.2, 5.2, 5.3 and 5.5)
+--------------------------------------------------------
+
+The output-stage study of doc/ota2_stage.rst chose a floating class-AB
+control for OTA2 (stage c), and its compensation and quiescent current were
+then set on the test cell at all twelve corners (attempts g to o of the
+study, doc/ota2_stage.rst 5). The library's ``ota.OtaWe`` is that stage,
+the netlist ``studies/ota2_stage/cand_o.spice`` (tests/test_ota.py checks
+that the two hold the same devices on the same nets). It replaces the
+push-less-copy control and the Miller capacitor of section 9.
+
+==========================================  ==============================================
+Change                                      Reason
+==========================================  ==============================================
+The summing branch of the first stage ends  Both output gates are driven by the first
+in two nodes, gp below its PMOS cascode     stage at once. With the push current less a
+and gn above its NMOS cascode, joined by a  mirrored copy of the PMOS current, the NMOS
+floating pfet_01v8_lvt (W 40, L 4 µm) and   gate followed through a mirror, and the
+a floating nfet_01v8_lvt (W 4, L 4 µm).     reversal error at 100 V/s was 10.4 % of full
+                                            scale against 0.10 % (doc/ota2_stage.rst 2).
+The floating devices' gates come from two   The quiescent current follows device ratios:
+translinear stacks: a pfet_01v8 diode (W    V_SG(mbp1) + V_SG(mbp2) = V_SG(mop) + V_SG(mfp)
+45, L 1 µm) and a pfet_01v8_lvt diode (W    and the same on the NMOS side. The floating
+80, L 4 µm) from vdda, sunk from ibn; an    PMOS and the inner PMOS diode sit in wells
+nfet_01v8 diode (W 1, L 4 µm) and an        tied to their own sources; with their bodies
+nfet_01v8_lvt diode (W 40, L 4 µm) from     on vdda the two stacked V_SG of the PMOS
+vss, fed from pbias.                        loop left no headroom at ss and −40 °C (the
+                                            1.7 V of section 9).
+The output devices and their copies are     Four times the gate area of stage b, for the
+pfet_01v8 W 400, L 1 µm and nfet_01v8 W     copy's matching and flicker noise: transfer
+20, L 4 µm, cascoded as before.             error with mismatch 1.64 % against 4.71 % and
+                                            noise at −0.7 V of 117 pA against 338 pA at
+                                            tt and 27 °C (study runs of stage c).
+Compensation is indirect: 3 MIM units of    The direct Miller capacitor to the gates was
+29 µm from out to a2 (source of the PMOS    tried as candidate e of the study. With the
+summing cascode), 6 units from out to b2    units at 3 and 2 (stage c) the WE loop read
+(source of the NMOS cascode), and one MIM   50.8° at ff and −40 °C and vcell +0.8 V on
+of 5 µm from each gate to out.              the test cell. More units at a2 (attempt i)
+                                            met 55° but lowered the supply rejection of
+                                            the cell voltage at tt and 27 °C from 52.3
+                                            to 32.0 dB, as a2 is referred to vdda; units
+                                            at b2 are referred to vss.
+The quiescent current of each output        Section 4.2 asks for 10 nA or less. At twice
+device is 4.2 nA at ss and −40 °C, 26.3 nA  stage c's current (attempts l and o) the
+at tt and 27 °C and 49.5 nA at ff and       least margin of the WE loop on the test cell
+85 °C at vcell 0 on the test cell (op of    rose from 54.0° to 55.6°; the output pole at
+the signoff sim psrr decks of this step).   the quiescent point moves with g_m of the
+                                            output devices. The 10 nA line is therefore
+                                            not held at tt and ff. The noise line of
+                                            section 5.3 for the class-AB devices (40 pA
+                                            at 10 nA) is re-read by the noise rows.
+                                            At −40 °C the two gate drives at the
+                                            quiescent point leave the floating pair
+                                            6 to 60 mV, so there the quiescent current
+                                            is set by vdda and not by the ratios
+                                            (review G2, design_review.rst 7).
+==========================================  ==============================================
+
+The stage misses these figures, each listed in signoff/pending with its
+best figure: transfer error with mismatch (1.0 %), noise at the window
+ends (100 pA), the WE loop on the open WE and on the carbon-fibre disk,
+both loops on the capacitive loads of doc/electrode_loads.rst, and supply
+rejection of the cell voltage (60 dB) and of I_ctrl (10 nA/V). The
+premise of sections 4.2 and 5.3 that the NMOS half carries at most 10 nA
+at vcell 0 no longer holds at tt and ff. The compensation units at a2 and
+b2 sit on folding nodes that the supply switch leaves floating in sleep
+(review G4); their hold belongs to the wake-up step. Supply to
+I_ctrl at 1 kHz is carried by the compensation units at a2 and by the
+gate-to-well capacitance of OTA2's PMOS input device on WE, which follow
+vdd while WE does not (tests/test_psrr_estimate.py). The quiescent current
+at ss and −40 °C rests on a PMOS translinear stack whose sink sits 13 mV
+above vss, so the floating PMOS carries 0.5 nA there; this was simulated at
+the op only.

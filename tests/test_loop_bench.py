@@ -23,12 +23,17 @@ TIMEOUT = 600               # s, one ngspice run
 # ----------------------------------------------------------------------
 
 def run_loop(folder: Path, shift: float, load: str = "0",
-             bench: str = "loop") -> subprocess.CompletedProcess:
+             bench: str = "loop", keep_op: bool = True) -> subprocess.CompletedProcess:
     """The loop bench at tt and 27 C with OTA2's setpoint input moved by
-    shift, or the step bench unchanged, on electrode load `load`."""
+    shift, or the step bench unchanged, on electrode load `load`; without
+    keep_op the loop bench's AC runs keep no operating point plot."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)[1]
+    if not keep_op:
+        option = ".option noopiter klu keepopinfo"
+        assert option in body
+        body = body.replace(option, ".option noopiter klu")
     if bench == "loop":
         wired = "xwe   vdd vss vref wsense"
         assert wired in body
@@ -81,6 +86,15 @@ def test_guard_stops_we_past_20_mv_below(tmp_path):
     result = run_loop(tmp_path, -0.021)
     assert result.returncode != 0
     assert "WE or RE is off its setpoint" in result.stdout
+
+
+def test_guard_stops_a_run_without_its_operating_point(tmp_path):
+    # without keepopinfo no op plot is kept, so the guard reads no offset
+    # and must stop the run rather than print figures
+    result = run_loop(tmp_path, 0.0, keep_op=False)
+    assert result.returncode != 0
+    assert "off its setpoint at the operating point of AC run 1" in result.stdout
+    assert "pm_re_deg" not in figures(result.stdout)
 
 
 # ----------------------------------------------------------------------

@@ -61,15 +61,86 @@ def test_series_devices_are_spelt_out():
     assert all("l=20 " in l for l in bottom)
 
 
-@pytest.mark.parametrize("cls, gate", [(OtaRe, "o2"), (OtaWe, "gp")])
-def test_miller_capacitor_reaches_the_gate_through_the_nulling_resistor(cls, gate):
-    lines = cls().netlist().splitlines()
+def test_miller_capacitor_of_ota1_reaches_the_gate_through_the_nulling_resistor():
+    lines = OtaRe().netlist().splitlines()
     caps = [l for l in lines if "cap_mim_m3_1" in l]
-    assert len(caps) == cls().miller_units
+    assert len(caps) == OtaRe().miller_units
     assert all(l.split()[1:3] == ["z", "out"] for l in caps)
     rz = [l for l in lines if l.startswith("Xrz ")]
-    assert len(rz) == 1 and rz[0].split()[1:5] == [gate, "z", "vss",
+    assert len(rz) == 1 and rz[0].split()[1:5] == ["o2", "z", "vss",
                                                     "sky130_fd_pr__res_high_po_0p35"]
+
+
+def test_ota2_compensation_goes_into_the_cascode_sources():
+    ota = OtaWe()
+    lines = ota.netlist().splitlines()
+    caps = [l.split() for l in lines if "cap_mim_m3_1" in l]
+    ends = [tuple(c[1:3]) for c in caps]
+    assert ends.count(("a2", "out")) == ota.comp_p_units
+    assert ends.count(("b2", "out")) == ota.comp_n_units
+    assert ends.count(("gp", "out")) == ends.count(("gn", "out")) == 1
+    assert len(ends) == ota.comp_p_units + ota.comp_n_units + 2
+    assert not [l for l in lines if "res_high_po" in l]
+
+
+def test_ota2_summing_branch_is_split_into_both_gates():
+    text = OtaWe().netlist()
+    stage = text[text.index(".subckt ota_we_stage"):text.index(".ends ota_we_stage")]
+    drains = {l.split()[0]: l.split()[1] for l in stage.splitlines() if l.startswith("X")}
+    assert drains["Xmpc2"] == "gp" and drains["Xmnc2"] == "gn"
+    assert " o2 " not in stage
+    # OTA1 keeps one summing node
+    assert "Xmpc2 o2 " in OtaRe().netlist() and "Xmnc2 o2 " in OtaRe().netlist()
+
+
+def test_ota2_floating_pair_joins_the_gates_with_its_wells_on_its_sources():
+    lines = {l.split()[0]: l.split() for l in OtaWe().netlist().splitlines()
+             if l.startswith("X")}
+    # drain gate source body
+    assert lines["Xmfp"][1:5] == ["gn", "vfp", "gp", "gp"]
+    assert lines["Xmfn"][1:5] == ["gp", "vfn", "gn", "vss"]
+    assert lines["Xmbp2"][1:5] == ["vfp", "vfp", "n1", "n1"]
+    assert lines["Xmbp1"][1:5] == ["n1", "n1", "vdda", "vdda"]
+    assert lines["Xmbn1"][1:5] == ["m1", "m1", "vss", "vss"]
+    assert lines["Xmbn2"][1:5] == ["vfn", "vfn", "m1", "vss"]
+
+
+def test_ota2_without_a_compensation_unit_is_refused():
+    with pytest.raises(SchematicError):
+        OtaWe(comp_p_units=0).netlist()
+    with pytest.raises(SchematicError):
+        OtaWe(comp_n_units=0).netlist()
+    OtaWe(comp_p_units=1, comp_n_units=1).netlist()
+
+
+def normalised(text, subckt):
+    """Device lines of one subckt, sorted, with the names of series stacks
+    reduced to their position, so that two generators can be compared."""
+    body = text[text.index(f".subckt {subckt} "):text.index(f".ends {subckt}\n")]
+    lines = []
+    for line in body.splitlines()[1:]:
+        if line.startswith("X"):
+            line = re.sub(r"_0_(\d+)\b", r"_\1", line)
+            line = re.sub(r"_n0_(\d+)\b", r"_n\1", line)
+            lines.append(line)
+    return sorted(lines)
+
+
+def test_ota2_is_the_chosen_candidate_of_the_output_stage_study():
+    # the library's OTA2 and studies/ota2_stage/cand_o.spice hold the same
+    # devices on the same nets; the stage's ports differ only in order and
+    # in two pins that the candidate's stage leaves unconnected
+    root = Path(__file__).resolve().parents[1]
+    candidate = (root / "studies/ota2_stage/cand_o.spice").read_text()
+    library = OtaWe().netlist()
+    for name in ("ota_we_stage", "ota_we_bias"):
+        assert normalised(library, name) == normalised(candidate, name), name
+    top_l = [l for l in normalised(library, "ota_we") if not l.startswith("Xs ")]
+    top_c = [l for l in normalised(candidate, "ota_we") if not l.startswith("Xs ")]
+    assert top_l == top_c
+    ports_l = subckts(library)["ota_we_stage"]
+    ports_c = subckts(candidate)["ota_we_stage"]
+    assert sorted(ports_l) == sorted(set(ports_c) - {"vfp", "vfn"})
 
 
 def test_copy_matches_the_output_devices():

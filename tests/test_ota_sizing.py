@@ -15,9 +15,10 @@ import pytest
 from assayfront import gmid, ota_sizing
 from assayfront.dev import Mosfet, nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt
 from assayfront.gmid import GmidError
-from assayfront.ota import OtaRe, OtaWe
-from assayfront.ota_sizing import (FACTOR, ClassAB, Comparison, Line, Loop, OtaSizingError,
-                                   Side, Term, agrees, read_loop, settled, worst)
+from assayfront.ota import Circuit, Mim, OtaRe, OtaWe
+from assayfront.ota_sizing import (FACTOR, STEER_ABOVE, Bias, Comparison, Line, Loop,
+                                   OtaSizingError, Side, Term, Translinear, agrees,
+                                   read_loop, settled, worst)
 from assayfront.sizing import Corner, SizingError
 from assayfront.tech import pdk_root
 
@@ -120,6 +121,22 @@ def test_supply_total_is_the_worst_window_point_in_either_order(hand, monkeypatc
     assert sum(hand.supply(point).values()) == pytest.approx(expected, rel=1e-12)
 
 
+@pytest.mark.parametrize("order", [(-0.7, 0.0, 0.8), (0.8, 0.0, -0.7)])
+def test_copies_are_taken_at_the_window_ends_in_either_order(hand, monkeypatch, order):
+    monkeypatch.setattr(ota_sizing, "VCELL", order)
+    found = ota_sizing.transfer(OtaWe(), hand.we, hand.line, TT27)
+    assert found.copy == pytest.approx(hand.transfer.copy, rel=1e-12)
+    assert hand.we.point(0.8)[0] > 640e-9 > hand.we.point(-0.7)[0]
+
+
+@pytest.mark.parametrize("copy_p, copy_n, side", [(1.01, 1.0, "PMOS"), (1.0, 1.01, "NMOS")])
+def test_copy_gain_error_is_the_worse_end_in_either_order(hand, copy_p, copy_n, side):
+    ab = replace(hand.we, copy_p=copy_p, copy_n=copy_n)
+    found = ota_sizing.transfer(OtaWe(), ab, hand.line, TT27)
+    end = ab.point(0.8)[0] if side == "PMOS" else ab.point(-0.7)[1]
+    assert found.gain_error == pytest.approx(0.01 * end, rel=1e-9)
+
+
 @pytest.mark.parametrize("line, mark", [
     (Line("a", 1.0, 1.0 * (1 + EDGE)), "over"),
     (Line("a", 1.0, 1.0), ""),
@@ -162,6 +179,16 @@ def test_loop_resonance_above_the_ugf_is_seen():
     loop = read_loop(loop_text(values))
     assert loop.peak > 1
     assert not settled(loop)
+
+
+@pytest.mark.parametrize("lead", [-1.0, 1.0])
+def test_loop_phase_on_either_side_of_180_at_the_first_frequency(lead):
+    # a lead of 1 degree puts T just past 180 degrees, where atan2 gives -179
+    turn = cmath.exp(1j * math.radians(lead))
+    loop = read_loop(loop_text([(f, t * turn) for f, t in single_pole()]))
+    ugf = 10.0 * math.sqrt(1000.0 ** 2 - 1)
+    assert loop.phase_margin == pytest.approx(
+        180 - math.degrees(math.atan(ugf / 10)) + lead, abs=0.05)
 
 
 @pytest.mark.parametrize("peak, expected", [(1 - EDGE, True), (1.0, False)])
@@ -207,25 +234,155 @@ def test_bias_line_of_the_schematic_by_hand():
     assert line.diode.area == pytest.approx(3200, rel=1e-12)
 
 
-def test_class_ab_by_hand():
-    ab = ClassAB(None, alpha=2.0, beta=66.0, push=400e-9, copy_p=1.0,
-                 copy_n=1.0, sense=0.5, extra={})
-    assert ab.quiescent() == pytest.approx(800e-9 / 133, rel=1e-12)
-    assert ab.outputs(640e-9) == (640e-9, 0.0)
-    p, n = ab.outputs(-560e-9)
-    assert p == pytest.approx(240e-9 / 133, rel=1e-12)
-    assert p - n == pytest.approx(-560e-9, rel=1e-12)
+NA = 1e-9
+NA2 = 1e-18
+
+
+def law(hand, k_p, k_n):
+    """OTA2's class-AB law with loop products of k_p and k_n (A2)."""
+    return replace(hand.we, loop_p=Translinear(math.sqrt(k_p), 1, 1, 1, 1),
+                   loop_n=Translinear(math.sqrt(k_n), 1, 1, 1, 1))
+
+
+def test_translinear_product_by_hand():
+    # 10 nA through diodes of W/L 2 and 5, devices of W/L 100 and 10
+    loop = Translinear(10 * NA, 2, 5, 100, 10)
+    assert loop.product == pytest.approx(100 * NA2 * 1000 / 10, rel=1e-12)
+
+
+@pytest.mark.parametrize("field", ["bias", "outer", "inner", "output", "floating"])
+@pytest.mark.parametrize("value", [0.0, -EDGE, math.nan, math.inf, True, "1"])
+def test_translinear_loop_refuses_what_is_not_above_zero(field, value):
+    values = {"bias": 10 * NA, "outer": 1, "inner": 1, "output": 1, "floating": 1}
+    with pytest.raises(OtaSizingError):
+        Translinear(**(values | {field: value}))
+
+
+def test_translinear_loop_takes_a_value_just_above_zero():
+    assert Translinear(10 * NA, EDGE, 1, 1, 1).product > 0
+
+
+def test_class_ab_by_hand(hand):
+    # products of 300 and 100 nA2 sharing 20 nA: the floating pair splits
+    # 15:5, both outputs carry 400 / 20 = 20 nA
+    ab = law(hand, 300 * NA2, 100 * NA2)
+    assert ab.split(0.0, 20 * NA) == pytest.approx((15 * NA, 5 * NA), rel=1e-12)
+    assert ab.outputs(0.0, 20 * NA) == pytest.approx((20 * NA, 20 * NA), rel=1e-12)
+    assert ab.floors(20 * NA) == pytest.approx((15 * NA, 5 * NA), rel=1e-12)
+
+    # 100 and 100 nA2, 30 nA out: 3x2 - 80x + 200 = 0 in nA
+    ab = law(hand, 100 * NA2, 100 * NA2)
+    float_p = (80 - math.sqrt(80 ** 2 - 4 * 3 * 200)) / 6 * NA
+    p, n = ab.outputs(30 * NA, 20 * NA)
+    assert p == pytest.approx(100 * NA2 / float_p, rel=1e-9)
+    assert n == pytest.approx(100 * NA2 / (20 * NA - float_p), rel=1e-9)
+
+
+@pytest.mark.parametrize("k_p, k_n", [(300 * NA2, 100 * NA2), (100 * NA2, 300 * NA2)])
+@pytest.mark.parametrize("current", [-640 * NA, -30 * NA, 0.0, 30 * NA, 640 * NA])
+def test_class_ab_law_holds_in_either_order(hand, k_p, k_n, current):
+    ab = law(hand, k_p, k_n)
+    float_p, float_n = ab.split(current, 20 * NA)
+    p, n = ab.outputs(current, 20 * NA)
+    assert float_p + float_n == pytest.approx(20 * NA, rel=1e-12)
+    assert (p * float_p, n * float_n) == pytest.approx((k_p, k_n), rel=1e-12)
+    assert p - n == pytest.approx(current, rel=1e-9, abs=1e-21)
+
+    # the same law seen from the other side
+    mirrored = law(hand, k_n, k_p).outputs(-current, 20 * NA)
+    assert mirrored == pytest.approx((n, p), rel=1e-9)
+
+
+@pytest.mark.parametrize("current", [-10 * NA * (1 + EDGE), -10 * NA * (1 - EDGE)])
+def test_class_ab_law_on_either_side_of_its_change_of_root(hand, current):
+    # the root changes form where I I_s + K_p + K_n = 0, here at -10 nA
+    ab = law(hand, 100 * NA2, 100 * NA2)
+    p, n = ab.outputs(current, 20 * NA)
+    assert p - n == pytest.approx(current, rel=1e-9)
+    assert p == pytest.approx(ab.outputs(-10 * NA, 20 * NA)[0], rel=1e-6)
+
+
+@pytest.mark.parametrize("k_p, k_n", [(300 * NA2, 100 * NA2), (100 * NA2, 300 * NA2)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_device_turned_off_keeps_its_floor(hand, k_p, k_n, sign):
+    ab = law(hand, k_p, k_n)
+    floor_p, floor_n = ab.floors(20 * NA)
+    p, n = ab.outputs(sign * 1e-3, 20 * NA)
+    off, floor = (n, floor_n) if sign > 0 else (p, floor_p)
+    assert floor < off < floor * (1 + 1e-3)
+
+
+@pytest.mark.parametrize("summing", [0.0, -EDGE * NA, math.nan, "20e-9", None])
+def test_class_ab_law_refuses_a_summing_current_not_above_zero(hand, summing):
+    with pytest.raises(OtaSizingError, match="summing current"):
+        hand.we.outputs(0.0, summing)
+    with pytest.raises(OtaSizingError, match="summing current"):
+        hand.we.floors(summing)
+
+
+def test_class_ab_law_takes_a_summing_current_just_above_zero(hand):
+    p, n = hand.we.outputs(0.0, EDGE * NA)
+    assert p == pytest.approx(n, rel=1e-9)
+
+
+@pytest.mark.parametrize("current", [math.nan, math.inf, True, "0"])
+def test_class_ab_law_refuses_a_garbled_output_current(hand, current):
+    with pytest.raises(OtaSizingError, match="output current"):
+        hand.we.outputs(current, 20 * NA)
+
+
+@pytest.mark.parametrize("common_mode, steered", [(STEER_ABOVE, False),
+                                                  (STEER_ABOVE * (1 + EDGE), True)])
+def test_summing_current_just_at_and_just_past_the_steering(hand, common_mode, steered):
+    stage = replace(hand.we.stage, steered_top=40 * NA)
+    expected = stage.fixed_top + 40 * NA - stage.steered / 2 if steered else stage.fixed_top
+    assert stage.summing(common_mode) == pytest.approx(expected, rel=1e-12)
 
 
 def test_class_ab_of_the_object_follows_its_fields(hand):
     w = OtaWe()
-    alpha = (w.out_n.w / w.out_n.l) / (w.push_diode.w / w.push_diode.l)
-    beta = (w.sense_p.w / w.out_p.w) * (w.sense_mirror.w / w.sense_diode.w)
-    push = 1.5e-6 * w.push.w / w.push.l
-    assert hand.we.alpha == pytest.approx(alpha, rel=1e-12)
-    assert hand.we.beta == pytest.approx(beta, rel=1e-12)
-    assert hand.we.quiescent() == pytest.approx(alpha * push / (1 + alpha * beta),
-                                                rel=1e-12)
+
+    def s(device):
+        return device.w / (device.l * device.ns)
+
+    # the PMOS loop from ibn (250 nA into W/L 0.5), the NMOS loop from pbias
+    bias_p = 250e-9 * s(w.loop_p_sink) / s(w.bias.diode)
+    bias_n = 1.5e-6 * s(w.loop_n_source)
+    k_p = bias_p ** 2 * s(w.out_p) * s(w.float_p) / (s(w.loop_p_outer) * s(w.loop_p_inner))
+    k_n = bias_n ** 2 * s(w.out_n) * s(w.float_n) / (s(w.loop_n_outer) * s(w.loop_n_inner))
+    summing = 1.5e-6 * s(w.stage.fixed_top)
+    assert hand.we.loop_p.product == pytest.approx(k_p, rel=1e-12)
+    assert hand.we.loop_n.product == pytest.approx(k_n, rel=1e-12)
+    assert hand.we.quiescent() == pytest.approx((k_p + k_n) / summing, rel=1e-12)
+    assert hand.we.outputs(0.0, summing) == pytest.approx(
+        (hand.we.quiescent(), hand.we.quiescent()), rel=1e-12)
+
+
+def test_supply_of_ota2_counts_the_loop_branches(hand):
+    w = OtaWe()
+    extra = hand.we.extra
+    assert set(extra) == {"vcp2 sink", "vcn2 source", "PMOS loop bias", "NMOS loop bias"}
+    assert extra["PMOS loop bias"] == pytest.approx(hand.we.loop_p.bias, rel=1e-12)
+    assert extra["NMOS loop bias"] == pytest.approx(
+        1.5e-6 * w.loop_n_source.w / (w.loop_n_source.l * w.loop_n_source.ns), rel=1e-12)
+    _, vref = ota_sizing.setpoints(0.8)
+    assert hand.we.supply(0.8) == pytest.approx(
+        hand.we.stage.supply(vref) + hand.we.point(0.8)[0] + sum(extra.values()), rel=1e-12)
+
+
+@pytest.mark.parametrize("field, device", [
+    ("loop_p_outer", pfet_01v8_lvt(90, 1)), ("loop_p_inner", pfet_01v8(80, 4)),
+    ("loop_n_outer", nfet_01v8_lvt(2, 4)), ("loop_n_inner", nfet_01v8(40, 4))])
+def test_loop_of_two_thresholds_is_refused(hand, field, device):
+    with pytest.raises(OtaSizingError, match="two thresholds"):
+        ota_sizing.class_ab(replace(OtaWe(), **{field: device}), hand.line, TT27)
+
+
+@pytest.mark.parametrize("field, device", [("loop_p_sink", nfet_01v8(0.42, 13, ns=2)),
+                                           ("loop_n_source", pfet_01v8(0.42, 12, ns=8))])
+def test_loop_bias_of_another_model_than_its_diode_is_refused(hand, field, device):
+    with pytest.raises(OtaSizingError, match="does not follow"):
+        ota_sizing.class_ab(replace(OtaWe(), **{field: device}), hand.line, TT27)
 
 
 @pytest.fixture(scope="module")
@@ -267,6 +424,46 @@ def test_miller_capacitance_from_the_units():
         5 * 29 * 29 * 2e-15, rel=1e-12)
 
 
+def test_indirect_capacitance_from_the_units(hand):
+    # three and two units of 29 um into a2 and b2, one of 8 um from each gate
+    w = replace(OtaWe(), comp_p_units=3, comp_n_units=2, comp_side=29.0, damping_side=8.0)
+    parts = ota_sizing.indirect_capacitance(w.circuits()[-1])
+    assert parts == pytest.approx({"a2": 3 * 29 ** 2 * 2e-15, "b2": 2 * 29 ** 2 * 2e-15,
+                                   "gp": 8 ** 2 * 2e-15, "gn": 8 ** 2 * 2e-15}, rel=1e-12)
+    assert ota_sizing.class_ab(w, hand.line, TT27).stage.cc == pytest.approx(
+        (5 * 29 ** 2 + 2 * 8 ** 2) * 2e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("present, missing", [("a2", "b2"), ("b2", "a2")])
+def test_indirect_compensation_without_one_cascode_source_fails(present, missing):
+    top = Circuit("t", ("out",), mims=[Mim("c0", present, "out", 29.0),
+                                       Mim("c1", "gp", "out", 8.0)])
+    with pytest.raises(OtaSizingError, match=f"to {missing}$"):
+        ota_sizing.indirect_capacitance(top)
+
+
+def test_split_gain_against_the_node_equations(hand):
+    # gp: (g_up + gm_p + gds) v_gp - (n gm_n + gds) v_gn = 0
+    # gn: -(gm_p + gds) v_gp + (g_dn + n gm_n + gds) v_gn = gm1 v_in
+    stage = replace(hand.we.stage, up=4e9, down=2e9)
+    point = gmid.Point(math.nan, 1.0, 25.0, 0.5, 1.0)
+    float_p = Bias(pfet_01v8_lvt(40, 4), 6 * NA, 4, 1, point, 1.3)
+    float_n = Bias(nfet_01v8_lvt(4, 4), 10 * NA, 4, 1, point, 1.4)
+    gds = (6 + 10) * NA * 0.5
+    a = 1 / 4e9 + 25 * 6 * NA + gds
+    b = 1.4 * 25 * 10 * NA + gds
+    det = a * (1 / 2e9 + b) - b * (25 * 6 * NA + gds)
+    split = ota_sizing.split_node(stage, float_p, float_n)
+    assert split.gain == pytest.approx(stage.rest.input.gm * a / det, rel=1e-12)
+    assert split.systematic * split.gain == pytest.approx(stage.systematic * stage.gain,
+                                                          rel=1e-12)
+
+
+def test_first_stage_gain_is_taken_at_the_summing_node():
+    assert ota_sizing.stage_output(OtaRe()) == "o2"
+    assert ota_sizing.stage_output(OtaWe()) == "gn"
+
+
 def test_long_device_is_looked_up_at_the_longest_table():
     long = ota_sizing.look_up(nfet_01v8_lvt(10, 16), 100e-9, TT27)
     short = gmid.at_current_density("nfet_01v8_lvt", "tt_27", 8, 2 * 100e-9 / 10)
@@ -305,7 +502,7 @@ def test_device_without_a_table_takes_the_lvt_table_of_its_polarity():
 def test_quiescent_copy_mismatch_by_hand(hand):
     q = hand.we.quiescent()
     terms = []
-    for device, a_vt in ((pfet_01v8(200, 0.5), 6.25e-3), (nfet_01v8(20, 0.5), 3.94e-3)):
+    for device, a_vt in ((OtaWe().out_p, 6.25e-3), (OtaWe().out_n, 3.53e-3)):
         gm_id = ota_sizing.stand_in(device, q, TT27).point.gm_id
         terms.append(q * gm_id * math.sqrt(2) * a_vt / math.sqrt(device.w * device.l))
     assert hand.transfer.quiescent == pytest.approx(math.hypot(*terms), rel=1e-12)
@@ -424,13 +621,33 @@ GAIN_MISS = pytest.mark.xfail(strict=True, reason=(
     "hand first-stage gain of OTA1 is 1.63e4, the .ac run at 0.01 Hz gives 5.33e3, "
     "a factor of 3.05"))
 
+# The NMOS summing cascode of OTA2 (mnc2) has 58 mV across it at vcell 0,
+# because gn sits at the V_GS of mon, so it works in its linear region; the
+# hand gain takes both summing cascodes in saturation.
+SPLIT_GAIN_MISS = pytest.mark.xfail(strict=True, reason=(
+    "hand first-stage gain of OTA2 at gn is 1.62e4, the .ac run at 0.01 Hz gives 1704, "
+    "a factor of 9.5"))
+
 # The hand systematic offset counts only V(o2) - V(o1) over the first-stage
 # gain, which leaves out other imbalances of the schematic.
-SYSTEMATIC_MISS = {
-    "OTA1": pytest.mark.xfail(strict=True, reason=(
-        "hand 2.8 uV against -28.9 uV at vcell 0 in the .op")),
-    "OTA2": pytest.mark.xfail(strict=True, reason=(
-        "the hand line is a bound of 41 uV from the worse rail, the .op gives -4.4 uV"))}
+SYSTEMATIC_MISS = pytest.mark.xfail(strict=True, reason=(
+    "hand 2.8 uV against -28.9 uV at vcell 0 in the .op"))
+
+# The hand loop products are 290 and 86 nA2, the .op gives 148 and 301 nA2:
+# the PMOS loop carries 6.2 nA against the hand 8.1 nA, and mbn2 sits on m1 at 0.47 V
+# against mfn on gn at 0.39 V, so the body effect that the products leave
+# out favours mfn. The quiescent current, their sum over the summing
+# current, agrees; the split and the floors do not.
+SPLIT_MISS = {
+    "OTA2 floating PMOS current at rest": pytest.mark.xfail(strict=True, reason=(
+        "hand 11.56 nA against 5.63 nA in the .op at vcell 0, a factor of 2.05")),
+    "OTA2 floating NMOS current at rest": pytest.mark.xfail(strict=True, reason=(
+        "hand 3.44 nA against 11.46 nA in the .op at vcell 0, a factor of 0.30")),
+    "OTA2 NMOS output at vcell +0.8, off side": pytest.mark.xfail(strict=True, reason=(
+        "hand 5.92 nA against 16.40 nA in the .op, a factor of 0.36")),
+    "OTA2 PMOS output at vcell -0.7, off side": pytest.mark.xfail(strict=True, reason=(
+        "hand 19.52 nA against 6.20 nA in the .op, a factor of 3.15"))}
+
 
 @pytest.mark.parametrize("name", ["OTA1 GBW against loop UGF", "OTA2 GBW against loop UGF"])
 def test_gbw_against_the_loop_ugf(compared, name):
@@ -440,6 +657,13 @@ def test_gbw_against_the_loop_ugf(compared, name):
 @pytest.mark.parametrize("name", ["OTA2 quiescent current, NMOS output",
                                   "OTA2 quiescent current, PMOS output"])
 def test_quiescent_current_against_the_op(compared, name):
+    assert compared[name].passes, compared[name]
+
+
+@pytest.mark.parametrize("name", ["OTA2 PMOS loop bias", "OTA2 NMOS loop bias"]
+                         + [pytest.param(name, marks=miss)
+                            for name, miss in SPLIT_MISS.items()])
+def test_class_ab_split_against_the_op(compared, name):
     assert compared[name].passes, compared[name]
 
 
@@ -456,14 +680,8 @@ def test_offset_lines_take_the_pair_compared_at_rest(hand):
     assert hand.we.stage.worst_side is hand.we.stage.rest
 
 
-# The 20 seeded runs of OTA2 without its boost devices draw other values.
-NMOS_SIGMA_MISS = pytest.mark.xfail(strict=True, reason=(
-    "hand 0.480 mV against 0.306 mV from the 20 seeded runs at vcell +0.8, a factor of 1.57"))
-
-
-@pytest.mark.parametrize("name", [
-    "OTA1 offset sigma, NMOS pair (vcell -0.7)",
-    pytest.param("OTA2 offset sigma, NMOS pair (vcell +0.8)", marks=NMOS_SIGMA_MISS)])
+@pytest.mark.parametrize("name", ["OTA1 offset sigma, NMOS pair (vcell -0.7)",
+                                  "OTA2 offset sigma, NMOS pair (vcell +0.8)"])
 def test_offset_sigma_of_the_nmos_pairs(compared, name):
     assert compared[name].passes, compared[name]
 
@@ -471,7 +689,7 @@ def test_offset_sigma_of_the_nmos_pairs(compared, name):
 # The hand line at +0.8 adds the E_Iref and PMOS copy terms in quadrature;
 # the 20 seeded runs give about half of it.
 TRANSFER_MISS = pytest.mark.xfail(strict=True, reason=(
-    "hand 13.6 nA against 7.25 nA from the 20 seeded runs at vcell +0.8, a factor of 1.87"))
+    "hand 6.62 nA against 3.56 nA from the 20 seeded runs at vcell +0.8, a factor of 1.86"))
 
 
 @pytest.mark.parametrize("name", [
@@ -490,19 +708,20 @@ def test_gm_and_supply_against_the_op(compared, name):
 
 
 def test_every_comparison_is_tested(compared):
-    assert len(compared) == 15
+    assert len(compared) == 21
 
 
 @pytest.mark.parametrize("index, ota", [
-    pytest.param(0, "OTA1", marks=GAIN_MISS), (1, "OTA2")])
+    pytest.param(0, "OTA1", marks=GAIN_MISS), pytest.param(1, "OTA2", marks=SPLIT_GAIN_MISS)])
 def test_first_stage_gain_against_the_ac_run(hand, simulation, index, ota):
     stage = (hand.re.stage, hand.we.stage)[index]
     assert agrees(stage.gain, simulation.loops[index].stage_gain)
 
 
+# OTA2's line is a bound from the worse rail over a hand gain 9.5 times the
+# .ac gain, and lands within the factor of the .op
 @pytest.mark.parametrize("ota, figure", [
-    pytest.param("OTA1", "vos_re", marks=SYSTEMATIC_MISS["OTA1"]),
-    pytest.param("OTA2", "vos_we", marks=SYSTEMATIC_MISS["OTA2"])])
+    pytest.param("OTA1", "vos_re", marks=SYSTEMATIC_MISS), ("OTA2", "vos_we")])
 def test_systematic_offset_against_the_op(hand, simulation, ota, figure):
     stage = hand.re.stage if ota == "OTA1" else hand.we.stage
     assert agrees(stage.systematic, abs(simulation.op.window[0.0][figure]))
@@ -515,12 +734,19 @@ def test_loop_gain_stays_below_one_above_the_ugf(simulation, index, ota):
     assert settled(simulation.loops[index]), simulation.loops[index]
 
 
-def test_loop_of_ota2_at_ss_m40_stays_below_one_above_the_ugf():
-    hand = ota_sizing.estimate(SSM40).we.stage
-    loop = ota_sizing.loop_gain(SSM40, OtaRe(), OtaWe(), "ota_we",
+@pytest.fixture(scope="module")
+def loop_ss_m40():
+    return ota_sizing.loop_gain(SSM40, OtaRe(), OtaWe(), "ota_we",
                                 ROOT / "schematics" / "bias_rc.spice")
-    assert settled(loop), loop
-    assert agrees(hand.gbw(hand.rest), loop.ugf), loop
+
+
+def test_loop_of_ota2_at_ss_m40_stays_below_one_above_the_ugf(loop_ss_m40):
+    assert settled(loop_ss_m40), loop_ss_m40
+
+
+def test_gbw_of_ota2_at_ss_m40_against_the_loop_ugf(loop_ss_m40):
+    hand = ota_sizing.estimate(SSM40, netlist=ROOT / "schematics" / "bias_rc.spice").we.stage
+    assert agrees(hand.gbw(hand.rest), loop_ss_m40.ugf), loop_ss_m40
 
 
 @pytest.mark.parametrize("name", ["mop", "mon"])

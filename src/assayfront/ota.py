@@ -136,8 +136,19 @@ class InputStage:
     bottom:        Mosfet = nfet_01v8_lvt(1.6, 20, ns=11)
 
     def circuit(self, name: str) -> Circuit:
-        c = Circuit(name, ("vdda", "vss", "vp", "vn", "o1", "o2",
-                           "pbias", "vcp", "vcn", "vsw"))
+        """The summing branch ends in one node, o2."""
+        return self._circuit(Circuit(name, ("vdda", "vss", "vp", "vn", "o1", "o2",
+                                            "pbias", "vcp", "vcn", "vsw")), "o2", "o2")
+
+    def split_circuit(self, name: str) -> Circuit:
+        """The summing branch ends in two nodes, gp below its PMOS cascode
+        and gn above its NMOS cascode, for a floating class-AB pair between
+        them; the cascode sources a2 and b2 are ports for compensation."""
+        return self._circuit(Circuit(name, ("vdda", "vss", "vp", "vn", "o1", "gp", "gn",
+                                            "a2", "b2", "pbias", "vcp", "vcn", "vsw")),
+                             "gp", "gn")
+
+    def _circuit(self, c: Circuit, gp: str, gn: str) -> Circuit:
 
         # tail and PMOS pair, bodies on vdda
         c.fet("mpt", "tp", "pbias", "vdda", "vdda", self.tail)
@@ -161,9 +172,9 @@ class InputStage:
 
         # cascodes and bottom mirror
         c.fet("mpc1", "o1", "vcp", "a1", "vdda", self.cascode_p)
-        c.fet("mpc2", "o2", "vcp", "a2", "vdda", self.cascode_p)
+        c.fet("mpc2", gp, "vcp", "a2", "vdda", self.cascode_p)
         c.fet("mnc1", "o1", "vcn", "b1", "vss", self.cascode_n)
-        c.fet("mnc2", "o2", "vcn", "b2", "vss", self.cascode_n)
+        c.fet("mnc2", gn, "vcn", "b2", "vss", self.cascode_n)
         c.fet("mna1", "b1", "o1", "vss", "vss", self.bottom)
         c.fet("mna2", "b2", "o1", "vss", "vss", self.bottom)
         return c
@@ -293,38 +304,53 @@ class OtaRe(Schematic):
 
 @dataclass(frozen=True)
 class OtaWe(Schematic):
-    """OTA2, class-AB output with a cascoded 1:1 copy into ictrl. The NMOS
-    output current is a fixed push current less a mirrored copy of the PMOS
-    output current, so the quiescent current follows device ratios at every
-    corner."""
+    """OTA2, class-AB output with a cascoded 1:1 copy into ictrl (stage c of
+    doc/ota2_stage.rst, with the compensation and quiescent current of
+    its attempt o). The summing branch of the first stage is split
+    into the two output gates gp and gn, joined by a floating PMOS and NMOS
+    whose gates are set by two translinear bias stacks. The first stage
+    drives both output gates at once, and the quiescent current follows the
+    device ratios of the two translinear loops. Compensation goes into the
+    cascode sources of the summing branch (indirect), with a small direct
+    capacitor from each gate."""
     stage:        InputStage = InputStage(tail=pfet_01v8_lvt(0.48, 12),
                                           fixed_top=pfet_01v8_lvt(1.26, 18, ns=7))
     bias:         StageBias = StageBias()
     control:      Control = Control()
-    out_p:        Mosfet = pfet_01v8(200, 0.5)
-    out_n:        Mosfet = nfet_01v8(20, 0.5)
+    out_p:        Mosfet = pfet_01v8(400, 1)
+    out_n:        Mosfet = nfet_01v8(20, 4)
     cascode_p:    Mosfet = pfet_01v8(200, 0.5)
     cascode_n:    Mosfet = nfet_01v8(20, 1)
-    sense_p:      Mosfet = pfet_01v8(100, 0.5)
-    sense_diode:  Mosfet = nfet_01v8_lvt(0.5, 1)
-    sense_mirror: Mosfet = nfet_01v8_lvt(66, 1)
-    push:         Mosfet = pfet_01v8_lvt(3.2, 12)
-    push_diode:   Mosfet = nfet_01v8(10, 0.5)
+    float_p:      Mosfet = pfet_01v8_lvt(40, 4)
+    float_n:      Mosfet = nfet_01v8_lvt(4, 4)
+    loop_p_outer: Mosfet = pfet_01v8(45, 1)
+    loop_p_inner: Mosfet = pfet_01v8_lvt(80, 4)
+    loop_p_sink:  Mosfet = nfet_01v8_lvt(0.42, 13, ns=2)
+    loop_n_outer: Mosfet = nfet_01v8(1, 4)
+    loop_n_inner: Mosfet = nfet_01v8_lvt(40, 4)
+    loop_n_source: Mosfet = pfet_01v8_lvt(0.42, 12, ns=8)
     vcp2_bottom:  Mosfet = pfet_01v8(2, 0.5)
     vcp2_top:     Mosfet = pfet_01v8(10, 0.5)
     vcp2_sink:    Mosfet = nfet_01v8_lvt(1.6, 8)
-    vcn2_bottom:  Mosfet = nfet_01v8(0.5, 0.5)
+    vcn2_bottom:  Mosfet = nfet_01v8(2, 4)
     vcn2_top:     Mosfet = nfet_01v8(2, 0.5)
     vcn2_source:  Mosfet = pfet_01v8_lvt(0.8, 12)
-    miller_units: int = 5
-    miller_side:  float = 29.0
-    nulling:      float = 250.0
+    comp_p_units: int = 3
+    comp_n_units: int = 6
+    comp_side:    float = 29.0
+    damping_side: float = 5.0
     name:         str = "ota_we"
 
     PORTS = ("vdd", "vss", "vp", "vn", "out", "ictrl", "pd", "pbias", "ibn")
 
     def circuits(self) -> list[Circuit]:
-        stage, bias, top = frame(self, "gp")
+        if self.comp_p_units < 1 or self.comp_n_units < 1:
+            raise SchematicError(f"{self.name}: each cascode source needs at least one "
+                                 "compensation unit")
+        stage = self.stage.split_circuit(f"{self.name}_stage")
+        bias = self.bias.circuit(f"{self.name}_bias")
+        top = Circuit(self.name, self.PORTS)
+        self.control.add(top)
 
         # output pair and its copy, cascoded alike
         top.fet("mop", "xp", "gp", "vdda", "vdda", self.out_p)
@@ -336,14 +362,7 @@ class OtaWe(Schematic):
         top.fet("mcn", "yn", "gn", "vss", "vss", self.out_n)
         top.fet("mcnc", "ictrl", "vcn2", "yn", "vss", self.cascode_n)
 
-        # NMOS drive, push current less the sensed PMOS current
-        top.fet("mx", "y", "gp", "vdda", "vdda", self.sense_p)
-        top.fet("my", "y", "y", "vss", "vss", self.sense_diode)
-        top.fet("my2", "gn", "y", "vss", "vss", self.sense_mirror)
-        top.fet("mk", "gn", "pbias", "vdda", "vdda", self.push)
-        top.fet("mnd", "gn", "gn", "vss", "vss", self.push_diode)
-
-        # output cascode voltages
+        # output cascode voltages; the NMOS replica has mon's length
         top.fet("mq2", "r", "vcp2", "vdda", "vdda", self.vcp2_bottom)
         top.fet("mq1", "vcp2", "vcp2", "r", "vdda", self.vcp2_top)
         top.fet("mqs", "vcp2", "ibn", "vss", "vss", self.vcp2_sink)
@@ -351,7 +370,34 @@ class OtaWe(Schematic):
         top.fet("mk1", "vcn2", "vcn2", "s", "vss", self.vcn2_top)
         top.fet("mks", "vcn2", "pbias", "vdda", "vdda", self.vcn2_source)
 
-        miller(top, "gp", self.miller_units, self.miller_side, self.nulling)
+        # translinear loops: vdda - vfp replicates the source-gate voltages
+        # of mop and mfp, vfn the gate-source voltages of mon and mfn; mbp2
+        # and mfp sit in wells of their own tied to their sources, as their
+        # body effect would leave the PMOS loop no headroom at ss -40 C
+        top.fet("mbp1", "n1", "n1", "vdda", "vdda", self.loop_p_outer)
+        top.fet("mbp2", "vfp", "vfp", "n1", "n1", self.loop_p_inner)
+        top.fet("mbps", "vfp", "ibn", "vss", "vss", self.loop_p_sink)
+        top.fet("mbn1", "m1", "m1", "vss", "vss", self.loop_n_outer)
+        top.fet("mbn2", "vfn", "vfn", "m1", "vss", self.loop_n_inner)
+        top.fet("mbns", "vfn", "pbias", "vdda", "vdda", self.loop_n_source)
+
+        # floating class-AB pair between the two output gates
+        top.fet("mfp", "gn", "vfp", "gp", "gp", self.float_p)
+        top.fet("mfn", "gp", "vfn", "gn", "vss", self.float_n)
+
+        # compensation into the cascode sources of the summing branch, and
+        # the small direct capacitors from the gates that damp the cascode loop
+        for i in range(self.comp_p_units):
+            top.mims.append(Mim(f"ccp{i}", "a2", "out", self.comp_side))
+        for i in range(self.comp_n_units):
+            top.mims.append(Mim(f"ccn{i}", "b2", "out", self.comp_side))
+        top.mims.append(Mim("cdp", "gp", "out", self.damping_side))
+        top.mims.append(Mim("cdn", "gn", "out", self.damping_side))
+
+        top.calls.append(Call("b", ("vdda", "vss", "ibn", "pbias", "vcp", "vcn", "vsw"),
+                              bias.name))
+        top.calls.append(Call("s", ("vdda", "vss", "vp", "vn", "o1", "gp", "gn", "a2",
+                                     "b2", "pbias", "vcp", "vcn", "vsw"), stage.name))
         return [stage, bias, top]
 
 

@@ -11,7 +11,7 @@ import statistics
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import gmid
@@ -19,7 +19,7 @@ from .blocks import CELLS
 from .capacitor import Capacitor
 from .dev import Mosfet
 from .gmid import GmidError
-from .ota import MIM_DENSITY, Circuit, OtaRe, OtaWe, Potentiostat
+from .ota import MIM_DENSITY, Circuit, Fet, OtaRe, OtaWe, Potentiostat
 from .sizing import (Corner, Element, SizingError, flatten, length_um, read_sections,
                      run_ngspice, section_lines)
 from .tech import DEFAULT_KIT
@@ -61,7 +61,7 @@ A_VT = {
     "pfet_01v8_lvt": 10.9e-3,
     "nfet_01v8_lvt": 5.5e-3,
     "pfet_01v8":     6.25e-3,
-    "nfet_01v8":     3.94e-3,
+    "nfet_01v8":     3.53e-3,
 }
 AVT_INSTANCES = 400
 AVT_SEED      = 1
@@ -90,7 +90,7 @@ AC_START     = 0.01             # Hz
 AC_STOP      = 1e7              # Hz
 L_BREAK      = 1e9              # H
 C_BREAK      = 1.0              # F
-JOBS         = min(4, os.cpu_count() or 1)
+JOBS         = min(2, os.cpu_count() or 1)
 
 
 # ----------------------------------------------------------------------
@@ -408,6 +408,8 @@ class Stage:
     systematic:  float          # V
     bound:       bool           # systematic offset is a bound
     cc:          float          # F
+    up:          float          # ohm, summing node up through the PMOS cascode
+    down:        float          # ohm, summing node down through the NMOS cascode
 
     @property
     def worst_side(self) -> Side:
@@ -417,6 +419,12 @@ class Stage:
     def gbw(self, side: Side) -> float:
         return side.input.gm / (2 * math.pi * self.cc)
 
+    def summing(self, common_mode: float) -> float:
+        """Current of the summing branch at an input common mode."""
+        if common_mode > STEER_ABOVE:
+            return self.fixed_top + self.steered_top - self.steered / 2
+        return self.fixed_top
+
     def supply(self, common_mode: float) -> float:
         """Stage and bias branches from vdda at an input common mode."""
         total = self.tail + 2 * self.fixed_top + sum(self.bias.values())
@@ -425,17 +433,43 @@ class Stage:
         return total
 
 
+def units_to_out(top: Circuit, node: str) -> float:
+    """Capacitance of the MIM units between node and out, F."""
+    return sum(m.side ** 2 for m in top.mims if {m.top, m.bottom} == {node, "out"}) \
+        * MIM_DENSITY * 1e-15
+
+
 def miller_capacitance(top: Circuit) -> float:
     """MIM units from the output to the nulling resistor, at the area density."""
-    units = [m for m in top.mims if {m.top, m.bottom} == {"z", "out"}]
-    if not units:
+    cc = units_to_out(top, "z")
+    if cc == 0:
         raise OtaSizingError(f"{top.name}: no compensation capacitor from out to z")
-    return sum(m.side ** 2 for m in units) * MIM_DENSITY * 1e-15
+    return cc
+
+
+INDIRECT = ("a2", "b2")          # cascode sources of the summing branch
+DAMPING  = ("gp", "gn")          # output gates
+
+
+# The capacitor current into a2 or b2 passes its cascode whole, because the
+# cascode source is the lowest impedance at that node. Every unit therefore
+# returns its current to one of the two output gates, and the floating pair
+# only passes current between them, so the a2, b2 and gate units add as one
+# Miller capacitor as long as the gates swing far less than the output.
+def indirect_capacitance(top: Circuit) -> dict[str, float]:
+    """Capacitance from out to each cascode source and each gate, F."""
+    found = {node: units_to_out(top, node) for node in INDIRECT + DAMPING}
+    missing = [node for node in INDIRECT if found[node] == 0]
+    if missing:
+        raise OtaSizingError(f"{top.name}: no compensation capacitor from out to "
+                             f"{' or '.join(missing)}")
+    return found
 
 
 def stage_estimate(ota: OtaRe | OtaWe, line: BiasLine, ibn_pin: str, output_gate: float,
-                   corner: Corner, tables: Path | None = None) -> Stage:
-    """output_gate is V(o2) at rest, or below 0 when it is unknown."""
+                   cc: float, corner: Corner, tables: Path | None = None) -> Stage:
+    """output_gate is V(o2) at rest, or below 0 when it is unknown; cc is the
+    compensation capacitance of the OTA."""
     s, b = ota.stage, ota.bias
     unit, ibn = line.unit, line.ibn[ibn_pin]
     for device in (s.tail, s.fixed_top, b.vcn_source):
@@ -493,9 +527,22 @@ def stage_estimate(ota: OtaRe | OtaWe, line: BiasLine, ibn_pin: str, output_gate
     o1 = bottom.vgs
     bound = output_gate < 0
     swing = max(o1, VDD - o1) if bound else abs(output_gate - o1)
-    cc = miller_capacitance(ota.circuits()[-1])
     return Stage(ota.name, tail, fixed_top, steered, steered_top, ibn, bias, rest, top,
-                 gain, swing / gain, bound, cc)
+                 gain, swing / gain, bound, cc, up, down)
+
+
+def split_node(stage: Stage, float_p: Bias, float_n: Bias) -> Stage:
+    """The stage with its summing branch split into gp and gn, joined by the
+    floating PMOS from gp and the floating NMOS from gn; the gain is taken at
+    gn, where the signal of the PMOS pair enters."""
+
+    # mfp's well is tied to its source, mfn's body is vss, so mfn conducts
+    # n g_m from its source
+    gds = float_p.gds + float_n.gds
+    from_gn = float_n.slope * float_n.gm + gds
+    load = 1 / stage.down + from_gn / (1 + stage.up * (float_p.gm + gds))
+    gain = stage.rest.input.gm / load
+    return replace(stage, gain=gain, systematic=stage.systematic * stage.gain / gain)
 
 
 # ----------------------------------------------------------------------
@@ -545,7 +592,8 @@ def class_a(ota: OtaRe, line: BiasLine, corner: Corner,
     rest = look_up(ota.output, current, corner, tables)
     largest = max(cell_current(v) for v in VCELL)
     end = look_up(ota.output, current - largest, corner, tables)
-    stage = stage_estimate(ota, line, "ibn_re", VDD - rest.vgs, corner, tables)
+    cc = miller_capacitance(ota.circuits()[-1])
+    stage = stage_estimate(ota, line, "ibn_re", VDD - rest.vgs, cc, corner, tables)
     return ClassA(stage, current, rest, end)
 
 
@@ -553,66 +601,173 @@ def class_a(ota: OtaRe, line: BiasLine, corner: Corner,
 # OTA2, class-AB output and copy
 # ----------------------------------------------------------------------
 
+def finite(value: object, what: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value):
+        raise OtaSizingError(f"{what} {value!r} is not a finite number")
+    return float(value)
+
+
+def above_zero(value: object, what: str) -> float:
+    if finite(value, what) <= 0:
+        raise OtaSizingError(f"{what} {value!r} must be above 0")
+    return float(value)
+
+
+# In weak inversion V_GS = V_T + n U_T ln(I / (I_0 W/L)). The bias current
+# sets the gate-source voltages of an outer and an inner diode in series,
+# and the output device and the floating device stand across the same sum,
+# so the products of I/(W/L) on both sides of the loop are equal. That needs every
+# device of the loop in weak inversion with one slope n, each outer diode at
+# the V_T of its output device and each inner diode at that of its floating
+# device. The PMOS inner devices sit in wells tied to their sources; the
+# NMOS inner devices do not, and their source-body voltages V(m1) and V(gn)
+# are taken as equal.
+@dataclass(frozen=True)
+class Translinear:
+    """One translinear loop of the class-AB control."""
+    bias:     float             # A, through both diodes
+    outer:    float             # W/L of the outer diode
+    inner:    float             # W/L of the inner diode
+    output:   float             # W/L of the output device
+    floating: float             # W/L of the floating device
+
+    def __post_init__(self) -> None:
+        for name in ("bias", "outer", "inner", "output", "floating"):
+            above_zero(getattr(self, name), f"translinear loop: {name}")
+
+    @property
+    def product(self) -> float:
+        """I_output I_floating, A2."""
+        return self.bias ** 2 * self.output * self.floating / (self.outer * self.inner)
+
+
+def share(own: float, other: float, current: float, summing: float) -> float:
+    """The floating current on the side of product own: the root in
+    (0, summing) of own / x - other / (summing - x) = current."""
+    b = current * summing + own + other
+    root = math.sqrt((current * summing - own + other) ** 2 + 4 * own * other)
+    if b >= 0:
+        return 2 * own * summing / (b + root)
+    return (b - root) / (2 * current)
+
+
 @dataclass(frozen=True)
 class ClassAB:
     stage:   Stage
-    alpha:   float              # output NMOS over the push diode
-    beta:    float              # sensed and mirrored copy of the PMOS output
-    push:    float              # A
+    loop_p:  Translinear
+    loop_n:  Translinear
     copy_p:  float              # copy over output, PMOS
     copy_n:  float              # copy over output, NMOS
-    sense:   float              # sense over output, PMOS
-    extra:   dict[str, float]   # A, output cascode bias branches
+    extra:   dict[str, float]   # A, output cascode and translinear bias branches
+
+    def split(self, current: float, summing: float) -> tuple[float, float]:
+        """Floating PMOS and NMOS currents, which share the summing current,
+        for a current out of the output."""
+        current = finite(current, f"{self.stage.ota}: output current")
+        summing = above_zero(summing, f"{self.stage.ota}: summing current")
+        k_p, k_n = self.loop_p.product, self.loop_n.product
+        return share(k_p, k_n, current, summing), share(k_n, k_p, -current, summing)
+
+    def outputs(self, current: float, summing: float) -> tuple[float, float]:
+        """PMOS and NMOS output currents for a current out of the output."""
+        float_p, float_n = self.split(current, summing)
+        return self.loop_p.product / float_p, self.loop_n.product / float_n
+
+    def floors(self, summing: float) -> tuple[float, float]:
+        """PMOS and NMOS output currents that the device turned off keeps,
+        with the whole summing current in the floating device of its side."""
+        summing = above_zero(summing, f"{self.stage.ota}: summing current")
+        return self.loop_p.product / summing, self.loop_n.product / summing
+
+    def point(self, vcell: float) -> tuple[float, float]:
+        """PMOS and NMOS output currents at a window point."""
+        _, vref = setpoints(vcell)
+        return self.outputs(cell_current(vcell), self.stage.summing(vref))
 
     def quiescent(self) -> float:
-        return self.alpha * self.push / (1 + self.alpha * self.beta)
-
-    def outputs(self, current: float) -> tuple[float, float]:
-        """PMOS and NMOS output currents for a current out of the output."""
-        push = self.push
-        p = (current + self.alpha * push) / (1 + self.alpha * self.beta)
-        n = self.alpha * (push - self.beta * p)
-        if n < 0:
-            return max(current, 0.0), 0.0
-        if p < 0:
-            return 0.0, -current
-        return p, n
+        """Either output current at vcell 0."""
+        _, vref = setpoints(0.0)
+        return (self.loop_p.product + self.loop_n.product) / self.stage.summing(vref)
 
     def supply(self, vcell: float) -> float:
         _, vref = setpoints(vcell)
-        p, _ = self.outputs(cell_current(vcell))
-        return self.stage.supply(vref) + self.push + p * (1 + self.sense) \
-            + sum(self.extra.values())
+        return self.stage.supply(vref) + self.point(vcell)[0] + sum(self.extra.values())
 
     def copy_supply(self, vcell: float) -> float:
-        return self.outputs(cell_current(vcell))[0] * self.copy_p
+        return self.point(vcell)[0] * self.copy_p
 
 
-def named(top: Circuit, name: str) -> Mosfet:
-    found = [f.device for f in top.fets if f.name == name]
+def record(top: Circuit, name: str) -> Fet:
+    found = [f for f in top.fets if f.name == name]
     if len(found) != 1:
         raise OtaSizingError(f"{top.name}: no single device {name}")
     return found[0]
 
 
+def named(top: Circuit, name: str) -> Mosfet:
+    return record(top, name).device
+
+
+def mirrored(ota: OtaWe, line: BiasLine, fet: Fet) -> float:
+    """Current of a bias device from its gate net, pbias or ibn."""
+    if fet.gate == LINE:
+        diode = LINE_MODEL
+        current = line.unit * ratio(fet.device)
+    elif fet.gate == "ibn":
+        diode = ota.bias.diode.model
+        current = line.ibn["ibn_we"] * ratio(fet.device) / ratio(ota.bias.diode)
+    else:
+        raise OtaSizingError(f"{ota.name}: {fet.name} has its gate on {fet.gate}, "
+                             f"neither {LINE} nor ibn")
+    if fet.device.model != diode:
+        raise OtaSizingError(f"{ota.name}: {fet.name} is a {fet.device.model} on "
+                             f"{fet.gate} and does not follow the {diode} diode")
+    return current
+
+
+def biased(device: Mosfet, current: float, corner: Corner,
+           tables: Path | None = None) -> Bias:
+    """A device at its current, from its own table or its stand-in."""
+    if device.model in PROXY:
+        return stand_in(device, current, corner, tables)
+    return look_up(device, current, corner, tables)
+
+
+# outer diode, inner diode, bias device, output device, floating device
+LOOPS = {"PMOS": ("mbp1", "mbp2", "mbps", "mop", "mfp"),
+         "NMOS": ("mbn1", "mbn2", "mbns", "mon", "mfn")}
+
+
 def class_ab(ota: OtaWe, line: BiasLine, corner: Corner,
              tables: Path | None = None) -> ClassAB:
-    ibn = line.ibn["ibn_we"]
     top = ota.circuits()[-1]
-    for device in (ota.push, ota.vcn2_source):
-        if device.model != LINE_MODEL:
-            raise OtaSizingError(f"{ota.name}: {device.model} on {LINE} does not follow "
-                                 f"the {LINE_MODEL} diode")
-    alpha = ratio(ota.out_n) / ratio(ota.push_diode)
-    beta = ratio(ota.sense_p) / ratio(ota.out_p) * ratio(ota.sense_mirror) \
-        / ratio(ota.sense_diode)
-    extra = {"vcp2 sink":   ibn * ratio(ota.vcp2_sink) / ratio(ota.bias.diode),
-             "vcn2 source": line.unit * ratio(ota.vcn2_source)}
-    stage = stage_estimate(ota, line, "ibn_we", -1.0, corner, tables)
-    return ClassAB(stage, alpha, beta, line.unit * ratio(ota.push),
-                   ratio(named(top, "mcp")) / ratio(named(top, "mop")),
-                   ratio(named(top, "mcn")) / ratio(named(top, "mon")),
-                   ratio(ota.sense_p) / ratio(ota.out_p), extra)
+    extra = {"vcp2 sink":   mirrored(ota, line, record(top, "mqs")),
+             "vcn2 source": mirrored(ota, line, record(top, "mks"))}
+
+    # translinear loops
+    loops = {}
+    for side, (outer, inner, bias, output, floating) in LOOPS.items():
+        for diode, device in ((outer, output), (inner, floating)):
+            if named(top, diode).model != named(top, device).model:
+                raise OtaSizingError(f"{ota.name}: {diode} and {device} are of other "
+                                     "models, so the loop has two thresholds")
+        extra[f"{side} loop bias"] = mirrored(ota, line, record(top, bias))
+        loops[side] = Translinear(extra[f"{side} loop bias"], ratio(named(top, outer)),
+                                  ratio(named(top, inner)), ratio(named(top, output)),
+                                  ratio(named(top, floating)))
+
+    # stage with the floating pair at rest between its two gates
+    cc = sum(indirect_capacitance(top).values())
+    stage = stage_estimate(ota, line, "ibn_we", -1.0, cc, corner, tables)
+    ab = ClassAB(stage, loops["PMOS"], loops["NMOS"],
+                 ratio(named(top, "mcp")) / ratio(named(top, "mop")),
+                 ratio(named(top, "mcn")) / ratio(named(top, "mon")), extra)
+    _, vref = setpoints(0.0)
+    float_p, float_n = ab.split(0.0, stage.summing(vref))
+    stage = split_node(stage, biased(named(top, "mfp"), float_p, corner, tables),
+                       biased(named(top, "mfn"), float_n, corner, tables))
+    return replace(ab, stage=stage)
 
 
 # ----------------------------------------------------------------------
@@ -648,12 +803,13 @@ def transfer(ota: OtaWe, ab: ClassAB, line: BiasLine, corner: Corner,
              tables: Path | None = None,
              eiref_corner: Corner = Corner("ss", -40)) -> Transfer:
     top = ota.circuits()[-1]
-    largest = max(cell_current(v) for v in VCELL)
-    gain_error = max(abs(ab.copy_p - 1), abs(ab.copy_n - 1)) * largest
+    high = max(VCELL, key=cell_current)
+    low = min(VCELL, key=cell_current)
+    p_end, n_end = ab.point(high)[0], ab.point(low)[1]
+    gain_error = worst({"PMOS": abs(ab.copy_p - 1) * p_end,
+                        "NMOS": abs(ab.copy_n - 1) * n_end})[1]
 
     # copies at the window ends
-    p_end, _ = ab.outputs(largest)
-    _, n_end = ab.outputs(min(cell_current(v) for v in VCELL))
     pmos = (named(top, "mop"), named(top, "mcp"))
     nmos = (named(top, "mon"), named(top, "mcn"))
     copy = {"PMOS": copy_sigma(*pmos, p_end, corner, tables),
@@ -913,7 +1069,7 @@ def offset_table(e: Estimate) -> Table:
                        (stage.systematic + 3 * side.offset) * 1e3)]
     return Table("Offset", "mV", 3, lines, [
         "Each OTA is taken at the input pair with the larger sigma.",
-        "OTA2's output gate has no table, so its systematic line assumes the worse rail."])
+        "OTA2's output gates have no table, so its systematic line assumes the worse rail."])
 
 
 def loop_table(e: Estimate) -> Table:
@@ -993,30 +1149,38 @@ def branch_table(e: Estimate) -> str:
             cells.append(f"{stage.supply(vin if label == 'OTA1' else vref) * 1e6:.3f}")
         rows.append([f"{label} stage and bias"] + cells)
     rows.append(["OTA1 output device"] + [f"{e.re.output(v) * 1e6:.3f}" for v in VCELL])
-    rows.append(["OTA2 PMOS output"]
-                + [f"{e.we.outputs(cell_current(v))[0] * 1e6:.3f}" for v in VCELL])
-    rows.append(["OTA2 NMOS output"]
-                + [f"{e.we.outputs(cell_current(v))[1] * 1e6:.3f}" for v in VCELL])
+    rows.append(["OTA2 PMOS output"] + [f"{e.we.point(v)[0] * 1e6:.3f}" for v in VCELL])
+    rows.append(["OTA2 NMOS output"] + [f"{e.we.point(v)[1] * 1e6:.3f}" for v in VCELL])
     rows.append(["total"] + [f"{sum(e.supply(v).values()) * 1e6:.3f}" for v in VCELL])
     return grid(header, rows)
 
 
 def class_ab_table(e: Estimate) -> str:
     ab = e.we
-    rows = [["alpha, output NMOS over push diode", f"{ab.alpha:.3f}"],
-            ["beta, sense ratio times sense mirror", f"{ab.beta:.3f}"],
-            ["push current, nA", f"{ab.push * 1e9:.1f}"],
+    _, vref = setpoints(0.0)
+    summing = ab.stage.summing(vref)
+    float_p, float_n = ab.split(0.0, summing)
+    floor_p, floor_n = ab.floors(summing)
+    rows = [["PMOS loop bias, nA", f"{ab.loop_p.bias * 1e9:.2f}"],
+            ["NMOS loop bias, nA", f"{ab.loop_n.bias * 1e9:.2f}"],
+            ["PMOS loop product, nA2", f"{ab.loop_p.product * 1e18:.1f}"],
+            ["NMOS loop product, nA2", f"{ab.loop_n.product * 1e18:.1f}"],
+            ["summing current at rest, nA", f"{summing * 1e9:.2f}"],
+            ["floating PMOS at rest, nA", f"{float_p * 1e9:.2f}"],
+            ["floating NMOS at rest, nA", f"{float_n * 1e9:.2f}"],
             ["quiescent current, nA", f"{ab.quiescent() * 1e9:.2f}"],
+            ["PMOS floor, nA", f"{floor_p * 1e9:.2f}"],
+            ["NMOS floor, nA", f"{floor_n * 1e9:.2f}"],
             ["OTA1 class-A current, nA", f"{e.re.current * 1e9:.1f}"],
             ["OTA1 Cc, pF", f"{e.re.stage.cc * 1e12:.3f}"],
-            ["OTA2 Cc, pF", f"{ab.stage.cc * 1e12:.3f}"],
+            ["OTA2 Cc, indirect and gate units, pF", f"{ab.stage.cc * 1e12:.3f}"],
             ["PMOS copy sigma at the positive window end, nA",
              f"{e.transfer.copy['PMOS'] * 1e9:.2f}"],
             ["NMOS copy sigma at the negative window end, nA",
              f"{e.transfer.copy['NMOS'] * 1e9:.2f}"],
             ["E_Iref sigma at this corner, nA", f"{e.transfer.eiref_rest * 1e9:.2f}"],
             ["OTA1 first-stage gain", f"{e.re.stage.gain:.3g}"],
-            ["OTA2 first-stage gain", f"{ab.stage.gain:.3g}"],
+            ["OTA2 first-stage gain at gn", f"{ab.stage.gain:.3g}"],
             ["bias line, nA per W/L", f"{e.line.unit * 1e9:.1f}"]]
     return grid(["figure", "value"], rows)
 
@@ -1123,30 +1287,38 @@ def vector(path: tuple[str, ...], model: str, quantity: str) -> str:
 def op_vectors(ota_re: OtaRe, ota_we: OtaWe) -> dict[str, str]:
     """Figures of the .op check and their ngspice vectors."""
     found = {}
-    for key, path, device in (
-            ("re_pair", ("re", "s", "mp1"), ota_re.stage.pair_p),
-            ("re_output", ("re", "mo"), ota_re.output),
-            ("we_pair", ("we", "s", "mp1"), ota_we.stage.pair_p),
-            ("we_out_p", ("we", "mop"), ota_we.out_p),
-            ("we_out_n", ("we", "mon"), ota_we.out_n)):
-        for quantity in ("gm", "id"):
+    for key, path, device, more in (
+            ("re_pair",      ("re", "s", "mp1"),  ota_re.stage.pair_p,    ()),
+            ("re_output",    ("re", "mo"),        ota_re.output,          ()),
+            ("we_pair",      ("we", "s", "mp1"),  ota_we.stage.pair_p,    ()),
+            ("we_cascode_n", ("we", "s", "mnc2"), ota_we.stage.cascode_n, ("vds",)),
+            ("we_out_p",     ("we", "mop"),       ota_we.out_p,           ()),
+            ("we_out_n",     ("we", "mon"),       ota_we.out_n,           ()),
+            ("we_float_p",   ("we", "mfp"),       ota_we.float_p,         ()),
+            ("we_float_n",   ("we", "mfn"),       ota_we.float_n,         ("vbs",)),
+            ("we_loop_p",    ("we", "mbp1"),      ota_we.loop_p_outer,    ()),
+            ("we_loop_n",    ("we", "mbn1"),      ota_we.loop_n_outer,    ()),
+            ("we_inner_n",   ("we", "mbn2"),      ota_we.loop_n_inner,    ("vbs",))):
+        for quantity in ("gm", "id") + more:
             found[f"{key}_{quantity}"] = vector(path, device.model, quantity)
     return found
 
 
-WINDOW_FIGURES = ("vos_re", "vos_we", "err", "idd")
+WINDOW_FIGURES = ("vos_re", "vos_we", "err", "idd", "ip_we", "in_we")
 
 
-def window_control(sections: list[str]) -> list[str]:
+def window_control(sections: list[str], ota_we: OtaWe) -> list[str]:
     """An op at each window point with the window figures."""
+    p = vector(("we", "mop"), ota_we.out_p.model, "id")
+    n = vector(("we", "mon"), ota_we.out_n.model, "id")
     lines = []
     for k, vcell in enumerate(VCELL):
         vin, vref = setpoints(vcell)
         lines += [f"alter vvin dc = {vin:.6g}", f"alter vvref dc = {vref:.6g}", "op",
                   "let vos_re = v(re) - v(vin)", "let vos_we = v(we) - v(vref)",
                   f"let err = i(vctrl) - {IREF:.6g} - (v(we) - v(sol)) / {R_WE:.6g}",
-                  "let idd = -i(vdd)", f"echo section {sections[k]}",
-                  "print " + " ".join(WINDOW_FIGURES)]
+                  "let idd = -i(vdd)", f"let ip_we = abs({p})", f"let in_we = abs({n})",
+                  f"echo section {sections[k]}", "print " + " ".join(WINDOW_FIGURES)]
     return lines
 
 
@@ -1172,7 +1344,7 @@ def operating_point(corner: Corner, ota_re: OtaRe, ota_we: OtaWe,
     control = [".control", "set num_threads=1", "op", "echo section devices"]
     names = list(vectors.values())
     control += ["print " + " ".join(names[k:k + 4]) for k in range(0, len(names), 4)]
-    control += window_control(point_names()) + ["quit", ".endc", ".end"]
+    control += window_control(point_names(), ota_we) + ["quit", ".endc", ".end"]
     with tempfile.TemporaryDirectory(prefix="ota_sizing_") as scratch:
         output = run_ngspice("\n".join(lines + control) + "\n",
                              Path(folder or scratch) / f"op_{corner.name}")
@@ -1221,12 +1393,16 @@ def read_loop(text: str, source: str = "loop", columns: int = 3) -> Loop:
         if not second[0] > first[0] > 0:
             raise OtaSizingError(f"{source}: frequency does not rise at {second[0]:g} Hz")
 
-    # magnitude and unwrapped phase
+    # Magnitude and unwrapped phase. The phase at the first frequency is put
+    # in 0 to 360 degrees, because the loop break leads T a little past
+    # 180 degrees there, which atan2 reports near -180 degrees.
     points, last = [], None
     for f, real, imag in rows:
         magnitude = math.hypot(real, imag)
         phase = math.degrees(math.atan2(imag, real))
-        if last is not None:
+        if last is None:
+            phase %= 360
+        else:
             phase += 360 * round((last - phase) / 360)
         last = phase
         points.append((f, magnitude, phase))
@@ -1242,14 +1418,21 @@ def read_loop(text: str, source: str = "loop", columns: int = 3) -> Loop:
     raise OtaSizingError(f"{source}: |T| does not fall through 1")
 
 
+SUMMING_PORTS = ("o2", "gn")   # one summing node, or the NMOS gate of a split one
+
+
 def stage_output(ota: OtaRe | OtaWe) -> str:
-    """The net of the OTA that its input stage drives at o2."""
+    """The net of the OTA at which the first-stage gain is taken."""
     circuits = ota.circuits()
     stage = next((c for c in circuits if c.name == f"{ota.name}_stage"), None)
     calls = [c for c in circuits[-1].calls if stage is not None and c.cell == stage.name]
     if stage is None or len(calls) != 1:
         raise OtaSizingError(f"{ota.name}: no single input stage")
-    return calls[0].nodes[stage.ports.index("o2")]
+    ports = [port for port in SUMMING_PORTS if port in stage.ports]
+    if len(ports) != 1:
+        raise OtaSizingError(f"{ota.name}: the input stage has not one of the ports "
+                             f"{', '.join(SUMMING_PORTS)}")
+    return calls[0].nodes[stage.ports.index(ports[0])]
 
 
 def loop_gain(corner: Corner, ota_re: OtaRe, ota_we: OtaWe, loop: str,
@@ -1281,7 +1464,7 @@ def mismatch_sample(corner: Corner, ota_re: OtaRe, ota_we: OtaWe, seed: int,
                     kit: str = DEFAULT_KIT) -> dict[float, dict[str, float]]:
     """Window figures of one mismatch draw, seeded by .option seed."""
     lines = bench_lines(corner, ota_re, ota_we, netlist, seed=seed, kit=kit)
-    control = [".control", "set num_threads=1"] + window_control(point_names()) \
+    control = [".control", "set num_threads=1"] + window_control(point_names(), ota_we) \
         + ["quit", ".endc", ".end"]
     with tempfile.TemporaryDirectory(prefix="ota_sizing_") as scratch:
         output = run_ngspice("\n".join(lines + control) + "\n",
@@ -1391,8 +1574,9 @@ def simulate(corner: Corner = Corner("tt", 27), ota_re: OtaRe | None = None,
 def comparisons(e: Estimate, s: Simulation) -> list[Comparison]:
     d = s.op.devices
     re_stage, we_stage = e.re.stage, e.we.stage
-    low, rest, high = VCELL
+    low, rest, high = min(VCELL), 0.0, max(VCELL)
     top = e.transfer
+    floating = e.we.split(0.0, we_stage.summing(setpoints(rest)[1]))
     return [
         Comparison("OTA1 PMOS pair gm", re_stage.rest.input.gm * 1e6, d["re_pair_gm"] * 1e6,
                    "uS"),
@@ -1408,6 +1592,18 @@ def comparisons(e: Estimate, s: Simulation) -> list[Comparison]:
                    abs(d["we_out_n_id"]) * 1e9, "nA"),
         Comparison("OTA2 quiescent current, PMOS output", e.we.quiescent() * 1e9,
                    abs(d["we_out_p_id"]) * 1e9, "nA"),
+        Comparison("OTA2 PMOS loop bias", e.we.loop_p.bias * 1e9,
+                   abs(d["we_loop_p_id"]) * 1e9, "nA"),
+        Comparison("OTA2 NMOS loop bias", e.we.loop_n.bias * 1e9,
+                   abs(d["we_loop_n_id"]) * 1e9, "nA"),
+        Comparison("OTA2 floating PMOS current at rest", floating[0] * 1e9,
+                   abs(d["we_float_p_id"]) * 1e9, "nA"),
+        Comparison("OTA2 floating NMOS current at rest", floating[1] * 1e9,
+                   abs(d["we_float_n_id"]) * 1e9, "nA"),
+        Comparison(f"OTA2 NMOS output at vcell {high:+g}, off side",
+                   e.we.point(high)[1] * 1e9, s.op.window[high]["in_we"] * 1e9, "nA"),
+        Comparison(f"OTA2 PMOS output at vcell {low:+g}, off side",
+                   e.we.point(low)[0] * 1e9, s.op.window[low]["ip_we"] * 1e9, "nA"),
         Comparison("supply current at the worst window point",
                    e.supply_total()[1] * 1e6,
                    max(s.op.window[v]["idd"] for v in VCELL) * 1e6, "uA"),
@@ -1455,10 +1651,12 @@ def loop_rows(s: Simulation) -> str:
 
 
 def device_rows(s: Simulation) -> str:
-    keys = sorted({key.rsplit("_", 1)[0] for key in s.op.devices})
-    rows = [[key, f"{abs(s.op.devices[key + '_id']) * 1e9:.2f}",
-             f"{s.op.devices[key + '_gm'] * 1e6:.4g}"] for key in keys]
-    return grid(["device at vcell 0", "id nA", "gm uS"], rows)
+    d = s.op.devices
+    keys = sorted({key.rsplit("_", 1)[0] for key in d})
+    rows = [[key, f"{abs(d[key + '_id']) * 1e9:.2f}", f"{d[key + '_gm'] * 1e6:.4g}"]
+            + [f"{d[f'{key}_{v}']:.3f}" if f"{key}_{v}" in d else "" for v in ("vds", "vbs")]
+            for key in keys]
+    return grid(["device at vcell 0", "id nA", "gm uS", "vds V", "vbs V"], rows)
 
 
 def window_rows(s: Simulation) -> str:
@@ -1467,9 +1665,11 @@ def window_rows(s: Simulation) -> str:
         w = s.op.window[v]
         rows.append([f"{v:+.2f}", f"{w['vos_re'] * 1e6:.1f}", f"{w['vos_we'] * 1e6:.1f}",
                      f"{w['err'] * 1e9:.3f}", f"{w['idd'] * 1e6:.3f}",
+                     f"{w['ip_we'] * 1e9:.2f}", f"{w['in_we'] * 1e9:.2f}",
                      f"{s.sigma(v, 'vos_re') * 1e3:.3f}", f"{s.sigma(v, 'vos_we') * 1e3:.3f}",
                      f"{s.sigma(v, 'err') * 1e9:.2f}"])
-    return grid(["vcell V", "vos_re uV", "vos_we uV", "err nA", "idd uA",
+    return grid(["vcell V", "vos_re uV", "vos_we uV", "err nA", "idd uA", "mop nA",
+                 "mon nA",
                  "s(vos_re) mV", "s(vos_we) mV", "s(err) nA"], rows)
 
 

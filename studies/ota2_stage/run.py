@@ -30,14 +30,24 @@ STUDY   = Path(__file__).resolve().parent
 CONFIG  = "studies/ota2_stage/study.toml"
 RESULTS = STUDY / "results"
 
-# the OTA2 netlist of each candidate; a is the stage of views/ota_we.spice
+# the OTA2 netlist of each candidate; a is the stage that views/ota_we.spice
+# held before stage c entered ota.OtaWe
 CANDIDATES = {
-    "a": "build/views/ota_we.spice",
+    "a": "studies/ota2_stage/cand_a.spice",
     "b": "studies/ota2_stage/cand_b.spice",
     "c": "studies/ota2_stage/cand_c.spice",
     "d": "studies/ota2_stage/cand_d.spice",
     "e": "studies/ota2_stage/cand_e.spice",
     "f": "studies/ota2_stage/cand_f.spice",
+    "g": "studies/ota2_stage/cand_g.spice",
+    "h": "studies/ota2_stage/cand_h.spice",
+    "i": "studies/ota2_stage/cand_i.spice",
+    "j": "studies/ota2_stage/cand_j.spice",
+    "k": "studies/ota2_stage/cand_k.spice",
+    "l": "studies/ota2_stage/cand_l.spice",
+    "m": "studies/ota2_stage/cand_m.spice",
+    "n": "studies/ota2_stage/cand_n.spice",
+    "o": "studies/ota2_stage/cand_o.spice",
 }
 
 # figures each bench prints as 'name = value'
