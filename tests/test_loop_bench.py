@@ -2,20 +2,13 @@
 # test_loop_bench.py  Setpoint guard and figures of the loop bench
 # ----------------------------------------------------------------------
 
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from assayfront.sizing import SPICEINIT
-
-ROOT    = Path(__file__).resolve().parents[1]
-LIBRARY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-           / "sky130A/libs.tech/combined/sky130.lib.spice")
-TIMEOUT = 600               # s, one ngspice run
+from bench_deck import ROOT, run_bench
 
 
 # ----------------------------------------------------------------------
@@ -27,8 +20,6 @@ def run_loop(folder: Path, shift: float, load: str = "0",
     """The loop bench at tt and 27 C with OTA2's setpoint input moved by
     shift, or the step bench unchanged, on electrode load `load`; without
     keep_op the loop bench's AC runs keep no operating point plot."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)[1]
     if not keep_op:
         option = ".option noopiter klu keepopinfo"
@@ -40,22 +31,7 @@ def run_loop(folder: Path, shift: float, load: str = "0",
         body = body.replace(wired, "xwe   vdd vss vshift wsense")
         body = body.replace(".control", f"vshift vshift vref dc {shift}\n\n.control", 1)
     body = body.replace(".control", f".param load = {load}\n\n.control", 1)
-    body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
-    deck = "\n".join([
-        "* loop bench with OTA2's setpoint input moved",
-        f".lib {LIBRARY} tt",
-        ".option seed=1 rshunt=1e15",
-        f".include {ROOT / 'schematics/bias_rc.spice'}",
-        f".include {ROOT / 'views/ota_re.spice'}",
-        f".include {ROOT / 'views/ota_we.spice'}",
-        f".include {ROOT / 'views/potentiostat.spice'}",
-        body,
-        ".end", ""])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / "run.sp").write_text(deck)
-    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
-                          capture_output=True, timeout=TIMEOUT)
+    return run_bench(folder, "loop bench with OTA2's setpoint input moved", body)
 
 
 def figures(output: str) -> dict[str, float]:

@@ -17,27 +17,20 @@
 # either way would fall outside the 30 % allowed here.
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from assayfront.ota import OtaWe
-from assayfront.sizing import SPICEINIT
+from bench_deck import ROOT, run_bench
 
-ROOT     = Path(__file__).resolve().parents[1]
-LIBRARY  = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-            / "sky130A/libs.tech/combined/sky130.lib.spice")
 FREQ     = 1e3                  # Hz, the bench's frequency
 COX      = 8.3e-15              # F/um2, 4.15 nm of gate oxide
 SLOPE    = 1.3                  # weak-inversion slope factor n
 MIM_CA   = 2e-15                # F/um2, sw_cap_mim_ca of the kit
 MIM_DW   = 0.15                 # um, sw_cap_mim_dw of the kit
 ALLOWED  = 0.3                  # relative
-TIMEOUT  = 600                  # s, one ngspice run
 
 
 def hand_ictrl_na_per_v(ota: OtaWe) -> float:
@@ -55,24 +48,8 @@ def within(hand: float, simulated: float) -> bool:
 
 def bench_figures(folder: Path) -> dict[str, float]:
     """benches/psrr.sp at tt and 27 C, vcell = 0, on the committed views."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     body = (ROOT / "benches/psrr.sp").read_text().split("\n", 1)[1]
-    body = body.replace(".include benches/", f".include {ROOT / 'benches'}/")
-    deck = "\n".join([
-        "* psrr bench on the committed views",
-        f".lib {LIBRARY} tt",
-        ".option seed=1 rshunt=1e15",
-        f".include {ROOT / 'schematics/bias_rc.spice'}",
-        f".include {ROOT / 'views/ota_re.spice'}",
-        f".include {ROOT / 'views/ota_we.spice'}",
-        f".include {ROOT / 'views/potentiostat.spice'}",
-        body, ".end", ""])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / "run.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
-                         capture_output=True, timeout=TIMEOUT)
+    run = run_bench(folder, "psrr bench on the committed views", body)
     assert run.returncode == 0, run.stdout[-2000:]
     found = {m.group(1): float(m.group(2))
              for m in re.finditer(r"^(\w+) = (\S+)$", run.stdout, re.M)}
