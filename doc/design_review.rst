@@ -758,21 +758,21 @@ transient, the reversal error, the offsets, OTA1 or extracted parasitics.
      - benches/psrr.sp now runs at every corner and the five vcell points.
        With indirect compensation the cell voltage is rejected by 42.2 dB
        to 57.8 dB at vcell 0 and by 26.8 dB at its least (ss_m40, +0.8 V),
-       against 60 dB (signoff run of this step, doc/ota_schematic.rst 7).
+       against 60 dB (signoff run of .ci/run on a clean clone of cd99d65, doc/ota_schematic.rst 7).
        The case holds; psrr_vcell and psrr_vcell_window are listed.
    * - C2
      - A margin of 0.9 nA on a random 3σ of 6.1 nA fails a point in about
        9 % of 40-sample runs.
      - The copy line of the budget is not met at all: mean and 3σ of the
        transfer error is 1.669 % (20.0 nA) at tt_27 and victrl 0.3 V
-       (signoff run of this step). The margin question stays open behind
+       (signoff run of .ci/run on a clean clone of cd99d65). The margin question stays open behind
        transfer_error_mismatch.
    * - C9
      - OTA1 with the same Miller supply path gives about 38 dB at RE and
        10 nA/V at I_ctrl.
      - The psrr bench measures the cell voltage, RE against WE, and I_ctrl.
        Supply to I_ctrl is 46.1 to 51.9 nA/V at vcell 0 and up to 68.7 nA/V
-       at +0.8 V (signoff run of this step). A probe of the split ictrl pin
+       at +0.8 V (signoff run of .ci/run on a clean clone of cd99d65). A probe of the split ictrl pin
        at tt_27 and vcell 0 on stage c (a scratch deck of this step, not
        kept) gave 1.0 nA/V from bias_rc and 49.0 nA/V from OTA2's copy, so
        OTA1 does not reach I_ctrl directly; its share of the cell voltage

@@ -155,11 +155,10 @@ of the plan at every point.
 
 ``ota.OtaWe`` now holds stage c of doc/ota2_stage.rst as tuned in its
 attempt o (doc/ota2_stage.rst 5, doc/plan_changes.rst 10). The figures
-below come from one signoff run (``make signoff`` under
-``tools/cputime.py``) of the working tree that this step commits, taken in
-a scratch copy next to a copy of the shared folder on eight cores. Its tree
-differed from the commit only in doc/ files and in signoff/pending, which
-change no figure. The benches ran with ``--schematic`` at the twelve
+below come from the signoff run of ``.ci/run`` on a clean clone of cd99d65,
+next to a read-only copy of the shared folder, with an empty HOME, on eight
+cores. A signoff run of the same tree before its commit, in a scratch copy,
+gave the same 1898 values to every printed digit. The benches ran with ``--schematic`` at the twelve
 corners, and the mismatch rows with 40 samples at tt and 27 °C.
 
 ===========================  ==========  ==========  ===============================  ======
