@@ -325,7 +325,10 @@ target 4800 s CPU, over``). Its profile (``tools/profile.py``) is:
 The signoff run of ``.ci/run`` on a clean clone of cd99d65, with an empty
 HOME and eight cores, printed ``cputime: signoff run: 5950.11 s CPU,
 939.84 s wall, 8 cores, target 4800 s CPU, over`` and ``cputime: ci run:
-6251.58 s CPU, 1168.84 s wall, 8 cores, target 7200 s CPU, within``.
+6251.58 s CPU, 1168.84 s wall, 8 cores, target 7200 s CPU, within``. The
+run on a clean clone of b065092, which changed no bench, printed 6426.99 s
+and 6758.38 s CPU for the same two lines; the cause of the 480 s between
+the two was not looked into.
 
 The psrr bench's two forms read the same figures at its least point
 (ss_m40, vcell 0.8 V): vcell_db 26.795 and ictrl_na_per_v 62.498 in both

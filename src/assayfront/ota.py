@@ -309,8 +309,10 @@ class OtaWe(Schematic):
     its attempt o). The summing branch of the first stage is split
     into the two output gates gp and gn, joined by a floating PMOS and NMOS
     whose gates are set by two translinear bias stacks. The first stage
-    drives both output gates at once, and the quiescent current follows the
-    device ratios of the two translinear loops. Compensation goes into the
+    drives both output gates at once. The quiescent current follows the
+    device ratios of the two translinear loops where the supply leaves the
+    floating pair its headroom; at -40 C it is set by vdda instead
+    (doc/plan_changes.rst 10, review G2). Compensation goes into the
     cascode sources of the summing branch (indirect), with a small direct
     capacitor from each gate."""
     stage:        InputStage = InputStage(tail=pfet_01v8_lvt(0.48, 12),
@@ -373,7 +375,8 @@ class OtaWe(Schematic):
         # translinear loops: vdda - vfp replicates the source-gate voltages
         # of mop and mfp, vfn the gate-source voltages of mon and mfn; mbp2
         # and mfp sit in wells of their own tied to their sources, as their
-        # body effect would leave the PMOS loop no headroom at ss -40 C
+        # body effect would take more of the PMOS loop's headroom; at ss
+        # -40 C the loop has none left even so (its sink 13 mV above vss)
         top.fet("mbp1", "n1", "n1", "vdda", "vdda", self.loop_p_outer)
         top.fet("mbp2", "vfp", "vfp", "n1", "n1", self.loop_p_inner)
         top.fet("mbps", "vfp", "ibn", "vss", "vss", self.loop_p_sink)

@@ -19,9 +19,8 @@
 #   e  b with a Miller capacitor and nulling resistor from each gate in
 #      place of its compensation (an attempt, loop bench only)
 #   f  b without the small direct capacitors (an attempt, loop bench only)
-#   g  c with four and three units of indirect compensation (an attempt,
-#      loop bench only)
-#   h  c with direct capacitors of 12 um (an attempt, loop bench only)
+#   g  c with four and three units of indirect compensation (an attempt)
+#   h  c with direct capacitors of 12 um (an attempt)
 #   i  c with five units at the PMOS cascode source (an attempt)
 #   j  c with four units at the NMOS cascode source (an attempt)
 #   k  c with six units at the NMOS cascode source (an attempt)
@@ -67,9 +66,9 @@ SIZES["d"] = SIZES["b"] | {"bp1": (15, 0.5), "bn1": (0.42, 2.5)}
 SIZES["e"] = SIZES["b"] | {"comp": "miller", "cd_w": 0}
 SIZES["f"] = SIZES["b"] | {"cd_w": 0}
 
-# attempts on c's margin on the test cell at ss -40 C, run on the loop
-# bench only: more units of indirect compensation (g), larger direct
-# capacitors from the gates (h)
+# attempts on c's margin on the test cell at the cold corners, run on the
+# loop bench and on the supply-rejection deck at tt_27 only
+# (doc/ota2_stage.rst 5)
 SIZES["g"] = SIZES["c"] | {"cc_p": 4, "cc_n": 3}
 SIZES["h"] = SIZES["c"] | {"cd_w": 12}
 SIZES["i"] = SIZES["c"] | {"cc_p": 5}
