@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------
 # test_psrr_estimate.py  Supply to I_ctrl, hand estimate against the bench
 # ----------------------------------------------------------------------
-# At 1 kHz WE holds still while vdd carries 1 V of AC, so OTA2's output
-# devices must also drive every capacitance from WE to a node that follows
-# vdd, and the copy repeats that current into ictrl. Two such paths carry
-# nearly all of it: the compensation units from WE to a2, the source of the
+# At 1 kHz WE moves by only 4 to 7 % of the 1 V of AC on vdd (probes of
+# stage c and attempt i at tt_27 and vcell 0), so OTA2's output devices must also
+# drive every capacitance from WE to a node that follows vdd, and the copy
+# repeats that current into ictrl. Two such paths carried 46 of 49 nA/V in
+# a probe of stage c: the compensation units from WE to a2, the source of the
 # PMOS summing cascode, which sits a fixed V_SD below vdda; and the
 # gate-to-well capacitance of OTA2's PMOS input device on WE (its well is
 # on vdda), Cox W L (n - 1) / n in weak inversion. The units to b2 end on
