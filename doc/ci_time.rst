@@ -327,8 +327,18 @@ HOME and eight cores, printed ``cputime: signoff run: 5950.11 s CPU,
 939.84 s wall, 8 cores, target 4800 s CPU, over`` and ``cputime: ci run:
 6251.58 s CPU, 1168.84 s wall, 8 cores, target 7200 s CPU, within``. The
 run on a clean clone of b065092, which changed no bench, printed 6426.99 s
-and 6758.38 s CPU for the same two lines; the cause of the 480 s between
-the two was not looked into.
+and 6758.38 s CPU for the same two lines, and the run on a clean clone of
+edfc81b, which changed no bench either, 7585.95 s and 7999.39 s, over the
+7200 s of the whole run. In that run every bench took about 30 % more CPU
+than in the scratch run of section 6 (loop 3006 s against 2270 s, bias
+1585 s against 1165 s, by ``tools/profile.py``), with the same runs and
+figures, so the CPU seconds of one run on this machine vary by that much.
+The cause was not found.
+
+Two more benches were tried with ``noopiter`` and ``klu`` at one point
+each and left unchanged: ngspice refuses a noise analysis under KLU, and
+the offset bench's figure moved in its third digit (vos_re 2.3517e-05 mV
+against 2.3368e-05 mV at tt_27 and vcell −0.7 V) without a gain in time.
 
 The psrr bench's two forms read the same figures at its least point
 (ss_m40, vcell 0.8 V): vcell_db 26.795 and ictrl_na_per_v 62.498 in both
