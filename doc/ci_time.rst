@@ -123,6 +123,12 @@ transfer with the bench ``transfer_dense``. The forms are listed below.
    * - psrr
      - one AC point at 1 kHz at the default tolerance
      - the same point with the operating point at reltol 1e-5
+   * - offset_hold
+     - transient from the operating point at vcell 0, a 50 µs ramp to
+       +0.35 V and 2.5 ms of hold, the mean of V(we) − vref over the first
+       and the last 200 µs
+     - an operating point at each of the two points at reltol 1e-5
+       (``offset_hold_dense.sp``)
 
 The tolerances between the forms are 0.5° of phase margin, 2 % of
 unity-gain frequency and of loop peak, 2 % or 0.2 µs of a settling time,
@@ -347,3 +353,19 @@ The psrr bench's two forms read the same figures at its least point
 The signoff target of 4800 CPU s stays unmet (row
 ``assayfront:study:ci_time``). The noise, transfer and offset benches were
 not changed, and their ops still start with direct iteration.
+
+7 Offset rows at 85 °C
+----------------------
+
+The project rows offset_we_hot_vcell0 and offset_we_hot_vcell035 draw 40
+samples at tt_85 and ff_85. Both read the same runs of
+``benches/offset_hold.sp``, which holds vcell 0 and then +0.35 V in one
+transient, so they add 80 runs where rows on the offset bench at each
+vcell point would add 160 operating points. One run took 3.3 to 3.9 CPU s
+in ``signoff sim`` alone and 2.2 s of it in ngspice, against 4.1 to 4.9 s
+for the dense form's two operating points
+(``studies/ci_time/short_dense_offset_hold.txt``). With six mismatch
+samples at ff_85 the two forms differed by 0.42 µV at most
+(``signoff sim ... offset_hold`` and ``offset_hold_dense`` with
+``--samples 6``, not kept). A probe of one such sample with a hold of
+1 ms in place of 2.5 ms left a tail of 14 µV at +0.35 V.

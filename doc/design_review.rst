@@ -785,3 +785,8 @@ transient, the reversal error, the offsets, OTA1 or extracted parasitics.
      - Miller compensation to the gate gives 29 to 30 dB and 38 to 43 nA/V.
      - As case 5 and C9: 42.2 dB at vcell 0 at its least and 26.8 dB at
        +0.8 V; 46 to 69 nA/V.
+   * - Offset at 85 °C (project issue)
+     - OTA2's NMOS summing cascode had 3 mV to 6 mV at tt_85 and ff_85, so
+       its offset reached 2.41 mV against 2 mV.
+     - Mended by the bottom mirror of attempt t (doc/ota2_stage.rst 6);
+       rows offset_we_hot_vcell0 and _vcell035 read 1.61 mV and 1.58 mV.

@@ -41,13 +41,24 @@ pfet_01v8_lvt (in a well tied to its source) and a floating
 nfet_01v8_lvt. Two translinear stacks set their gates, so that the
 quiescent current follows device ratios where the supply leaves the
 floating pair its headroom: 26.3 nA in each output device at tt and 27 °C
-and vcell 0, 4.2 nA at ss and −40 °C, where it is set by vdda, and 49.5 nA
+and vcell 0, 4.1 nA at ss and −40 °C, where it is set by vdda, and 49.8 nA
 at ff and 85 °C. OTA2 ends in a pfet_01v8 and an nfet_01v8 output device,
 each with a cascode, and a copy of both with its own cascodes into ictrl.
 Its compensation is indirect: 3 units of 29 µm from the output to a2, the
-source of the PMOS summing cascode, 6 units to b2, the source of the NMOS
+source of the PMOS summing cascode, 8 units to b2, the source of the NMOS
 summing cascode, and one 5 µm unit from each gate to the output. Nothing in
 OTA2 changes with ``fast``.
+
+The NMOS summing cascode of OTA2 (gate vcn, drain gn, source b2) has gn,
+the gate of the NMOS output device, as its drain, and gn falls to 0.30 V
+at ff and 85 °C. OTA2's bottom mirror and the replica of its vcn stack
+are therefore wider and shorter than OTA1's (5/100 against 1.6/220), so
+that they saturate with less drain voltage, and b1 and b2 sit at 0.13 V
+to 0.21 V over the corners. The cascode keeps at least 95 mV across it
+at every corner and vcell point (least at ff and 85 °C and
+vcell = +0.8 V), and b2 stays within 2.7 mV of b1, so that the two halves
+of the bottom mirror carry equal currents (``studies/ota2_stage/results/headroom_t__12.txt``,
+doc/ota2_stage.rst 6).
 
 In power-down one pfet_01v8 switch opens the OTA's supply ``vdda``, and a
 transmission gate ties the output to the setpoint input (CE to vin and WE
@@ -104,14 +115,14 @@ PMOS pair              pfet_01v8_lvt 75/20, body on vdda   the same
 NMOS pair              nfet_01v8_lvt 40/10                 the same
 tail from pbias        pfet_01v8_lvt 0.8/12, 100 nA        pfet_01v8_lvt 0.48/12, 60 nA
 fixed top sources      pfet_01v8_lvt 2.1/120, 25 nA        pfet_01v8_lvt 1.26/126, 15 nA
-bottom mirror          nfet_01v8_lvt 1.6/220               the same
+bottom mirror          nfet_01v8_lvt 1.6/220               nfet_01v8_lvt 5/100
 output                 pfet_01v8_lvt 8/1                   pfet_01v8 400/1, nfet_01v8 20/4
 output cascodes        none                                pfet_01v8 200/0.5, nfet_01v8 20/1
 copy                   none                                equal to the output and cascodes
 floating pair          none                                pfet_01v8_lvt 40/4, nfet_01v8_lvt 4/4
 translinear diodes     none                                pfet_01v8 45/1, pfet_01v8_lvt 80/4;
                                                            nfet_01v8 1/4, nfet_01v8_lvt 40/4
-compensation           5 × cap_mim_m3_1 29 µm, 8.4 pF      3 units 29 µm at a2, 6 at b2,
+compensation           5 × cap_mim_m3_1 29 µm, 8.4 pF      3 units 29 µm at a2, 8 at b2,
                                                            5 µm from each gate
 nulling resistor       res_high_po_0p35 l = 60 µm          none
 supply switch          pfet_01v8 80/0.5                    the same

@@ -61,7 +61,7 @@ loop figures come from the loop bench (100 AC points a decade) at ss_m40,
 tt_27 and ff_85 and vcell of −0.7, −0.35, 0 and +0.8 V, the transfer with
 mismatch from 40 samples at victrl = 0.3 V, noise at tt_27 and ss_m40, and
 supply rejection at vcell = 0. Margins are in degrees, the peak is the
-largest |T| from twice the UGF to 10 MHz.
+largest ``|T|`` from twice the UGF to 10 MHz.
 
 ==============================  ===========  ===========  ===========  ===========
 Figure                          a            b            c            d
@@ -170,7 +170,7 @@ of gn and the feedforward of the PMOS half.
 Stage c is chosen as the base of the next OTA issue. It has the least
 copy error (1.80 % against 1.0 %, from 5.85 %), the least noise at the
 window ends (130 pA against 100 pA, from 388 pA), a hand-over that tracks
-a 100 V/s reversal within 0.10 % (from 10.4 %), no |T| peak above 1 on the
+a 100 V/s reversal within 0.10 % (from 10.4 %), no ``|T|`` peak above 1 on the
 WE loop at any load and corner (0.71, from 2.66), and 12.5 dB more supply
 rejection of the cell voltage than a at ss_m40. Its cost is the WE margin
 on the test cell (53.0° at ss_m40 and +0.8 V, against 55°) and on the
@@ -251,3 +251,68 @@ at ff_85 (op of the signoff sim psrr decks of this step). At ss_m40 the
 sink of the PMOS translinear stack sits 13 mV above vss and the floating
 PMOS carries 0.5 nA, so the PMOS loop has no headroom there; this is open
 (doc/ota_sizing.rst names it too).
+
+6 Headroom of the NMOS summing cascode
+--------------------------------------
+
+The NMOS summing cascode of OTA2 (mnc2: gate vcn, drain gn, source b2)
+has the gate of the NMOS output device as its drain. With stage c as
+attempt o, gn settles at 0.30 V to 0.33 V at ff and 85 °C while OTA2 is
+at rest or sources current, and the 1.6/220 µm bottom mirror below keeps
+b1 at 0.40 V. mnc2 then has 3 mV to 6 mV across it at tt_85 and ff_85 and
+vcell 0 and +0.35 V, b2 sits up to 102 mV below b1, the two halves of the
+bottom mirror carry unequal currents, and OTA2's systematic offset reaches
+−0.87 mV (``results/headroom_o__12.txt``). The offset rows of the
+specification draw their samples at tt_27 only, where mnc2 has 47 mV to
+58 mV and the systematic part is 0.03 mV. The project rows
+offset_we_hot_vcell0 and offset_we_hot_vcell035 take 40 samples at tt_85
+and ff_85, where attempt o reads 2.41 mV against 2 mV.
+
+A forced vcn that lowers b1 and b2 below gn leaves the bottom mirror in
+its linear region, where the cascodes' drain-induced difference of a few
+millivolts between b1 and b2 still unbalances it (probes with an ideal
+source on vcn, not kept). The attempts below therefore widen and shorten
+the bottom mirror and the bottom device of the vcn stack together, so
+that the mirror saturates with less drain voltage, and the self-biased
+vcn stack lowers b1 and b2 with it. They were run with
+``studies/ota2_stage/run.py`` on the headroom deck (``headroom.sp``, the
+offset bench's operating point with the nodes of the NMOS half) at the
+twelve corners and five vcell points, on the offset bench with 40
+samples, and on the loop bench on the test cell at ss_m40, tt_m40 and
+ff_m40 with vcell 0 and +0.8 V.
+
+The figures of each attempt are given below. Headroom is the least drain
+voltage of mnc2 over the twelve corners and five vcell points, the
+offsets are the larger size of mean + 3σ and mean − 3σ of 40 samples (at tt_27 and
+vcell 0, and the largest of tt_85 and ff_85 at vcell 0 and +0.35 V), σ is
+that of tt_27, and PM_we is the least of the loop runs.
+
+=====  ====================================  ========  =======  =======  ========  =========  =======
+Name   Bottom mirror and vcn bottom device   Area      Head-    σ        Offset    Offset     PM_we
+       (nfet_01v8_lvt W/L, µm)               (µm²)     room     tt_27    tt_27     85 °C      cold
+=====  ====================================  ========  =======  =======  ========  =========  =======
+o      1.6/220 (11 in series)                352       2.5 mV   0.510    1.600     2.405      55.6°
+p      6.4/220 (11 in series)                1408      64.7 mV  0.489    1.508     1.487      48.5°
+q      4/100 (5 in series)                   400       80.5 mV  0.586    1.761     1.711      58.4°
+r      6.4/120 (6 in series)                 768       103 mV   0.564    1.726     1.676      54.7°
+s      5/100 (5 in series)                   500       95.3 mV  0.572    1.715     1.670      57.6°
+t      s, with 8 units at b2                 500       95.3 mV  0.505    1.655     1.610      59.0°
+=====  ====================================  ========  =======  =======  ========  =========  =======
+
+Area is that of one device; the pair and the vcn device make three. Every
+attempt from p to t leaves a systematic offset of 0.03 mV at most over the
+twelve corners. A larger gate area lowers the pole of the mirror's gate
+node o1 and with it the WE margin (p, r). A smaller W/L of the same area
+raises σ (q, s). The margin of o at ss_m40 is that of
+``results/loop_o__load0_12.txt``.
+
+Attempt s meets every row on the test cell but worsens two listed misses
+of the electrode load set by more than a tenth: the least RE margin on
+cfm_cyl falls from 29.51° to 26.48° (ff_85, vcell −0.7 V), and the ring of
+WE on the open WE rises from 0.621 mV to 0.732 mV (tt_m40, vcell +0.8 V)
+(``results/loop_*__load3.txt`` and ``results/step_*__load1.txt``, for o,
+s and t). In o, mnc2 was in its linear region at 85 °C and at −40 °C with
+vcell +0.8 V, so that the units at b2 acted on gn itself. Attempt t adds
+two units at b2 and reads 27.63° and 0.439 mV there, and is the stage that
+``ota.OtaWe`` holds. The units at b2 are referred to vss and leave the
+supply rejection near its earlier figures (doc/ota_schematic.rst 7).

@@ -153,63 +153,66 @@ of the plan at every point.
 7 OTA2 with stage c
 -------------------
 
-``ota.OtaWe`` now holds stage c of doc/ota2_stage.rst as tuned in its
-attempt o (doc/ota2_stage.rst 5, doc/plan_changes.rst 10). The figures
-below come from the signoff run of ``.ci/run`` on a clean clone of cd99d65,
-next to a read-only copy of the shared folder, with an empty HOME, on eight
-cores. A signoff run of the same tree before its commit, in a scratch copy,
-gave the same 1898 values to every printed digit. The benches ran with ``--schematic`` at the twelve
-corners, and the mismatch rows with 40 samples at tt and 27 °C.
+``ota.OtaWe`` holds stage c of doc/ota2_stage.rst as its attempt t
+(doc/ota2_stage.rst 5 and 6, doc/plan_changes.rst 10). The figures below
+come from the signoff run of RUNLABEL, with an empty HOME, on eight cores.
+The benches ran with ``--schematic`` at the twelve corners, the mismatch
+rows of the specification with 40 samples at tt and 27 °C, and the rows
+offset_we_hot_vcell0 and offset_we_hot_vcell035 with 40 samples at tt and
+ff at 85 °C.
 
 ===========================  ==========  ==========  ===============================  ======
 Row                          Limit       Worst       Worst point                      State
 ===========================  ==========  ==========  ===============================  ======
 phase_margin_re (and _fast)  ≥ 55°       56.30°      ss_27, vcell −0.35 V             met
-phase_margin_we (and _fast)  ≥ 55°       55.62°      ss_m40, vcell 0 V                met
+phase_margin_we (and _fast)  ≥ 55°       58.96°      ss_m40, vcell 0 V                met
 loop_peak_re (and _fast)     ≤ 1         0.392       ss_m40, vcell +0.35 V            met
-loop_peak_we (and _fast)     ≤ 1         0.565       tt_m40, vcell 0 V                met
-step_ring_we (and _fast)     ≤ 0.5 mV    0.168 mV    ss_85, vcell 0 V                 met
+loop_peak_we (and _fast)     ≤ 1         0.715       ff_37, vcell +0.8 V              met
+step_ring_we (and _fast)     ≤ 0.5 mV    0.145 mV    ss_m40, vcell 0 V                met
 step_ring_re (and _fast)     ≤ 0.5 mV    0.046 mV    ss_85, vcell −0.7 V              met
 transfer_error               ≤ 1.0 %     0.464 %     ff_85, victrl 0.7 V              met
 supply_current               ≤ 10 µA     6.854 µA    ff_85                            met
 offset_re (mean ± 3σ)        ±2.0 mV     +1.528 mV   tt_27, vcell −0.7 V              met
-offset_we (mean ± 3σ)        ±2.0 mV     −1.600 mV   tt_27, vcell 0 V                 met
-noise                        ≤ 100 pA    21.05 pA    ff_85, vcell 0 V                 met
-transfer_error_mismatch      ≤ 1.0 %     1.669 %     tt_27, victrl 0.3 V              unmet
-phase_margin_re_loads        ≥ 55°       29.53°      ff_37, load 3, vcell −0.7 V      unmet
-phase_margin_we_loads        ≥ 55°       6.70°       tt_m40, load 4, vcell 0 V        unmet
-loop_peak_re_loads           ≤ 1         2.175       ff_m40, load 4, vcell +0.8 V     unmet
-loop_peak_we_loads           ≤ 1         0.676       ff_m40, load 1, vcell −0.7 V     met
-step_ring_we_loads           ≤ 0.5 mV    0.621 mV    tt_m40, load 1, vcell +0.8 V     unmet
-step_ring_re_loads           ≤ 0.5 mV    0.334 mV    ff_37, load 4, vcell −0.7 V      met
+offset_we (mean ± 3σ)        ±2.0 mV     −1.655 mV   tt_27, vcell 0 V                 met
+offset_we_hot_vcell0         ±2.0 mV     −1.610 mV   tt_85                            met
+offset_we_hot_vcell035       ±2.0 mV     −1.580 mV   tt_85                            met
+noise                        ≤ 100 pA    21.25 pA    ff_85, vcell 0 V                 met
+transfer_error_mismatch      ≤ 1.0 %     1.671 %     tt_27, victrl 0.3 V              unmet
+phase_margin_re_loads        ≥ 55°       27.64°      ff_85, load 3, vcell −0.7 V      unmet
+phase_margin_we_loads        ≥ 55°       7.25°       tt_m40, load 4, vcell 0 V        unmet
+loop_peak_re_loads           ≤ 1         1.070       ff_m40, load 4, vcell −0.7 V     unmet
+loop_peak_we_loads           ≤ 1         0.729       tt_m40, load 1, vcell −0.7 V     met
+step_ring_we_loads           ≤ 0.5 mV    0.439 mV    tt_m40, load 1, vcell +0.8 V     met
+step_ring_re_loads           ≤ 0.5 mV    0.313 mV    ss_85, load 3, vcell +0.8 V      met
 noise_ends (stretch)         ≤ 100 pA    131.2 pA    ff_m40, vcell −0.7 V             unmet
-psrr_vcell (stretch)         ≥ 60 dB     42.19 dB    ff_m40, vcell 0 V                unmet
-psrr_ictrl (stretch)         ≤ 10 nA/V   51.86 nA/V  ss_m40, vcell 0 V                unmet
-psrr_vcell_window (stretch)  ≥ 60 dB     26.79 dB    ss_m40, vcell +0.8 V             unmet
-psrr_ictrl_window (stretch)  ≤ 10 nA/V   68.66 nA/V  ff_m40, vcell +0.8 V             unmet
+psrr_vcell (stretch)         ≥ 60 dB     42.47 dB    ff_m40, vcell 0 V                unmet
+psrr_ictrl (stretch)         ≤ 10 nA/V   50.74 nA/V  tt_m40, vcell 0 V                unmet
+psrr_vcell_window (stretch)  ≥ 60 dB     36.42 dB    ff_m40, vcell −0.7 V             unmet
+psrr_ictrl_window (stretch)  ≤ 10 nA/V   60.52 nA/V  ff_85, vcell +0.8 V              unmet
 ===========================  ==========  ==========  ===============================  ======
 
-Every binding row that has a bench is met on the schematic, with 0.62° of
-margin on the WE loop. The load-set rows (loads 1 to 4 of
+Every binding row that has a bench is met on the schematic, with 3.96° of
+margin on the WE loop. The rows offset_we_hot_vcell0 and
+offset_we_hot_vcell035 read OTA2's offset at vcell 0 and +0.35 V in one
+transient run a sample (``benches/offset_hold.sp``, doc/ci_time.rst 3).
+Their 40 samples give a mean of −0.13 mV to −0.14 mV and σ of 0.48 mV
+to 0.49 mV at tt_85 and ff_85. The load-set rows (loads 1 to 4 of
 doc/electrode_loads.rst at vcell −0.7, 0 and +0.8 V) miss as the study
-found: on the open WE the WE loop reads 18.5° at its least, on cfm_disk
-43.2°, and on the capacitive loads both loops fail (PM_we 6.7° to 55.7°,
-PM_re down to 29.5°, peak_re up to 2.18). The step ring stays within
-0.5 mV at every load but the open WE (0.621 mV and one more point of 144).
-The psrr rows miss at every point, and most at the window ends. Supply to
-I_ctrl follows the current of the compensation units at a2 and of the
-PMOS input device's well capacitance on WE (hand estimate 50.1 nA/V
-against 48.8 nA/V at tt_27 and vcell 0, tests/test_psrr_estimate.py).
-From the earlier stage, transfer_error_mismatch fell from 4.705 % to
-1.669 % and noise_ends from 387.6 pA to 131.2 pA; the noise row at vcell 0
-rose from 16.10 pA to 21.05 pA with the higher quiescent current.
+found: the WE loop fails on the open WE, on cfm_disk and on the capacitive
+loads (PM_we down to 7.25°, 73 of 144 points), and the RE loop on the
+capacitive loads (PM_re down to 27.6°, peak_re up to 1.07). The step ring
+stays within 0.5 mV at every load. The psrr rows miss at every point but
+one (psrr_vcell 64.2 dB at one corner). Supply to I_ctrl follows the
+current of the compensation units at a2 and of the PMOS input device's
+well capacitance on WE (hand estimate 50.1 nA/V against 48.8 nA/V at
+tt_27 and vcell 0, tests/test_psrr_estimate.py).
 
-The same run applied the four faults to copies of the project. The
-refreshed ``copy_double_width`` failed transfer_error with 52.5 % at ff_85
-and victrl 0.3 V, at all 36 points. The refreshed ``ota_we_boost`` raises
-the first stage's tail fourfold while fast is high, as there is no push
-current left to raise, and failed step_ring_we_fast with 32.1 mV at
-ff_m40 and vcell 0, at 11 of 36 points.
+The same run applied the four faults to copies of the project.
+``copy_double_width`` failed transfer_error with 52.5 % at ff_85
+and victrl 0.3 V, at all 36 points, and
+``ota_we_boost``, which raises the first stage's tail fourfold while fast
+is high, failed step_ring_we_fast with 83.9 mV at ff_m40 and
+vcell 0, at 21 of 36 points.
 
 The figures of sections 3 to 6 (offsets with 500 samples, the noise
 contributions and the split of the mismatch error) were not rerun for the

@@ -119,11 +119,10 @@ not depend on the NMOS figure.
 2 Hand figures
 --------------
 
-The figures of sections 2 to 5 were printed at commit c95a46e with the
-working-tree changes to ``src/assayfront/ota.py`` (git blob 1e2a82f, stage c
-with the compensation and quiescent current of attempt o of
-``doc/ota2_stage.rst``) and to ``src/assayfront/ota_sizing.py``, installed
-by ``make .venv/installed``. The input pairs and the OTA1 output device at
+The figures of sections 2 to 5 were printed with ``ota.OtaWe`` as stage c
+in its attempt t of ``doc/ota2_stage.rst`` (the bottom mirror at 5/100 µm
+and 8 units at b2), in the tree of the step that made that change,
+installed by ``make .venv/installed``. The input pairs and the OTA1 output device at
 tt_27 are given below, as printed by
 ``python -m assayfront.ota_sizing --corner tt_27``. The NMOS pairs carry the
 whole tail at the top of the range.
@@ -134,8 +133,8 @@ OTA   Device              Model          Size      I (nA)  gm/id  gm      GBW   
 ====  ==================  =============  ========  ======  =====  ======  =======  ========
 OTA1  PMOS pair           pfet_01v8_lvt  W75 L20   50.0    19.3   0.966   18.3     0.494
 OTA1  NMOS pair           nfet_01v8_lvt  W40 L10   50.0    28.3   1.413   26.7     0.458
-OTA2  PMOS pair           pfet_01v8_lvt  W75 L20   30.0    20.0   0.599   6.3      0.530
-OTA2  NMOS pair           nfet_01v8_lvt  W40 L10   30.0    29.0   0.871   9.1      0.480
+OTA2  PMOS pair           pfet_01v8_lvt  W75 L20   30.0    20.0   0.599   5.1      0.646
+OTA2  NMOS pair           nfet_01v8_lvt  W40 L10   30.0    29.0   0.871   7.5      0.488
 OTA1  output, rest        pfet_01v8_lvt  W8 L1     2000.0  13.8   27.532
 OTA1  output, window end  pfet_01v8_lvt  W8 L1     1360.0  14.7   20.039
 ====  ==================  =============  ========  ======  =====  ======  =======  ========
@@ -161,12 +160,12 @@ PMOS floor, K_P / I_s                           19.33 nA
 NMOS floor, K_N / I_s                           5.74 nA
 OTA1 class-A current                            2000.0 nA
 OTA1 Cc                                         8.410 pF
-OTA2 Cc, indirect and gate units                15.238 pF
+OTA2 Cc, indirect and gate units                18.602 pF
 PMOS copy σ at the positive window end          6.44 nA
 NMOS copy σ at the negative window end          7.81 nA
 E_Iref σ at tt_27                               1.54 nA
 OTA1 first-stage gain                           1.63e4
-OTA2 first-stage gain at gn                     1.62e4
+OTA2 first-stage gain at gn                     1.12e4
 Bias line current per W/L                       1500.0 nA
 ==============================================  ========
 
@@ -278,11 +277,11 @@ OTA1 σ of the input pair         0.400   0.398
 OTA1 σ of loads and folding      0.300   0.293
 OTA1 systematic                  0.150   0.003
 OTA1 systematic plus 3σ          2.000   1.485
-OTA2 σ, PMOS pair                0.500   0.530     over
+OTA2 σ, PMOS pair                0.500   0.646     over
 OTA2 σ of the input pair         0.400   0.398
-OTA2 σ of loads and folding      0.300   0.350     over
-OTA2 systematic, bound           0.150   0.040
-OTA2 systematic plus 3σ          2.000   1.630
+OTA2 σ of loads and folding      0.300   0.508     over
+OTA2 systematic, bound           0.150   0.064
+OTA2 systematic plus 3σ          2.000   2.001     over
 ===============================  ======  ========  ====
 
 3.5 Phase margin, GBW and output pole
@@ -298,7 +297,7 @@ phase margin.
 Line                                     Budget    Estimate  Mark
 =======================================  ========  ========  =====
 OTA1 GBW, larger of the two pairs, kHz   80.0      26.7
-OTA2 GBW, larger of the two pairs, kHz             9.1
+OTA2 GBW, larger of the two pairs, kHz             7.5
 OTA1 output pole at rest, kHz                      292.1
 OTA1 output pole at the window end, kHz  ≥ 250.0   212.6     below
 OTA1 output pole over GBW                ≥ 3.1     8.0
@@ -314,15 +313,15 @@ The area lines are given below in µm², from the same command. bias_rc is
 taken from its drawn layout, whose bounding box alone exceeds the stretch
 limit.
 
-=======================================================  ======  ========  ====
-Line                                                     Budget  Estimate  Mark
-=======================================================  ======  ========  ====
-bias_rc as drawn                                                 61914
-ota_re, 8225 µm² of gates × 2 and 4205 µm² of MIM drawn          20977
-ota_we, 9764 µm² of gates × 2 and 7619 µm² of MIM drawn          27670
-routing, 10 % of the blocks                                      11056
-Total                                                    40000   121616    over
-=======================================================  ======  ========  ====
+========================================================  ======  ========  ====
+Line                                                      Budget  Estimate  Mark
+========================================================  ======  ========  ====
+bias_rc as drawn                                                  61914
+ota_re, 8225 µm² of gates × 2 and 4205 µm² of MIM drawn           20977
+ota_we, 10208 µm² of gates × 2 and 9301 µm² of MIM drawn          30322
+routing, 10 % of the blocks                                       11321
+Total                                                     40000   124533    over
+========================================================  ======  ========  ====
 
 4 Other corners
 ---------------
@@ -342,9 +341,10 @@ Quiescent mismatch of the class-AB copy (nA)       0.50    0.62      over
 Systematic sum plus 1.2 × 3σ (nA)                  11.90   35.12     over
 OTA1 σ, PMOS pair (mV)                             0.500   0.513     over
 OTA1 σ of loads and folding (mV)                   0.300   0.323     over
-OTA2 σ, PMOS pair (mV)                             0.500   0.558     over
-OTA2 σ of loads and folding (mV)                   0.300   0.391     over
-Total area (µm²)                                   40000   121616    over
+OTA2 σ, PMOS pair (mV)                             0.500   0.678     over
+OTA2 σ of loads and folding (mV)                   0.300   0.548     over
+OTA2 systematic plus 3σ (mV)                       2.000   2.099     over
+Total area (µm²)                                   40000   124533    over
 =================================================  ======  ========  ====
 
 At ss_m40 the OTA1 output pole at the window end is 257.4 kHz and meets its
@@ -382,10 +382,10 @@ Device                                        I (nA)    gm (µS)  vds (V)  vbs (
 ============================================  ========  =======  =======  =======
 OTA1 output device                            2710.50   34.86
 OTA1 PMOS input device                        61.41     1.195
-OTA2 PMOS input device                        36.44     0.7349
-OTA2 NMOS summing cascode (mnc2)              17.09     0.4883   0.058
-OTA2 PMOS output device (mop)                 26.26     0.7251
-OTA2 NMOS output device (mon)                 26.26     0.6681
+OTA2 PMOS input device                        36.44     0.7346
+OTA2 NMOS summing cascode (mnc2)              17.09     0.4863   0.216
+OTA2 PMOS output device (mop)                 26.27     0.7253
+OTA2 NMOS output device (mon)                 26.26     0.668
 OTA2 floating PMOS (mfp)                      5.63      0.1348
 OTA2 floating NMOS (mfn)                      11.46     0.33              −0.387
 OTA2 PMOS outer diode (mbp1)                  6.21      0.165
@@ -400,9 +400,9 @@ The σ columns are sample standard deviations over the 20 runs.
 vcell    vos_re    vos_we    err     idd    mop     mon     σ(vos_re)  σ(vos_we)  σ(err)
 (V)      (µV)      (µV)      (nA)    (µA)   (nA)    (nA)    (mV)       (mV)       (nA)
 =======  ========  ========  ======  =====  ======  ======  =========  =========  ======
-−0.70    0.0       −10.7     −3.259  6.584  6.20    566.21  0.499      0.354      7.76
-0        −28.9     −30.0     −0.040  5.777  26.26   26.26   0.473      0.355      1.20
-+0.80    −24.7     −17.2     1.909   6.455  656.40  16.40   0.473      0.508      3.56
+−0.70    0.0       4.4       −3.258  6.584  6.20    566.20  0.499      0.481      7.75
+0        −28.9     −15.4     −0.040  5.778  26.27   26.26   0.473      0.481      1.20
++0.80    −24.7     −3.3      1.909   6.455  656.41  16.39   0.473      0.488      3.55
 =======  ========  ========  ======  =====  ======  ======  =========  =========  ======
 
 The loop figures are given below, from the same command. The peak is the
@@ -413,16 +413,16 @@ stands for the DC gain. The first-stage gain of OTA2 is read at gn.
 Loop  UGF    Phase margin  Peak above  Peak at   Gain at   First-stage
       (kHz)  (deg)         UGF         (kHz)     0.01 Hz   gain
 ====  =====  ============  ==========  ========  ========  ===========
-OTA1  17.68  67.3          0.993       17.8      1.168e5   5328
-OTA2  6.44   66.9          0.907       7.1       5697      1704
+OTA1  17.67  67.4          0.992       17.8      1.168e5   5328
+OTA2  5.53   70.4          0.983       5.6       1.654e4   4943
 ====  =====  ============  ==========  ========  ========  ===========
 
 In both loops ``|T|`` falls through 1 once and stays below 1 up to 10 MHz.
 The phase of ``T`` at 0.01 Hz is taken between 0° and 360°, because the loop
 break leads it a little past 180°, where the unwrapped phase of OTA2 would
 otherwise start near −180° and give a margin 360° low. At ss_m40 the UGF is
-17.55 kHz with 64.3° in OTA1 and 4.82 kHz with 58.6° in OTA2, with peaks of
-0.983 and 0.964, as printed by
+17.56 kHz with 64.3° in OTA1 and 4.25 kHz with 61.4° in OTA2, with peaks of
+0.984 and 0.957, as printed by
 ``python -m assayfront.ota_sizing --corner ss_m40 --check``. The loop run
 uses KLU because the default Sparse 1.3 solver gave ``|T|`` of OTA2 up to
 1e8 above 1 kHz in an earlier ss_m40 sweep. The earlier return of the
@@ -437,26 +437,26 @@ either way, so that a factor of 2 fails.
 Figure                                                Hand    Schematic  Unit  Ratio  Result
 ====================================================  ======  =========  ====  =====  ========
 OTA1 PMOS pair gm                                     0.9656  1.195      µS    0.808  agrees
-OTA2 PMOS pair gm                                     0.5991  0.7349     µS    0.815  agrees
+OTA2 PMOS pair gm                                     0.5991  0.7346     µS    0.816  agrees
 OTA1 output gm at rest                                27.53   34.86      µS    0.790  agrees
-OTA1 GBW against loop UGF                             18.27   17.68      kHz   1.034  agrees
-OTA2 GBW against loop UGF                             6.257   6.436      kHz   0.972  agrees
+OTA1 GBW against loop UGF                             18.27   17.67      kHz   1.034  agrees
+OTA2 GBW against loop UGF                             5.126   5.527      kHz   0.927  agrees
 OTA2 quiescent current, NMOS output                   25.07   26.26      nA    0.955  agrees
-OTA2 quiescent current, PMOS output                   25.07   26.26      nA    0.955  agrees
+OTA2 quiescent current, PMOS output                   25.07   26.27      nA    0.954  agrees
 OTA2 PMOS loop bias                                   8.077   6.211      nA    1.300  agrees
 OTA2 NMOS loop bias                                   6.562   7.234      nA    0.907  agrees
-OTA2 floating PMOS current at rest                    11.56   5.632      nA    2.053  differs
+OTA2 floating PMOS current at rest                    11.56   5.63       nA    2.054  differs
 OTA2 floating NMOS current at rest                    3.435   11.46      nA    0.300  differs
-OTA2 NMOS output at vcell +0.8, off side              5.919   16.4       nA    0.361  differs
+OTA2 NMOS output at vcell +0.8, off side              5.919   16.39      nA    0.361  differs
 OTA2 PMOS output at vcell −0.7, off side              19.52   6.204      nA    3.147  differs
 supply current at the worst window point              5.661   6.584      µA    0.860  agrees
 OTA1 offset σ, PMOS pair (vcell 0)                    0.494   0.4727     mV    1.045  agrees
-OTA2 offset σ, PMOS pair (vcell 0)                    0.5299  0.3547     mV    1.494  agrees
+OTA2 offset σ, PMOS pair (vcell 0)                    0.6456  0.4806     mV    1.343  agrees
 OTA1 offset σ, NMOS pair (vcell −0.7)                 0.4581  0.499      mV    0.918  agrees
-OTA2 offset σ, NMOS pair (vcell +0.8)                 0.48    0.5076     mV    0.946  agrees
-transfer σ at vcell 0, E_Iref and quiescent copy      1.624   1.201      nA    1.353  agrees
-transfer σ at vcell +0.8, E_Iref and PMOS copy        6.624   3.558      nA    1.862  differs
-transfer σ at vcell −0.7, E_Iref and NMOS copy        7.961   7.762      nA    1.026  agrees
+OTA2 offset σ, NMOS pair (vcell +0.8)                 0.4878  0.4884     mV    0.999  agrees
+transfer σ at vcell 0, E_Iref and quiescent copy      1.624   1.202      nA    1.351  agrees
+transfer σ at vcell +0.8, E_Iref and PMOS copy        6.624   3.553      nA    1.864  differs
+transfer σ at vcell −0.7, E_Iref and NMOS copy        7.961   7.753      nA    1.027  agrees
 ====================================================  ======  =========  ====  =====  ========
 
 The quiescent current of OTA2 agrees within 5 %, but only because two errors
@@ -507,8 +507,8 @@ digit of the stored figures.
 
 The file used 140.2 s of CPU (136.6 s user, 3.6 s system) in 81.3 s with two
 ngspice runs at a time, as measured by
-``/usr/bin/time .venv/bin/python -m pytest -q tests/test_ota_sizing.py`` at
-the state of section 2. The same file at commit c95a46e, with the stage
+``/usr/bin/time .venv/bin/python -m pytest -q tests/test_ota_sizing.py``
+with stage c as attempt o, before the change of section 2. The same file at commit c95a46e, with the stage
 before stage c and two runs at a time, used 150.3 s. The strict expected
 failures are listed below.
 
@@ -516,8 +516,9 @@ failures are listed below.
 Test                                           Reason
 =============================================  ====================================================
 first-stage gain of OTA1 against the .ac run   hand 1.63e4 against 5.33e3, a factor of 3.05
-first-stage gain of OTA2 against the .ac run   hand 1.62e4 at gn against 1704, a factor of 9.5
+first-stage gain of OTA2 against the .ac run   hand 1.12e4 at gn against 4943, a factor of 2.26
 systematic offset of OTA1 against the .op      hand 2.8 µV against −28.9 µV
+systematic offset of OTA2 against the .op      hand bound 63.8 µV against −15.4 µV, a factor of 4.1
 transfer σ at vcell +0.8 against the 20 runs   hand 6.62 nA against 3.56 nA, a factor of 1.86
 OTA2 floating PMOS current at rest             hand 11.56 nA against 5.63 nA, a factor of 2.05
 OTA2 floating NMOS current at rest             hand 3.44 nA against 11.46 nA, a factor of 0.30
@@ -527,9 +528,12 @@ OTA2 PMOS output at vcell −0.7                 hand 19.52 nA against 6.20 nA, 
 
 The first-stage gain of OTA1 counts the tabled gds of L = 8 µm for the much
 longer bottom mirror and top sources. In OTA2 the NMOS summing cascode mnc2
-has 58 mV across it at vcell = 0, because gn sits at the V_GS of mon, so it
-works in its linear region, which the hand gain of saturated cascodes leaves
-out. OTA2's systematic line is a bound of 40 µV over that hand gain and
-agrees with the −30.0 µV of the .op (a factor of 1.33) although the gain it
-divides by is 9.5 times the .ac gain. Both systematic lines stay far below
-the 0.15 mV budget in the schematic as well.
+has 216 mV across it at vcell = 0, so both summing cascodes are in
+saturation as the hand gain takes them, and the remaining factor of 2.26
+was not traced. OTA2's systematic line is a bound, the swing from o1 to the
+worse rail over the hand gain, of 64 µV against the −15.4 µV of the .op.
+Both systematic lines stay far below the 0.15 mV budget in the schematic as
+well. The hand line "OTA2 systematic plus 3σ" exceeds 2 mV by 1 µV at tt_27
+because the hand σ of OTA2's PMOS side (0.646 mV) lies 1.34 times above the
+20 seeded runs (0.481 mV); the offset rows are met on the schematic
+(doc/ota_schematic.rst 7).

@@ -222,7 +222,7 @@ Change                                      Reason
 Each Miller capacitor (5 × cap_mim_m3_1 of  A return into the source of the NMOS folding
 29 µm) runs from the output to the gate of  cascode (b2), tried first, oscillated: the
 the output device through a nulling         loop of the cascode and the capacitor peaked
-resistor of res_high_po_0p35, 60 µm in      at |T| = 7.6 near 1.78 MHz in OTA1 and 8.3
+resistor of res_high_po_0p35, 60 µm in      at ``|T|`` = 7.6 near 1.78 MHz in OTA1 and 8.3
 OTA1 and 250 µm in OTA2.                    near 112 kHz in OTA2 above the UGF, and a
                                             1 mV step swung the output rail to rail.
                                             The peaks are those of
@@ -297,8 +297,10 @@ section 8, and the copy's matching remains open for the next step.
 The output-stage study of doc/ota2_stage.rst chose a floating class-AB
 control for OTA2 (stage c), and its compensation and quiescent current were
 then set on the test cell at all twelve corners (attempts g to o of the
-study, doc/ota2_stage.rst 5). The library's ``ota.OtaWe`` is that stage,
-the netlist ``studies/ota2_stage/cand_o.spice`` (tests/test_ota.py checks
+study, doc/ota2_stage.rst 5). Its bottom mirror and the units at b2 were
+then set for the headroom of the NMOS summing cascode at 85 °C (attempts p
+to t, doc/ota2_stage.rst 6). The library's ``ota.OtaWe`` is that stage,
+the netlist ``studies/ota2_stage/cand_t.spice`` (tests/test_ota.py checks
 that the two hold the same devices on the same nets). It replaces the
 push-less-copy control and the Miller capacitor of section 9.
 
@@ -326,18 +328,30 @@ pfet_01v8 W 400, L 1 µm and nfet_01v8 W     copy's matching and flicker noise: 
                                             tt and 27 °C (study runs of stage c).
 Compensation is indirect: 3 MIM units of    The direct Miller capacitor to the gates was
 29 µm from out to a2 (source of the PMOS    tried as candidate e of the study. With the
-summing cascode), 6 units from out to b2    units at 3 and 2 (stage c) the WE loop read
+summing cascode), 8 units from out to b2    units at 3 and 2 (stage c) the WE loop read
 (source of the NMOS cascode), and one MIM   50.8° at ff and −40 °C and vcell +0.8 V on
 of 5 µm from each gate to out.              the test cell. More units at a2 (attempt i)
                                             met 55° but lowered the supply rejection of
                                             the cell voltage at tt and 27 °C from 52.3
                                             to 32.0 dB, as a2 is referred to vdda; units
-                                            at b2 are referred to vss.
+                                            at b2 are referred to vss. With the bottom
+                                            mirror below, 6 units let the step on the
+                                            open WE ring 0.732 mV against 0.621 mV
+                                            before; 8 units ring 0.439 mV (attempts s
+                                            and t).
+OTA2's bottom mirror and the bottom device  The NMOS summing cascode's drain is gn, which
+of its vcn stack are nfet_01v8_lvt W 5 µm,  falls to 0.30 V at ff and 85 °C. Over the
+L 100 µm (five of 20 µm in series), where   1.6/220 µm mirror it had 3 to 6 mV across it
+OTA1 keeps 1.6/220 µm.                      there, b2 sat up to 102 mV below b1, and
+                                            OTA2's systematic offset reached −0.87 mV.
+                                            The mirror is now in moderate inversion
+                                            rather than strong inversion (section 5.3),
+                                            with at least 95 mV across the cascode.
 The quiescent current of each output        Section 4.2 asks for 10 nA or less. At twice
-device is 4.2 nA at ss and −40 °C, 26.3 nA  stage c's current (attempts l and o) the
-at tt and 27 °C and 49.5 nA at ff and       least margin of the WE loop on the test cell
+device is 4.1 nA at ss and −40 °C, 26.3 nA  stage c's current (attempts l and o) the
+at tt and 27 °C and 49.8 nA at ff and       least margin of the WE loop on the test cell
 85 °C at vcell 0 on the test cell (op of    rose from 54.0° to 55.6°; the output pole at
-the signoff sim psrr decks of this step).   the quiescent point moves with g_m of the
+the offset deck with attempt t).            the quiescent point moves with g_m of the
                                             output devices. The 10 nA line is therefore
                                             not held at tt and ff. The noise line of
                                             section 5.3 for the class-AB devices (40 pA

@@ -127,11 +127,11 @@ def normalised(text, subckt):
 
 
 def test_ota2_is_the_chosen_candidate_of_the_output_stage_study():
-    # the library's OTA2 and studies/ota2_stage/cand_o.spice hold the same
+    # the library's OTA2 and studies/ota2_stage/cand_t.spice hold the same
     # devices on the same nets; the stage's ports differ only in order and
     # in two pins that the candidate's stage leaves unconnected
     root = Path(__file__).resolve().parents[1]
-    candidate = (root / "studies/ota2_stage/cand_o.spice").read_text()
+    candidate = (root / "studies/ota2_stage/cand_t.spice").read_text()
     library = OtaWe().netlist()
     for name in ("ota_we_stage", "ota_we_bias"):
         assert normalised(library, name) == normalised(candidate, name), name

@@ -52,6 +52,43 @@ def test_spread_needs_two_samples():
         study.spread([4.7])
 
 
+@pytest.mark.parametrize("values, expected", [
+    # mean 1, sigma 1: mean + 3 sigma is the larger
+    ([0.0, 1.0, 2.0], 4.0),
+    # mean -1, sigma 1: mean - 3 sigma is the larger in size
+    ([-2.0, -1.0, 0.0], 4.0),
+    # mean 0.5, sigma 0.5: 2.0 against -1.0
+    ([0.0, 0.5, 1.0], 2.0),
+])
+def test_two_sided_takes_the_larger_side(values, expected):
+    assert study.two_sided(values)[0] == pytest.approx(expected)
+    assert study.two_sided(values[::-1])[0] == pytest.approx(expected)
+
+
+def test_two_sided_needs_two_samples():
+    with pytest.raises(study.StudyError, match="at least 2"):
+        study.two_sided([0.3])
+
+
+def test_offset_statistic_just_past_its_limit():
+    assert study.meets("vos_we_3sigma_mv", 2.0)
+    assert not study.meets("vos_we_3sigma_mv", 2.001)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_headroom_is_reported_in_either_order(order):
+    points = [point("tt_27", vds_mnc2_mv=216.1), point("ff_85", vds_mnc2_mv=95.3)][::order]
+    lines = study.report("headroom", "t", points, ["signoff sim ..."] * 2)
+    assert "least vds_mnc2_mv: 95.3 at ff_85 vcell=0" in lines
+
+
+def test_sampled_run_of_a_bench_without_a_sampled_figure_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "ROOT", tmp_path)
+    monkeypatch.setattr(study.subprocess, "run", lambda *args, **kwargs: None)
+    with pytest.raises(study.StudyError, match="no sampled figure"):
+        study.run_point("loop", "t", "tt_27", {"vcell": "0"}, 40)
+
+
 # ----------------------------------------------------------------------
 # Worst points and limits
 # ----------------------------------------------------------------------

@@ -621,17 +621,23 @@ GAIN_MISS = pytest.mark.xfail(strict=True, reason=(
     "hand first-stage gain of OTA1 is 1.63e4, the .ac run at 0.01 Hz gives 5.33e3, "
     "a factor of 3.05"))
 
-# The NMOS summing cascode of OTA2 (mnc2) has 58 mV across it at vcell 0,
-# because gn sits at the V_GS of mon, so it works in its linear region; the
-# hand gain takes both summing cascodes in saturation.
+# The NMOS summing cascode of OTA2 (mnc2) has 216 mV across it at vcell 0,
+# so both summing cascodes are in saturation as the hand gain takes them;
+# the remaining factor was not traced.
 SPLIT_GAIN_MISS = pytest.mark.xfail(strict=True, reason=(
-    "hand first-stage gain of OTA2 at gn is 1.62e4, the .ac run at 0.01 Hz gives 1704, "
-    "a factor of 9.5"))
+    "hand first-stage gain of OTA2 at gn is 1.12e4, the .ac run at 0.01 Hz gives 4943, "
+    "a factor of 2.26"))
 
 # The hand systematic offset counts only V(o2) - V(o1) over the first-stage
 # gain, which leaves out other imbalances of the schematic.
 SYSTEMATIC_MISS = pytest.mark.xfail(strict=True, reason=(
     "hand 2.8 uV against -28.9 uV at vcell 0 in the .op"))
+
+# OTA2's line is a bound, the swing from o1 to the worse rail over the hand
+# gain; with its bottom mirror at 5/100 um, o1 sits at 0.50 V and the bound
+# lies above the .op's figure by more than the factor
+SYSTEMATIC_BOUND_MISS = pytest.mark.xfail(strict=True, reason=(
+    "hand bound 63.8 uV against -15.4 uV at vcell 0 in the .op, a factor of 4.1"))
 
 # The hand loop products are 290 and 86 nA2, the .op gives 148 and 301 nA2:
 # the PMOS loop carries 6.2 nA against the hand 8.1 nA, and mbn2 sits on m1 at 0.47 V
@@ -718,10 +724,9 @@ def test_first_stage_gain_against_the_ac_run(hand, simulation, index, ota):
     assert agrees(stage.gain, simulation.loops[index].stage_gain)
 
 
-# OTA2's line is a bound from the worse rail over a hand gain 9.5 times the
-# .ac gain, and lands within the factor of the .op
 @pytest.mark.parametrize("ota, figure", [
-    pytest.param("OTA1", "vos_re", marks=SYSTEMATIC_MISS), ("OTA2", "vos_we")])
+    pytest.param("OTA1", "vos_re", marks=SYSTEMATIC_MISS),
+    pytest.param("OTA2", "vos_we", marks=SYSTEMATIC_BOUND_MISS)])
 def test_systematic_offset_against_the_op(hand, simulation, ota, figure):
     stage = hand.re.stage if ota == "OTA1" else hand.we.stage
     assert agrees(stage.systematic, abs(simulation.op.window[0.0][figure]))

@@ -305,8 +305,7 @@ class OtaRe(Schematic):
 @dataclass(frozen=True)
 class OtaWe(Schematic):
     """OTA2, class-AB output with a cascoded 1:1 copy into ictrl (stage c of
-    doc/ota2_stage.rst, with the compensation and quiescent current of
-    its attempt o). The summing branch of the first stage is split
+    doc/ota2_stage.rst as its attempt t). The summing branch of the first stage is split
     into the two output gates gp and gn, joined by a floating PMOS and NMOS
     whose gates are set by two translinear bias stacks. The first stage
     drives both output gates at once. The quiescent current follows the
@@ -315,9 +314,14 @@ class OtaWe(Schematic):
     (doc/plan_changes.rst 10, review G2). Compensation goes into the
     cascode sources of the summing branch (indirect), with a small direct
     capacitor from each gate."""
+
+    # the NMOS summing cascode's drain is gn, 0.30 V at ff 85 C, so the
+    # bottom mirror and its vcn replica are short enough to saturate well
+    # below it; OTA1's 1.6/220 mirror left the cascode 3 mV there
     stage:        InputStage = InputStage(tail=pfet_01v8_lvt(0.48, 12),
-                                          fixed_top=pfet_01v8_lvt(1.26, 18, ns=7))
-    bias:         StageBias = StageBias()
+                                          fixed_top=pfet_01v8_lvt(1.26, 18, ns=7),
+                                          bottom=nfet_01v8_lvt(5, 20, ns=5))
+    bias:         StageBias = StageBias(vcn_bottom=nfet_01v8_lvt(5, 20, ns=5))
     control:      Control = Control()
     out_p:        Mosfet = pfet_01v8(400, 1)
     out_n:        Mosfet = nfet_01v8(20, 4)
@@ -338,7 +342,7 @@ class OtaWe(Schematic):
     vcn2_top:     Mosfet = nfet_01v8(2, 0.5)
     vcn2_source:  Mosfet = pfet_01v8_lvt(0.8, 12)
     comp_p_units: int = 3
-    comp_n_units: int = 6
+    comp_n_units: int = 8
     comp_side:    float = 29.0
     damping_side: float = 5.0
     name:         str = "ota_we"

@@ -18,8 +18,9 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parents[2]
 CONFIG  = "signoff/potentiostat.toml"
 OUT     = "build/signoff/ci_time"
-RESULTS = {"bias_step": Path(__file__).with_name("short_dense_bias_step.txt"),
-           "ota":       Path(__file__).with_name("short_dense_ota.txt")}
+RESULTS = {"bias_step":   Path(__file__).with_name("short_dense_bias_step.txt"),
+           "ota":         Path(__file__).with_name("short_dense_ota.txt"),
+           "offset_hold": Path(__file__).with_name("short_dense_offset_hold.txt")}
 CORES   = 6
 
 HELD  = {"held_at_rail": "0", "fast_early": "0", "victrl": "0.5"}
@@ -33,6 +34,7 @@ FIGURES = {
     "noise": ["in_mos_pa", "in_rms_pa"],
     "offset": ["vos_re_mv", "vos_we_mv"],
     "transfer": ["err_pct_fs", "idd_ua"],
+    "offset_hold": ["vos_we_vcell0_mv", "vos_we_vcell035_mv"],
 }
 
 
@@ -66,6 +68,10 @@ POINTS = [
     Point("offset_tt_27_vcell_-0.7",   "offset", "tt_27", {"vcell": "-0.7"}, "ota"),
     Point("transfer_tt_27_victrl_0.3", "transfer", "tt_27", {"victrl": "0.3"}, "ota", "transfer_dense"),
     Point("transfer_ff_85_victrl_0.7", "transfer", "ff_85", {"victrl": "0.7"}, "ota", "transfer_dense"),
+
+    # the corners of the rows offset_we_hot_vcell0 and offset_we_hot_vcell035
+    Point("offset_hold_tt_85", "offset_hold", "tt_85", {}, "offset_hold", "offset_hold_dense"),
+    Point("offset_hold_ff_85", "offset_hold", "ff_85", {}, "offset_hold", "offset_hold_dense"),
 ]
 
 

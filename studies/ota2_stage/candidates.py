@@ -29,8 +29,20 @@
 #   m  c with twice the quiescent current, as l (an attempt)
 #   n  k with direct capacitors of 5 um (an attempt)
 #   o  l with direct capacitors of 5 um (an attempt)
+#   p  o with the bottom mirror of the summing stage and its vcn replica
+#      at four times the width (an attempt)
+#   q  o with that mirror and replica at 4/20 um, five in series (an
+#      attempt)
+#   r  o with that mirror and replica at 6.4/20 um, six in series (an
+#      attempt)
+#   s  o with that mirror and replica at 5/20 um, five in series (an
+#      attempt)
+#   t  s with eight units at the NMOS cascode source
 #
-#   python3 studies/ota2_stage/candidates.py     writes cand_b.spice to cand_o.spice
+# Candidates p to t lower the source node b2 of the NMOS summing cascode,
+# which runs in triode at 85 C in o (doc/ota2_stage.rst 6).
+#
+#   python3 studies/ota2_stage/candidates.py     writes cand_b.spice to cand_t.spice
 #
 # The netlists are generated; edit this file, not them.
 
@@ -52,7 +64,8 @@ N, NL = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 # bn1/bn2 the translinear bias diodes, kn the replica that sets vcn2;
 # comp "indirect" puts cc_p and cc_n capacitor units into the cascode
 # sources a2 and b2, and cd_w is the side of a small direct capacitor
-# from each gate to the output
+# from each gate to the output; bottom, where given, is the size and
+# series count of the bottom mirror devices and of the vcn replica
 SIZES = {
     "b": {"op": (200, 0.5), "on": (10, 2), "opc": (200, 0.5), "onc": (20, 1),
           "fp": (40, 4), "fn": (4, 4), "bp1": (45, 0.5), "bp2": (80, 4),
@@ -79,6 +92,15 @@ SIZES["m"] = SIZES["c"] | {"bp1": (45, 1), "bn1": (1, 4)}
 SIZES["n"] = SIZES["k"] | {"cd_w": 5}
 SIZES["o"] = SIZES["l"] | {"cd_w": 5}
 
+# attempts on the headroom of the NMOS summing cascode at 85 C, run on the
+# offset bench with mismatch, the headroom deck and the loop bench
+# (doc/ota2_stage.rst 6)
+SIZES["p"] = SIZES["o"] | {"bottom": ((6.4, 20), 11)}
+SIZES["q"] = SIZES["o"] | {"bottom": ((4, 20), 5)}
+SIZES["r"] = SIZES["o"] | {"bottom": ((6.4, 20), 6)}
+SIZES["s"] = SIZES["o"] | {"bottom": ((5, 20), 5)}
+SIZES["t"] = SIZES["s"] | {"cc_n": 8}
+
 
 def fet(name: str, d: str, g: str, s: str, b: str, model: str, size: tuple[float, float]) -> str:
     return f"X{name} {d} {g} {s} {b} {model} w={size[0]:g} l={size[1]:g} nf=1"
@@ -97,9 +119,25 @@ def subckt(text: str, name: str) -> str:
     return found.group(0)
 
 
-def stage(text: str) -> str:
+def resize_stack(body: str, name: str, d: str, g: str, s: str, b: str, bottom) -> str:
+    """The series stack NAME of a's netlist redrawn at the size and count of
+    bottom, which is ((W, L), count)."""
+    pattern = rf"(?m)^X{name}_0_\d+ .*\n"
+    if not re.search(pattern, body):
+        raise SystemExit(f"candidates.py: no stack {name} in {BASE}")
+    size, count = bottom
+    first = re.search(pattern, body).start()
+    body = re.sub(pattern, "", body)
+    lines = "".join(line + "\n" for line in stack(name, d, g, s, b, NL, size, count))
+    return body[:first] + lines + body[first:]
+
+
+def stage(text: str, s: dict) -> str:
     """a's first stage with its summing branch split into gp and gn."""
     body = subckt(text, "ota_we_stage")
+    if "bottom" in s:
+        body = resize_stack(body, "mna1", "b1", "o1", "vss", "vss", s["bottom"])
+        body = resize_stack(body, "mna2", "b2", "o1", "vss", "vss", s["bottom"])
     lines = body.splitlines()
     if not lines[0].endswith(" o1 o2 pbias vcp vcn vsw"):
         raise SystemExit("candidates.py: ota_we_stage has other pins than expected")
@@ -187,7 +225,10 @@ def netlist(name: str) -> str:
         "* do not edit.",
         "",
     ]
-    return "\n".join(head) + stage(text) + "\n" + subckt(text, "ota_we_bias") + "\n" + top(name, SIZES[name])
+    bias = subckt(text, "ota_we_bias")
+    if "bottom" in SIZES[name]:
+        bias = resize_stack(bias, "mcn2", "m", "vcn", "vss", "vss", SIZES[name]["bottom"])
+    return "\n".join(head) + stage(text, SIZES[name]) + "\n" + bias + "\n" + top(name, SIZES[name])
 
 
 

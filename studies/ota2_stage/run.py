@@ -48,6 +48,11 @@ CANDIDATES = {
     "m": "studies/ota2_stage/cand_m.spice",
     "n": "studies/ota2_stage/cand_n.spice",
     "o": "studies/ota2_stage/cand_o.spice",
+    "p": "studies/ota2_stage/cand_p.spice",
+    "q": "studies/ota2_stage/cand_q.spice",
+    "r": "studies/ota2_stage/cand_r.spice",
+    "s": "studies/ota2_stage/cand_s.spice",
+    "t": "studies/ota2_stage/cand_t.spice",
 }
 
 # figures each bench prints as 'name = value'
@@ -59,6 +64,14 @@ FIGURES = {
     "offset":   ["vos_re_mv", "vos_we_mv"],
     "reversal": ["err_up_pct_fs", "err_down_pct_fs", "err_pct_fs"],
     "psrr":     ["vcell_db", "ictrl_na_per_v"],
+    "headroom": ["vos_we_mv", "vds_mnc2_mv", "b1_mv", "b2_mv", "gn_mv"],
+}
+
+# the figure of each bench whose samples are reduced to a statistic, and
+# the names of the statistic, the mean and the sigma in the results
+SAMPLED = {
+    "transfer": ("err_pct_fs", "mm_3sigma_pct_fs", "mm_mean_pct_fs", "mm_sigma_pct_fs"),
+    "offset":   ("vos_we_mv", "vos_we_3sigma_mv", "vos_we_mean_mv", "vos_we_sigma_mv"),
 }
 
 # (sense, limit) of the specification's row of each figure; min means the
@@ -76,7 +89,11 @@ LIMITS = {
     "mm_3sigma_pct_fs": ("max", 1.0),
     "vcell_db":       ("min", 60.0),
     "ictrl_na_per_v": ("max", 10.0),
+    "vos_we_3sigma_mv": ("max", 2.0),
 }
+
+# figures with no row of their own whose least value is reported
+LEAST = ["vds_mnc2_mv"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -113,6 +130,13 @@ def spread(values: list[float]) -> tuple[float, float, float]:
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
     return mean + 3 * sigma, mean, sigma
+
+
+def two_sided(values: list[float]) -> tuple[float, float, float]:
+    """The larger of |mean + 3 sigma| and |mean - 3 sigma|, mean and sigma,
+    for a figure held within a band about zero."""
+    _, mean, sigma = spread(values)
+    return max(abs(mean + 3 * sigma), abs(mean - 3 * sigma)), mean, sigma
 
 
 # ----------------------------------------------------------------------
@@ -155,6 +179,8 @@ def meets(name: str, value: float) -> bool:
 
 def run_point(bench: str, cand: str, corner: str, at: dict[str, str], samples: int) -> tuple[Point, str]:
     label = "_".join([bench, cand, corner] + [f"{k}_{v}" for k, v in at.items()] + ([f"mc{samples}"] if samples else []))
+    if samples and bench not in SAMPLED:
+        raise StudyError(f"{label}: bench {bench} has no sampled figure")
     out = f"build/signoff/ota2_stage/{label}"
     command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", corner,
                "--samples", str(samples), "-j", "1", "--out", out, "-D", f"ota_we={CANDIDATES[cand]}"]
@@ -162,21 +188,25 @@ def run_point(bench: str, cand: str, corner: str, at: dict[str, str], samples: i
         command += ["--at", f"{name}={value}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     logs = sorted((ROOT / out / "spec" / bench).glob("*/run.log"))
+    # a bench whose every row draws samples has no nominal run
     nominal = [log for log in logs if "_sample_" not in log.parent.name]
-    if len(nominal) != 1:
-        raise StudyError(f"{label}: {len(nominal)} nominal run folders, one expected\n{done.stdout}{done.stderr}")
-    text = nominal[0].read_text(errors="replace")
-    post = nominal[0].with_name("post.log")
-    if post.is_file():
-        text += post.read_text(errors="replace")
-    figures = read_figures(text, FIGURES[bench])
+    figures = {}
+    if nominal or not samples:
+        if len(nominal) != 1:
+            raise StudyError(f"{label}: {len(nominal)} nominal run folders, one expected\n{done.stdout}{done.stderr}")
+        text = nominal[0].read_text(errors="replace")
+        post = nominal[0].with_name("post.log")
+        if post.is_file():
+            text += post.read_text(errors="replace")
+        figures = read_figures(text, FIGURES[bench])
     if samples:
+        figure, *names = SAMPLED[bench]
         drawn = [log for log in logs if "_sample_" in log.parent.name]
         if len(drawn) != samples:
             raise StudyError(f"{label}: {len(drawn)} sample runs, {samples} expected")
-        values = [read_figures(log.read_text(errors="replace"), ["err_pct_fs"])["err_pct_fs"] for log in drawn]
-        three_sigma, mean, sigma = spread(values)
-        figures |= {"mm_3sigma_pct_fs": three_sigma, "mm_mean_pct_fs": mean, "mm_sigma_pct_fs": sigma}
+        values = [read_figures(log.read_text(errors="replace"), [figure])[figure] for log in drawn]
+        reduce = spread if bench == "transfer" else two_sided
+        figures |= dict(zip(names, reduce(values)))
     return Point(cand, corner, tuple(at.items()), tuple(figures.items())), " ".join(command)
 
 
@@ -204,6 +234,9 @@ def report(bench: str, cand: str, points: list[Point], commands: list[str]) -> l
             bad = worst(points, name)
             state = "meets" if meets(name, bad.value(name)) else "misses"
             lines.append(f"worst {name}: {bad.value(name):.6g} at {bad.where()} ({state} {LIMITS[name][0]} {LIMITS[name][1]:g})")
+        elif name in LEAST:
+            least = min(points, key=lambda point: point.value(name))
+            lines.append(f"least {name}: {least.value(name):.6g} at {least.where()}")
     return lines
 
 

@@ -48,7 +48,7 @@ The cells below are built and listed in the sign-off configuration.
 | `bias_rc` | held-gate-line E_Iref with cascodes, R0, C0, the fast bypass and two OTA bias outputs, drawn by `blocks.BiasRC` and checked against `schematics/bias_rc.spice`; benches `benches/bias.sp` and `benches/bias_ac.sp` (`doc/bias_rc.rst`) |
 | `ota_re` | OTA1, schematic only: complementary input pairs into a folded cascode, class-A output of 2 µA (`ota.OtaRe`, `doc/ota.rst`) |
 | `ota_we` | OTA2, schematic only: the same input stage, class-AB output with a cascoded 1:1 copy into ictrl (`ota.OtaWe`) |
-| `potentiostat` | schematic only: `bias_rc`, `ota_re` and `ota_we` joined (`ota.Potentiostat`); benches `benches/loop.sp`, `step.sp`, `offset.sp`, `noise.sp` and `transfer.sp`; results on the schematics in `doc/ota_schematic.rst` |
+| `potentiostat` | schematic only: `bias_rc`, `ota_re` and `ota_we` joined (`ota.Potentiostat`); benches `benches/loop.sp`, `step.sp`, `offset.sp`, `offset_hold.sp`, `noise.sp`, `transfer.sp` and `psrr.sp`; results on the schematics in `doc/ota_schematic.rst` |
 
 The sample cells hold the primitives to the kit's DRC and LVS in each device flavour. The three schematic cells have no layout yet, so `signoff` runs their rows on the schematic and holds each row open until the layout exists. `make mc N=500` runs the offset bench with N mismatch samples at the five vcell points.
 
