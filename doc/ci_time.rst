@@ -369,3 +369,36 @@ samples at ff_85 the two forms differed by 0.42 µV at most
 (``signoff sim ... offset_hold`` and ``offset_hold_dense`` with
 ``--samples 6``, not kept). A probe of one such sample with a hold of
 1 ms in place of 2.5 ms left a tail of 14 µV at +0.35 V.
+
+The signoff run of ``.ci/run`` on a clean clone of c8a4c5b, with an empty
+HOME and eight cores and nothing else running, printed ``cputime: signoff
+run: 10359.59 s CPU, 1566.32 s wall, 8 cores, target 4800 s CPU, over`` and
+``cputime: ci run: 10884.19 s CPU, 1987.70 s wall, 8 cores, target 7200 s
+CPU, over``. Its profile (``tools/profile.py``) is given below.
+
+.. code-block:: text
+
+   ===========  ====  =========  ====  ====  ====  ======  =======  =======  =============
+   bench        runs  netlist s  op s  dc s  ac s  tran s  noise s  total s  largest run s
+   ===========  ====  =========  ====  ====  ====  ======  =======  =======  =============
+   bias          124         72                      1774              1845           66.2
+   loop          264        277              4435                      4712           35.6
+   noise          36         35    79         314               75      503           17.3
+   offset        200        199   431                                   630            5.0
+   offset_hold    80         72                       172               245            4.6
+   psrr           60         54                96                       150            3.5
+   step          252        235                       858              1092            6.5
+   transfer      204        190                       756               946            6.7
+   all          1220       1133   509        4845    3560       75    10123           66.2
+   ===========  ====  =========  ====  ====  ====  ======  =======  =======  =============
+
+A scratch signoff run earlier the same day, with the rows at 85 °C still
+on the offset bench (160 runs) and the bottom mirror of attempt s, took
+6849 CPU s for the signoff run, with bias at 1287 s and loop at 2900 s.
+The bias bench runs bias_rc alone, which this step did not change, and it
+took 43 % more CPU in the clean-clone run; loop, step and transfer took 49
+to 62 % more. One loop run of each netlist alone gave 41.2 CPU s for six
+points with attempt o and 38.8 s with attempt t. The rise is therefore
+the machine's and not the bench's, as with the run of edfc81b in section 6,
+and its cause was not found. The whole run is over 7200 CPU s and stays on
+``signoff/pending`` as the row ``assayfront:study:ci_time``.

@@ -58,7 +58,7 @@ setpoint_sleep_current have no bench yet and were not run.
 The loop bench (``benches/loop.sp``) breaks each follower loop with a
 probe, one in the wire from RE to OTA1's inverting input and one between
 WE and OTA2's inverting input, and gives the phase margin at the first
-crossing of |T| = 1 and the largest |T| from twice that frequency up to
+crossing of ``|T|`` = 1 and the largest ``|T|`` from twice that frequency up to
 10 MHz. The unity-gain frequency is 14.1 to 22.1 kHz for the RE loop and
 8.9 to 15.1 kHz for the WE loop. The three least margins of OTA1 are at
 vcell = −0.35 V, at ss_27, ss_37 and tt_m40 (56.3° to 57.3°). With fast
@@ -155,8 +155,11 @@ of the plan at every point.
 
 ``ota.OtaWe`` holds stage c of doc/ota2_stage.rst as its attempt t
 (doc/ota2_stage.rst 5 and 6, doc/plan_changes.rst 10). The figures below
-come from the signoff run of RUNLABEL, with an empty HOME, on eight cores.
-The benches ran with ``--schematic`` at the twelve corners, the mismatch
+come from the signoff run of ``.ci/run`` on a clean clone of c8a4c5b, next
+to a read-only copy of the shared folder, with an empty HOME, on eight
+cores. A signoff run in a scratch copy before the commit, whose
+``offset_hold.sp`` still held its dense form in a branch, gave the same
+1920 values. The benches ran with ``--schematic`` at the twelve corners, the mismatch
 rows of the specification with 40 samples at tt and 27 °C, and the rows
 offset_we_hot_vcell0 and offset_we_hot_vcell035 with 40 samples at tt and
 ff at 85 °C.
