@@ -534,14 +534,14 @@ from the signoff run of the schematics named in doc/ota_schematic.rst.
        compensation with its nulling resistor.
    * - E10
      - The return of each Miller capacitor into the folding cascode's source
-       formed an inner loop with |T| peaking at 7.6 near 1.78 MHz in OTA1 and
+       formed an inner loop with \|T\| peaking at 7.6 near 1.78 MHz in OTA1 and
        at 8.3 near 112 kHz in OTA2, above the unity-gain frequency, and a 1 mV
        step swung the output from rail to rail.
      - serious
      - simulated (loop .ac and transient of the sizing runs)
      - Found after the review. The capacitors run to the gates of the output
        devices through res_high_po_0p35 nulling resistors, and the loop rows
-       are met (signoff run of af8ec12, doc/ota_schematic.rst); the largest |T|
+       are met (signoff run of af8ec12, doc/ota_schematic.rst); the largest \|T\|
        above the UGF is checked by tests/test_ota_sizing.py.
    * - E11
      - With the push current of OTA2 raised fourfold while fast was high, a 1
@@ -790,3 +790,8 @@ transient, the reversal error, the offsets, OTA1 or extracted parasitics.
        its offset reached 2.41 mV against 2 mV.
      - Mended by the bottom mirror of attempt t (doc/ota2_stage.rst 6);
        rows offset_we_hot_vcell0 and _vcell035 read 1.61 mV and 1.58 mV.
+   * - Documents (project issue)
+     - The port table allowed any setpoint pair; wake-up, sleep-current and
+       crossings texts said less than the runs showed.
+     - Setpoint rule, failed wakeup rows, partial sleep current and the RE
+       loop's crossed-corner miss are stated.

@@ -68,14 +68,20 @@ to vref).
 -------
 
 The ports of ``potentiostat`` are those of the plan and are listed below.
+The setpoints follow one rule: vin = vcm − vcell/2 and
+vref = vcm + vcell/2, with vcm = max(0.35 V, 0.2 V + abs(vcell)/2), each
+within 0.2 V to 1.0 V. Every bench of the project drives them so, and the
+loops are designed and checked only on this rule. Other splits of the same
+vcell are not covered: with both setpoints at 1.0 V and vcell = 0, the WE
+loop fails its 55° phase margin at ss and −40 °C.
 
 ======  =========  ===========================================================
 Port    Direction  Description
 ======  =========  ===========================================================
 vdd     supply     1.2 V
 vss     supply     ground, substrate
-vin     input      RE setpoint, 0.2 V to 1.0 V
-vref    input      WE setpoint, 0.2 V to 1.0 V
+vin     input      RE setpoint, vcm − vcell/2, within 0.2 V to 1.0 V
+vref    input      WE setpoint, vcm + vcell/2, within 0.2 V to 1.0 V
 re      input      reference electrode, sensed only
 ce      output     counter electrode, OTA1 output
 we      in/out     working electrode, OTA2 output

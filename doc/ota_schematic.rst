@@ -48,9 +48,12 @@ width) failed transfer_error with 50.3 % at ff_37 and victrl 0.3 V, and
 ``ota_we_boost`` (section 2) failed step_ring_we_fast with 340 mV at ss_27
 and vcell −0.7 V, at 20 of its 36 points.
 
-The rows wakeup, wakeup_long_sleep, wakeup_from_rail, wakeup_fast_window,
-cv_model, psrr_vcell, psrr_ictrl, powerdown_current and
-setpoint_sleep_current have no bench yet and were not run.
+The built cell fails the rows wakeup and wakeup_long_sleep: I_ctrl settles
+far later than 20 µs after pd falls, because E_Iref and the bias line miss
+their own rows (eiref_wake and bias_line_wake). The wakeup bench is not
+written yet, so these two rows, wakeup_from_rail, wakeup_fast_window,
+powerdown_current and setpoint_sleep_current were not run, nor were
+cv_model, psrr_vcell and psrr_ictrl, which had no bench at that run.
 
 2 Stability
 -----------

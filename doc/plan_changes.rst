@@ -53,9 +53,12 @@ the OTA step must include it.
 3 Setpoint pins in power-down (section 3)
 -----------------------------------------
 
-In power-down the switches tie WE to vref and CE to vin, so the cell current
-I_cell = vcell / 1.25 MΩ keeps flowing from one setpoint pin through the
-cell into the other. The port table of section 3 is extended by the rule
+In power-down the switches tie WE to vref and CE to vin, and the cell
+current I_cell = vcell / 1.25 MΩ flows from one setpoint pin through the
+cell into the other as far as the switches pass it. The tie switches
+(W 1 µm, L 0.15 µm) conduct poorly near mid-supply when cold: at ss and
+−40 °C they pass only part of the cell current, so the cell is not held at
+vcell in sleep there. The port table of section 3 is extended by the rule
 below.
 
 ======  ===================================================================
@@ -66,13 +69,13 @@ vref    sources or sinks up to 640 nA, source resistance at most 1 kΩ
 ======  ===================================================================
 
 With 1 kΩ the setpoint moves by less than 1 mV. The lumped-cell run
-``studies/second_review/sleep_setpoint.sp`` gives 624 nA into vref at
-vcell = +0.8 V and −546 nA at −0.7 V with 1 kΩ, and a 54 mV shift with
-100 kΩ. The wakeup bench drives both setpoints through 1 kΩ, and the stretch
-row setpoint_sleep_current reports the current into vref at the window
-ends. A channel controller that sets vcell to 0 before power-down removes
-this current, and the wake-up from that state is a large-signal step that
-the wakeup rows do not cover.
+``studies/second_review/sleep_setpoint.sp``, which takes each switch as
+10 kΩ, gives 624 nA into vref at vcell = +0.8 V and −546 nA at −0.7 V with
+1 kΩ, and a 54 mV shift with 100 kΩ. The wakeup bench drives both
+setpoints through 1 kΩ, and the stretch row setpoint_sleep_current reports
+the current into vref at the window ends. A channel controller that sets
+vcell to 0 before power-down removes this current, and the wake-up from
+that state is a large-signal step that the wakeup rows do not cover.
 
 4 Length of the fast window (sections 3, 4.1 and 5.6)
 -----------------------------------------------------
